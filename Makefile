@@ -1,0 +1,43 @@
+CONFIG := signoff/lepca.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all rows check-rows unit signoff test readout sim noise-doubling pending clean
+
+all: check-rows
+
+rows:
+	$(PYTHON) -m lepca.rows benches/lib
+
+check-rows:
+	$(PYTHON) -m lepca.rows benches/lib --check
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+test: check-rows unit signoff pending
+
+# typical readout of the whole column, with its figures
+readout:
+	signoff sim $(CONFIG) readout --corner tt
+
+# one bench at one corner: make sim BENCH=noise CORNER=ss_hot
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build
+
+# the noise estimate with the DC path across Cf doubled, recorded
+noise-doubling:
+	rm -f doc/runs/noise_doubling.md
+	for corner in tt ss_cold ss_hot ff_cold; do \
+	    $(PYTHON) -m lepca.doubling --corner $$corner --record doc/runs/noise_doubling.md || status=1; \
+	done; exit $${status:-0}

@@ -1,0 +1,170 @@
+lepca_core stability bench
+.include circuits/lepca_core.spice
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vrefsrc vrefsrc 0 0.55
+rrefsrc vrefsrc vref 10
+crefsrc vref 0 100p
+iref ibias 0 10u
+rref ibias 0 1meg
+
+* CORE AND LOOP PROBE
+xcore vdd 0 bl vref vo vfb rst ibias vbp vbpc lepca_core
+vprobe vo vfb dc 0 ac 0
+iprobe 0 vo dc 0 ac 0
+
+* BITLINE AND PIXEL
+xcb bl 0 sky130_fd_pr__cap_mim_m3_1 w=18.15 l=18.15
+xacc bl acc pd pwell sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcpd pd 0 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+vpwell pwell 0 -0.5
+vaccsrc accsrc 0 {vdd}
+raccsrc accsrc acc 1k
+
+* HOLD CAPACITORS BEHIND TRANSMISSION GATES
+xtgrn vo shrn holdr 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgrp vo shrp holdr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcr holdr 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xtgsn vo shsn holds 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgsp vo shsp holds vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcs holds 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+
+* PHASE LEVELS
+vrstsrc rstsrc 0 0
+rrstsrc rstsrc rst 1k
+vshrnsrc shrnsrc 0 0
+rshrnsrc shrnsrc shrn 1k
+vshrpsrc shrpsrc 0 {vdd}
+rshrpsrc shrpsrc shrp 1k
+vshsnsrc shsnsrc 0 {vdd}
+rshsnsrc shsnsrc shsn 1k
+vshspsrc shspsrc 0 0
+rshspsrc shspsrc shsp 1k
+
+* READOUT DC PATH
+* The off reset switch leaves bl floating, so 10 GOhm across it and a DC-only servo current
+* out of bl hold vo near mid-span for the operating point. Neither acts above a few Hz.
+rdc bl vfb 10g noisy=0
+vservo servogain 0 1e-7
+vvotarget votarget 0 0.9
+evobuf vobuf 0 vo 0 1
+rvofilt vobuf vofilt 1e9 noisy=0
+cvofilt vofilt 0 1
+bservo bl 0 i = v(servogain)*(v(votarget) - v(vofilt))
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+setplot const
+let supply = op1.supply
+let pm_all = vector(3)*0 - 999
+let fc_all = vector(3)*0
+let vo_all = vector(3)*0
+
+foreach mode 0 1 2
+  if $mode = 0
+    alter vrstsrc dc = 0
+    alter vaccsrc dc = $&supply
+    alter vservo dc = 1e-7
+    alter vshrnsrc dc = 0
+    alter vshrpsrc dc = $&supply
+    alter vshsnsrc dc = $&supply
+    alter vshspsrc dc = 0
+  end
+  if $mode = 1
+    alter vrstsrc dc = $&supply
+    alter vaccsrc dc = -0.5
+    alter vservo dc = 0
+    alter vshrnsrc dc = $&supply
+    alter vshrpsrc dc = 0
+    alter vshsnsrc dc = 0
+    alter vshspsrc dc = $&supply
+  end
+  if $mode = 2
+    alter vshrnsrc dc = 0
+    alter vshrpsrc dc = $&supply
+  end
+
+  op
+  let const.vo_all[$mode] = v(vo)
+
+  alter vprobe ac = 1
+  alter iprobe ac = 0
+  ac dec 20 10 10g
+  set voltplot = $curplot
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac dec 20 10 10g
+  let ipv = {$voltplot}.i(vprobe)
+  let vxv = {$voltplot}.v(vo)
+  let ipi = i(vprobe)
+  let vxi = v(vo)
+  let loop = 1/(1/(2*(ipv*vxi - vxv*ipi) + vxv + ipi) - 1)
+  let loopmag = mag(loop)
+  let loopph = cph(loop)*180/pi
+  let freq = real(frequency)
+  let npts = length(loopmag)
+
+  * worst margin over every crossing of unity
+  let k = 0
+  while k < npts - 1
+    let m0 = loopmag[k]
+    let m1 = loopmag[k+1]
+    if (m0 - 1)*(m1 - 1) <= 0
+      if m0 <> m1
+        let frac = ln(m0)/(ln(m0) - ln(m1))
+        let phx = loopph[k] + frac*(loopph[k+1] - loopph[k])
+        let fx = exp(ln(freq[k]) + frac*(ln(freq[k+1]) - ln(freq[k])))
+        let pmx = 180 + phx
+        if const.fc_all[$mode] = 0
+          let const.pm_all[$mode] = pmx
+          let const.fc_all[$mode] = fx
+        end
+        if pmx < const.pm_all[$mode]
+          let const.pm_all[$mode] = pmx
+          let const.fc_all[$mode] = fx
+        end
+      end
+    end
+    let k = k + 1
+  end
+  destroy $voltplot
+  destroy
+end
+
+setplot const
+let pm_readout_deg = pm_all[0]
+let pm_reset_deg = pm_all[1]
+if pm_all[2] < pm_reset_deg
+  let pm_reset_deg = pm_all[2]
+end
+if fc_all[0] = 0
+  echo "stability: no unity crossing of the readout loop gain"
+end
+if fc_all[1] = 0
+  echo "stability: no unity crossing of the reset loop gain with C_R"
+end
+if fc_all[2] = 0
+  echo "stability: no unity crossing of the reset loop gain without C_R"
+end
+let fc_all = fc_all/1e6
+let vo_op_readout_v = vo_all[0]
+let vo_op_reset_v = vo_all[1]
+let fc_readout_mhz = fc_all[0]
+let pm_reset_cr_deg = pm_all[1]
+let fc_reset_cr_mhz = fc_all[1]
+let pm_reset_nocr_deg = pm_all[2]
+let fc_reset_nocr_mhz = fc_all[2]
+echo "pm_readout_deg = $&pm_readout_deg"
+echo "pm_reset_deg = $&pm_reset_deg"
+echo "fc_readout_mhz = $&fc_readout_mhz"
+echo "pm_reset_cr_deg = $&pm_reset_cr_deg"
+echo "fc_reset_cr_mhz = $&fc_reset_cr_mhz"
+echo "pm_reset_nocr_deg = $&pm_reset_nocr_deg"
+echo "fc_reset_nocr_mhz = $&fc_reset_nocr_mhz"
+echo "vo_op_readout_v = $&vo_op_readout_v"
+echo "vo_op_reset_v = $&vo_op_reset_v"
+.endc
+.end

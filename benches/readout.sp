@@ -1,0 +1,27 @@
+LEPCA readout: dark flush, full-scale row, dark row, then both steps held 1 us longer
+.include circuits/lepca_bias.spice
+.include circuits/lepca_ota.spice
+.include circuits/lepca_core.spice
+.include circuits/lepca_cds.spice
+.include circuits/lepca_buffer.spice
+.include circuits/lepca_column.spice
+.include benches/lib/bench_pixel.spice
+.include benches/lib/bench_supplies.spice
+.include benches/lib/rows_readout.spice
+
+* DUT
+xpixel pd bl acc pwell vss bench_pixel
+xbitline bl vss bench_bitline
+xcolumn vdd vss bl vref ibias rst shr shs rd pre selr sels out lepca_column
+
+.tran 0.2n {t_stop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(xcolumn.vo) v(bl) v(pd) i(vdd)
+run
+wrdata readout.txt v(out) v(xcolumn.vo) v(bl) v(pd) i(vdd)
+.endc
+.end

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work against the specification, by reading and
+hand calculation. Each finding below changed the plan. A second set of cases (S1 to
+S3) was raised later against the same plan, again by reading only. The last column
+names the bench, test or run that covers each finding, and says plainly where that
+run comes with later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The photodiode falls to vref - 0.8 V. With the access switch's gate low and its
+       body at 0 V, the off switch conducts and its junction is forward-biased, so the
+       top codes leak away before transfer.
+     - serious
+     - Bench photodiode is a fixed 15 fF MIM capacitor. Pixel p-well and acc low level
+       at -0.5 V. The datasheet states these levels.
+     - linearity and readout at every corner. readout prints ``pd_droop_mv``, the
+       photodiode change between the end of light and acc rising in the full-scale row.
+   * - R2
+     - In the readout phases bl has no DC path, so ``.op`` rails the OTA and the
+       noise and loop gain would come from a saturated amplifier.
+     - serious
+     - Noise and stability decks put a noiseless resistor of at least 10 GOhm across
+       Cf and set vo with a DC current into bl.
+     - noise prints ``vo_op_*`` beside ``vo_tran_*``. ``make noise-doubling`` runs the
+       noise estimate with 20 GOhm and records the change (doc/runs).
+   * - R3
+     - With Cf and the reset switch inside lepca_core there is no wire to break the
+       loop on the extracted core.
+     - serious
+     - lepca_core has the port vfb, joined to vo in lepca_column.
+     - stability (probe between vo and vfb). On the extracted core when it is drawn.
+   * - R4
+     - Regular-Vt sampling gates leave a dead band near vo = 0.86 to 1.0 V at ss_cold.
+     - serious
+     - Transmission gates with R_on at most 5 kOhm over vo 0.52 to 1.35 V at ss_cold.
+     - benches/cds ``ron`` at ss_cold, linearity at ss_cold.
+   * - R5
+     - 76 dB of open-loop gain at a noise gain near 40 leaves 0.6% gain error that
+       sags at the top of the swing and bows the endpoint line.
+     - serious
+     - A_DC at least 86 dB over the vo span at every corner.
+     - linearity at every corner, the OTA gain sweep in benches/core.
+   * - R6
+     - With the MIM edge term Cf is 16% low at the low-capacitance corner, so vo
+       reaches 1.37 V at 1.62 V against a 1.32 V cascode ceiling.
+     - serious at that crossing
+     - vref 0.55 V, half-size dummy on the reset switch, output ceiling at least
+       1.35 V at 1.62 V, single-device follower source.
+     - readout and linearity at ss_cold. The crossing of slow devices with low
+       capacitance at 1.62 V runs outside CI and is not run yet.
+   * - R7
+     - A dark row read from power-up transfers about 45,000 e- and its access-switch
+       mismatch moves the offset by about 7 mV.
+     - serious
+     - Every transient bench starts with a dark flushing row.
+     - readout, dark and linearity (row lists in ``lepca/rows.py``).
+   * - R8
+     - The noise total took gamma n as 1 and left out the vref source.
+     - moderate
+     - 1.5 pF hold capacitors, gm1 at least 2.0 mS at ss_hot, low-gm current
+       sources, vref through 10 Ohm with 100 pF.
+     - noise prints every term at every corner.
+   * - R9
+     - After a full-scale flushing row vo starts near its final value, so settling is
+       never tested on a full step.
+     - moderate
+     - Rows dark, full scale, dark. ``settle_ns`` is the worse of the rising and the
+       falling step.
+     - readout.
+   * - R10
+     - With 0.15 pF of input capacitance the loop is slower than planned, and R_rst is
+       largest at ss_hot.
+     - moderate
+     - gm1 at least 2.0 mS at ss_hot, R_rst at most 600 Ohm at both slow corners.
+     - readout and stability at every corner.
+   * - S1
+     - During rd the off NMOS of the sampling gate sees Vgs = +0.02 V after a dark
+       row and leaks charge onto C_S. At ff and 85 C, which no locked corner covers,
+       this is signal-dependent and can bend the transfer curve by 0.25%.
+     - serious
+     - Hold droop limited at ff, 85 C at 1.62 V and 1.98 V as well as at ss_hot.
+     - see the lepca_cds notes and the project's own rows in signoff/lepca.toml.
+   * - S2
+     - settle_ns compared vo with its value when shs opens, so a slow amplifier whose
+       tail is still moving passes.
+     - moderate
+     - The readout bench adds a full-scale row and a dark row with acc and shs held
+       1 us longer. Each step settles against the value at the end of that hold.
+     - readout (``settle_rising_ns``, ``settle_falling_ns``), unit tests of
+       ``settle_time``.
+   * - S3
+     - shr rose 100 ns after rst, so during that time the OTA in unity gain drove only
+       the bitline. The reset phase margin was checked with C_R only.
+     - moderate
+     - shr rises together with rst at 0 ns. The stability bench checks reset with and
+       without C_R.
+     - stability (``pm_reset_deg`` is the worse case).

@@ -1,0 +1,1 @@
+"""LEPCA column charge amplifier: bench timing, measurements and model."""

@@ -1,0 +1,151 @@
+"""Measurements on ngspice output: waveform reading, settling, endpoint INL, CDS noise."""
+
+import math
+import pathlib
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+
+
+class MeasureError(RuntimeError):
+    """A measurement that cannot be made from the data given."""
+
+
+# WAVEFORM FILES
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    Returns the scale and a dict of the named columns.  Any missing file, column,
+    short row or non-numeric entry is an error.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    header = lines[0]
+    try:
+        float(header[0])
+        raise MeasureError(f"{path}: no vector names in the first line (set wr_vecnames)")
+    except ValueError:
+        pass
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} (have {', '.join(header)})")
+    try:
+        data = np.array([[float(v) for v in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows of unequal length")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    scale = data[:, 0]
+    if np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{path}: the scale is not monotonic")
+    return scale, {name: data[:, header.index(name)] for name in names}
+
+
+def value_at(time, values, instant):
+    """Linear interpolation at one instant, which must lie inside the record."""
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"instant {instant:g} s outside the record {time[0]:g}..{time[-1]:g} s")
+    return float(np.interp(instant, time, values))
+
+
+# SETTLING
+def settle_time(time, values, start, stop, band):
+    """Time from `start` until `values` stays within `band` of its value at `stop`.
+
+    The final value is the one at `stop`, so the record must run long enough past
+    the step for that value to be settled (the benches hold the phase 1 us longer).
+    """
+    if not start < stop:
+        raise MeasureError("settling window is empty")
+    if band <= 0:
+        raise MeasureError("settling band must be positive")
+    final = value_at(time, values, stop)
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], values[inside]
+    if len(t) < 2:
+        raise MeasureError("fewer than two points in the settling window")
+    outside = np.abs(v - final) > band
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(t) - 1:
+        return stop - start
+    # interpolate the band crossing between the last point outside and the next
+    edge = final + band * np.sign(v[last] - final)
+    t0, t1, v0, v1 = t[last], t[last + 1], v[last], v[last + 1]
+    crossing = t0 if v1 == v0 else t0 + (edge - v0) * (t1 - t0) / (v1 - v0)
+    return float(min(max(crossing, t0), t1) - start)
+
+
+# LINEARITY
+def endpoint_inl_pct(charge, output):
+    """Largest deviation from the line through the end points, in % of the span."""
+    x = np.asarray(charge, dtype=float)
+    y = np.asarray(output, dtype=float)
+    if len(x) != len(y) or len(x) < 3:
+        raise MeasureError("endpoint fit needs at least three points of equal count")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if x[-1] == x[0]:
+        raise MeasureError("endpoint fit needs two distinct charges")
+    span = y[-1] - y[0]
+    if span == 0:
+        raise MeasureError("output does not move over the charge range")
+    line = y[0] + (x - x[0]) * span / (x[-1] - x[0])
+    return float(np.max(np.abs(y - line)) / abs(span) * 100.0)
+
+
+# NOISE
+def integrate(frequency, density):
+    """Trapezoidal integral of a one-sided power density over frequency."""
+    f = np.asarray(frequency, dtype=float)
+    s = np.asarray(density, dtype=float)
+    if len(f) != len(s) or len(f) < 2:
+        raise MeasureError("noise spectrum needs at least two points of equal count")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("noise frequencies must rise")
+    if np.any(~np.isfinite(s)) or np.any(s < 0):
+        raise MeasureError("noise density must be finite and not negative")
+    return float(np.trapezoid(s, f))
+
+
+def cds_variance(frequency, density_first, density_second, delay):
+    """Variance of the difference of two samples `delay` apart.
+
+    Both samples see the same sources through their own bandwidths, so the cross
+    term is taken as sqrt(S1 S2) cos(2 pi f delay): white noise adds and 1/f noise
+    largely cancels.
+    """
+    f = np.asarray(frequency, dtype=float)
+    s1 = np.asarray(density_first, dtype=float)
+    s2 = np.asarray(density_second, dtype=float)
+    if not (len(f) == len(s1) == len(s2)):
+        raise MeasureError("both spectra need the frequencies of the scale")
+    if delay < 0:
+        raise MeasureError("the delay between samples must not be negative")
+    for s in (s1, s2):
+        if np.any(~np.isfinite(s)) or np.any(s < 0):
+            raise MeasureError("noise density must be finite and not negative")
+    combined = s1 + s2 - 2.0 * np.sqrt(s1 * s2) * np.cos(2.0 * math.pi * f * delay)
+    return integrate(f, np.maximum(combined, 0.0))
+
+
+def electrons(variance_v2, volts_per_electron):
+    """Rms electrons of a voltage variance at a node of the given conversion gain."""
+    if volts_per_electron <= 0:
+        raise MeasureError("conversion gain must be positive")
+    if variance_v2 < 0:
+        raise MeasureError("variance must not be negative")
+    return math.sqrt(variance_v2) / volts_per_electron
+
+
+def root_sum_square(values):
+    return math.sqrt(sum(v * v for v in values))
