@@ -15,14 +15,15 @@ check-rows:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the open items are printed whatever the verdict
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG); status=$$?; \
+	echo "--- open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 pending:
-	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-test: check-rows unit signoff pending
+test: check-rows unit signoff
 
 # typical readout of the whole column, with its figures
 readout:

@@ -1,36 +1,51 @@
 .subckt lepca_ota vdd vss inp inn out vbn vbnc vbp vbpc
 
 * TAIL
-Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1280 l=2 nf=160 ad=185.6 as=187.92 pd=1326.4 ps=1342.98
+* The tail gate sits behind 55 kOhm so that vo, which couples into vbp through the output load,
+* does not modulate the tail current during a step.
+Xrtail vbp vbpt vss sky130_fd_pr__res_high_po w=0.35 l=54
+* 80 units, 400 uA
+Xtail tail vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1280 l=2 nf=160 ad=185.6 as=187.92 pd=1326.4 ps=1342.98
 
 * INPUT PAIR
+* gm1 2.0 mS at ss_hot after the fold-node loss, wells tied to the tail
 Xinn foldl inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 Xinp foldr inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 
 * SINKS
+* 24 NMOS units, 240 uA, long and deep in saturation for low noise
 Xsinkl foldl vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 Xsinkr foldr vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 
 * NMOS CASCODES
+* weak inversion at 40 uA, short for a fold-node pole near 1 GHz
 Xncasl mirror vbnc foldl vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 Xncasr out1 vbnc foldr vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * PMOS MIRROR
+* small and strongly inverted, low gm for noise and little gate load on the mirror node
 Xmirl topl mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmirr topr mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* wide for a small Vdsat, so out1 may rise toward the mirror sources
 Xpcasl mirror vbpc topl vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 Xpcasr out1 vbpc topr vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * OUTPUT STAGE
+* 40 units, 200 uA, the only device between vo and vdd so that vo reaches 1.35 V at 1.62 V
 Xload out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=80 ad=92.8 as=95.12 pd=663.2 ps=679.78
+* cascode for the output gain, about 0.3 V left across the driver
 Xdrvc out vbn drvd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+* short and narrow, little load on out1 for the reset-phase margin
 Xdrv drvd out1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * COMPENSATION
+* 1.85 pF, bottom plate on out
 Xcc comp out sky130_fd_pr__cap_mim_m3_1 w=30.26 l=30.26
-Xrz comp out1 sky130_fd_pr__res_generic_po w=1 l=15
+* about 770 Ohm, zero placed for the reset load with C_R
+Xrz comp out1 sky130_fd_pr__res_generic_po w=1 l=16
 
 * WIRE LOADS
+* Estimated wire loads until the block is drawn.
 cw_tail tail vss 20f
 cw_foldl foldl vss 10f
 cw_foldr foldr vss 10f

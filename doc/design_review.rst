@@ -43,7 +43,7 @@ run comes with later work.
      - Regular-Vt sampling gates leave a dead band near vo = 0.86 to 1.0 V at ss_cold.
      - serious
      - Transmission gates with R_on at most 5 kOhm over vo 0.52 to 1.35 V at ss_cold.
-     - benches/cds ``ron`` at ss_cold, linearity at ss_cold.
+     - project row ``gate_ron`` (benches/cds ron at ss_cold), linearity at ss_cold.
    * - R5
      - 76 dB of open-loop gain at a noise gain near 40 leaves 0.6% gain error that
        sags at the top of the swing and bows the endpoint line.
@@ -89,7 +89,9 @@ run comes with later work.
        this is signal-dependent and can bend the transfer curve by 0.25%.
      - serious
      - Hold droop limited at ff, 85 C at 1.62 V and 1.98 V as well as at ss_hot.
-     - see the lepca_cds notes and the project's own rows in signoff/lepca.toml.
+     - project rows ``hold_droop`` (benches/cds droop, at 85 C and both supply
+       limits, slow and fast devices) and ``inl_fast_hot`` (linearity at fast devices,
+       85 C, both supply limits) in signoff/lepca.toml.
    * - S2
      - settle_ns compared vo with its value when shs opens, so a slow amplifier whose
        tail is still moving passes.

@@ -83,8 +83,9 @@ def run_ngspice(folder, deck):
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{deck.name}: ngspice timed out") from None
     log.write_text(result.stdout + result.stderr)
-    text = (result.stdout + result.stderr).lower()
-    if result.returncode != 0 or "error" in text.replace("errors: 0", ""):
+    failed = [line for line in (result.stdout + result.stderr).lower().splitlines()
+              if line.strip().startswith("error") or "aborted" in line or "fatal" in line]
+    if result.returncode != 0 or failed:
         raise MeasureError(f"{deck.name}: ngspice failed, see {log.name}")
     return log
 

@@ -22,25 +22,23 @@ vpwell pwell 0 -0.5
 vaccsrc accsrc 0 {vdd}
 raccsrc accsrc acc 1k
 
-* HOLD CAPACITORS BEHIND TRANSMISSION GATES
-xtgrn vo shrn holdr 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtgrp vo shrp holdr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcr holdr 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xtgsn vo shsn holds 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtgsp vo shsp holds vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcs holds 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* SAMPLE-AND-HOLD
+* The real lepca_cds loads vo, with its gates and hold capacitors. sfg is held at vss.
+.include circuits/lepca_cds.spice
+xcds vdd 0 vo vref shr shs rd pre selr sels sfg lepca_cds
+cw_vo vo 0 15f
 
 * PHASE LEVELS
 vrstsrc rstsrc 0 0
 rrstsrc rstsrc rst 1k
-vshrnsrc shrnsrc 0 0
-rshrnsrc shrnsrc shrn 1k
-vshrpsrc shrpsrc 0 {vdd}
-rshrpsrc shrpsrc shrp 1k
-vshsnsrc shsnsrc 0 {vdd}
-rshsnsrc shsnsrc shsn 1k
-vshspsrc shspsrc 0 0
-rshspsrc shspsrc shsp 1k
+vshrsrc shrsrc 0 0
+rshrsrc shrsrc shr 1k
+vshssrc shssrc 0 {vdd}
+rshssrc shssrc shs 1k
+vrd rd 0 0
+vpre pre 0 {vdd}
+vselr selr 0 0
+vsels sels 0 0
 
 * READOUT DC PATH
 * The off reset switch leaves bl floating, so 10 GOhm across it and a DC-only servo current
@@ -62,33 +60,33 @@ let supply = op1.supply
 let pm_all = vector(3)*0 - 999
 let fc_all = vector(3)*0
 let vo_all = vector(3)*0
+let bl_dc_pa = 0
 
+* mode 0 readout (rst low, acc and shs on), 1 reset with C_R (rst and shr on), 2 reset without C_R
 foreach mode 0 1 2
   if $mode = 0
     alter vrstsrc dc = 0
     alter vaccsrc dc = $&supply
     alter vservo dc = 1e-7
-    alter vshrnsrc dc = 0
-    alter vshrpsrc dc = $&supply
-    alter vshsnsrc dc = $&supply
-    alter vshspsrc dc = 0
+    alter vshrsrc dc = 0
+    alter vshssrc dc = $&supply
   end
   if $mode = 1
     alter vrstsrc dc = $&supply
     alter vaccsrc dc = -0.5
     alter vservo dc = 0
-    alter vshrnsrc dc = $&supply
-    alter vshrpsrc dc = 0
-    alter vshsnsrc dc = 0
-    alter vshspsrc dc = $&supply
+    alter vshrsrc dc = $&supply
+    alter vshssrc dc = 0
   end
   if $mode = 2
-    alter vshrnsrc dc = 0
-    alter vshrpsrc dc = $&supply
+    alter vshrsrc dc = 0
   end
 
   op
   let const.vo_all[$mode] = v(vo)
+  if $mode = 0
+    let const.bl_dc_pa = v(servogain)*(v(votarget) - v(vofilt))*1e12
+  end
 
   alter vprobe ac = 1
   alter iprobe ac = 0
@@ -107,7 +105,7 @@ foreach mode 0 1 2
   let freq = real(frequency)
   let npts = length(loopmag)
 
-  * worst margin over every crossing of unity
+  * worst margin over every crossing of unity, -999 if there is none
   let k = 0
   while k < npts - 1
     let m0 = loopmag[k]
@@ -166,5 +164,6 @@ echo "pm_reset_nocr_deg = $&pm_reset_nocr_deg"
 echo "fc_reset_nocr_mhz = $&fc_reset_nocr_mhz"
 echo "vo_op_readout_v = $&vo_op_readout_v"
 echo "vo_op_reset_v = $&vo_op_reset_v"
+echo "bl_dc_pa = $&bl_dc_pa"
 .endc
 .end

@@ -1,0 +1,80 @@
+import numpy as np
+import pytest
+
+from lepca import rows
+from lepca.rows import Row
+
+
+def as_numbers(points, vdd=1.8):
+    return [(t, vdd if v == "{vdd}" else float(v)) for t, v in points]
+
+
+def level_at(points, t_ns, vdd=1.8):
+    times, values = zip(*as_numbers(points, vdd))
+    return float(np.interp(t_ns, times, values))
+
+
+def test_reset_and_reset_sample_start_high():
+    points = rows.phase_points([Row(0), Row(0)], "rst")
+    assert level_at(points, 0.0) == 1.8
+    assert level_at(points, 399.0) == 1.8
+    assert level_at(points, 402.0) == 0.0
+    assert level_at(points, 3200.0) == 1.8
+    shr = rows.phase_points([Row(0)], "shr")
+    assert level_at(shr, 0.0) == 1.8 and level_at(shr, 690.0) == 1.8 and level_at(shr, 710.0) == 0.0
+
+
+def test_acc_swings_from_minus_half_volt():
+    points = rows.phase_points([Row(0)], "acc", low=str(rows.ACC_LOW))
+    assert level_at(points, 100.0) == pytest.approx(-0.5)
+    assert level_at(points, 1000.0) == 1.8
+
+
+def test_signal_sample_closes_before_acc_opens():
+    row = Row(0)
+    assert row.intervals("shs")[0][1] < row.intervals("acc")[0][1]
+    assert row.intervals("shr")[0][1] < row.intervals("acc")[0][0]
+
+
+def test_extended_row_holds_acc_and_shs_and_shifts_the_rest():
+    normal, extended = Row(0), Row(0, True)
+    assert extended.intervals("shs")[0][1] - normal.intervals("shs")[0][1] == rows.EXTENSION_NS
+    assert extended.intervals("acc")[0][1] - normal.intervals("acc")[0][1] == rows.EXTENSION_NS
+    assert extended.intervals("rst") == normal.intervals("rst")
+    assert extended.intervals("selr")[0][0] - normal.intervals("selr")[0][0] == rows.EXTENSION_NS
+    assert extended.length_ns() == rows.ROW_NS + rows.EXTENSION_NS
+
+
+def test_read_times_follow_row_lengths():
+    reads = rows.read_times([Row(0), Row(0, True), Row(0)])
+    assert reads[0] == (2040.0, 2790.0)
+    assert reads[1] == (3000.0 + 3040.0, 3000.0 + 3790.0)
+    assert reads[2] == (7000.0 + 2040.0, 7000.0 + 2790.0)
+
+
+def test_photocurrent_carries_each_row_charge():
+    bench_rows = [Row(0), Row(75000), Row(30000)]
+    times, values = zip(*[(t * 1e-9, float(v)) for t, v in rows.photo_points(bench_rows)])
+    starts, _ = rows.row_starts(bench_rows)
+    for start, row in zip(starts, bench_rows):
+        inside = [(t, v) for t, v in zip(times, values)
+                  if start * 1e-9 <= t <= (start + row.length_ns()) * 1e-9]
+        t, v = zip(*inside)
+        charge = np.trapezoid(v, t) / rows.ELECTRON
+        assert charge == pytest.approx(row.charge_e, rel=2e-3, abs=1.0)
+
+
+def test_generated_sources_are_current():
+    import pathlib
+    assert rows.main([str(pathlib.Path(__file__).parent.parent / "benches" / "lib"), "--check"]) == 0
+
+
+def test_check_reports_a_stale_file(tmp_path):
+    rows.main([str(tmp_path)])
+    (tmp_path / "rows_dark.spice").write_text("* edited\n")
+    assert rows.main([str(tmp_path), "--check"]) == 1
+
+
+def test_unknown_phase_is_an_error():
+    with pytest.raises(KeyError):
+        rows.phase_points([Row(0)], "rstb")
