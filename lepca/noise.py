@@ -19,7 +19,6 @@ from lepca.measure import MeasureError, ELECTRON
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SAMPLE_DELAY = 500e-9            # reset sample at 700 ns, signal sample at 1200 ns
-SIGNAL_SWING = 0.3               # vo above vref in the signal-phase bias point
 DC_RESISTANCE = 10e9             # DC path across Cf for the readout phases
 SWEEP = "dec 20 1 10g"
 TIMEOUT_S = 1200
@@ -115,6 +114,14 @@ def noise_block(node, tag, reference="vnoise_ref"):
             f"echo \"{tag}_total = $&onoise_total\"\n")
 
 
+def capacitance_probe(name, node, frequency):
+    """AC lines giving the capacitance that a unit AC current sees at a node."""
+    return (f"ac lin 1 {frequency:g} {frequency:g}\n"
+            f"let {name} = 1/(2*pi*{frequency:g}*abs(v({node})))\n"
+            f"echo \"{name} = $&{name}\"\n"
+            "setplot op1\n")
+
+
 CONTROL = """
 .control
 set wr_singlescale
@@ -130,7 +137,6 @@ quit
 def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    dc_current = SIGNAL_SWING / dc_resistance
     figures = {}
 
     # TRANSIENT REFERENCE
@@ -159,33 +165,30 @@ wrdata check.txt v(out) v(vo)
     chain_gain = out_step / (vo_signal - vo_reset)
     figures.update(vo_tran_reset_v=vo_reset, vo_tran_signal_v=vo_signal, chain_gain=chain_gain)
 
+    # the DC current puts vo as far above the reset level as the transient has it
+    dc_current = (vo_signal - vo_reset) / dc_resistance
     dc_path = f"rdc bl vo {dc_resistance:g} noisy=0\n"
+
+    def sample(name, state, source, probe, node):
+        deck = write_deck(folder, name, levels(state) + "\n" + dc_path + source + "\n"
+                          + CONTROL.format(body=probe + noise_block(node, "hold_" + name)),
+                          header, netlist)
+        log = run_ngspice(folder, deck)
+        return log, read_value(log, "vo_op"), read_spectrum(folder / f"hold_{name}.txt")
 
     # RESET SAMPLE
     # rst has opened and C_R tracks vo; the photodiode capacitance is taken here too
-    deck = write_deck(folder, "reset_sample", levels("reset_sample") + "\n" + dc_path
-                      + "ipd pd vss dc 0 ac 1\n" + CONTROL.format(body=(
-                          "ac lin 1 1meg 1meg\n"
-                          "let cpd = 1/(2*pi*1e6*abs(v(pd)))\necho \"cpd = $&cpd\"\n"
-                          "setplot op1\n" + noise_block(HOLD_RESET, "hold_reset"))),
-                      header, netlist)
-    log = run_ngspice(folder, deck)
-    figures["vo_op_reset_v"] = read_value(log, "vo_op")
+    log, figures["vo_op_reset_v"], (f_reset, s_reset) = sample(
+        "reset", "reset_sample", "ipd pd vss dc 0 ac 1", capacitance_probe("cpd", "pd", 1e6),
+        HOLD_RESET)
     cpd = read_value(log, "cpd")
-    f_reset, s_reset = read_spectrum(folder / "hold_reset.txt")
 
     # SIGNAL SAMPLE
-    # acc and shs on, vo held near mid-span by a DC current through the DC path
-    deck = write_deck(folder, "signal_sample", levels("signal_sample") + "\n" + dc_path
-                      + f"ibl bl vss dc {dc_current:g} ac 1\n" + CONTROL.format(body=(
-                          "ac lin 1 1k 1k\n"
-                          "let cf = 1/(2*pi*1e3*abs(v(vo)))\necho \"cf = $&cf\"\n"
-                          "setplot op1\n" + noise_block(HOLD_SIGNAL, "hold_signal"))),
-                      header, netlist)
-    log = run_ngspice(folder, deck)
-    figures["vo_op_signal_v"] = read_value(log, "vo_op")
+    # acc and shs on, vo held at the half-scale level by a DC current through the DC path
+    log, figures["vo_op_signal_v"], (f_signal, s_signal) = sample(
+        "signal", "signal_sample", f"ibl bl vss dc {dc_current:g} ac 1",
+        capacitance_probe("cf", "vo", 1e3), HOLD_SIGNAL)
     cf = read_value(log, "cf")
-    f_signal, s_signal = read_spectrum(folder / "hold_signal.txt")
 
     # CHARGE LEFT ON THE PHOTODIODE
     # the same bias point, one noise analysis a deck so that the plots stay apart
