@@ -14,6 +14,12 @@ xpixel pd bl acc pwell vss bench_pixel
 xbitline bl vss bench_bitline
 xcolumn vdd vss bl vref ibias rst shr shs rd pre selr sels out lepca_column
 
+* The photodiode starts at the reset level, as after the previous frame, so the
+* flushing row is a dark row and not an over-range one from the power-up level.
+.ic v(pd)=0.55
+
+* Held levels are compared to a fraction of a millivolt, so the tolerances are tight.
+.option reltol=1e-5 vntol=1e-7 abstol=1e-14
 .tran 0.2n {t_stop}
 
 .control

@@ -1,11 +1,10 @@
 .subckt lepca_ota vdd vss inp inn out vbn vbnc vbp vbpc
 
 * TAIL
-* The tail gate sits behind 55 kOhm so that vo, which couples into vbp through the output load,
-* does not modulate the tail current during a step.
-Xrtail vbp vbpt vss sky130_fd_pr__res_high_po w=0.35 l=54
+* The gate sits on vbp directly. An RC filter here recovers over about a microsecond after each
+* step, and the input pair's gate capacitance turns that drift into charge on Cf.
 * 80 units, 400 uA
-Xtail tail vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1280 l=2 nf=160 ad=185.6 as=187.92 pd=1326.4 ps=1342.98
+Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1280 l=2 nf=160 ad=185.6 as=187.92 pd=1326.4 ps=1342.98
 
 * INPUT PAIR
 * gm1 2.0 mS at ss_hot after the fold-node loss, wells tied to the tail
@@ -30,9 +29,17 @@ Xmirr topr mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=
 Xpcasl mirror vbpc topl vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 Xpcasr out1 vbpc topr vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
+* OUTPUT LOAD BIAS
+* The output load has its own diode, because its drain-gate capacitance would kick vbp by
+* the whole vo step and the tail would follow vbp for a few hundred nanoseconds.
+* one NMOS unit, 10 uA
+Xlsrc vbpo vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two units, so the load below is a copy at twenty times the current
+Xldio vbpo vbpo vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
 * OUTPUT STAGE
 * 40 units, 200 uA, the only device between vo and vdd so that vo reaches 1.35 V at 1.62 V
-Xload out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=80 ad=92.8 as=95.12 pd=663.2 ps=679.78
+Xload out vbpo vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=80 ad=92.8 as=95.12 pd=663.2 ps=679.78
 * cascode for the output gain, about 0.3 V left across the driver
 Xdrvc out vbn drvd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 * short and narrow, little load on out1 for the reset-phase margin
@@ -50,6 +57,7 @@ cw_tail tail vss 20f
 cw_foldl foldl vss 10f
 cw_foldr foldr vss 10f
 cw_mirror mirror vss 5f
+cw_vbpo vbpo vss 5f
 cw_out1 out1 vss 10f
 cw_drvd drvd vss 3f
 cw_out out vss 10f

@@ -18,7 +18,7 @@ from lepca import measure, rows
 from lepca.measure import MeasureError, ELECTRON
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SAMPLE_DELAY = 500e-9            # reset sample at 700 ns, signal sample at 1200 ns
+SAMPLE_DELAY = (rows.SHS_FALL_NS - rows.RESET_SAMPLE_NS) * 1e-9
 DC_RESISTANCE = 10e9             # DC path across Cf for the readout phases
 SWEEP = "dec 20 1 10g"
 TIMEOUT_S = 1200
@@ -51,7 +51,8 @@ rnoise_ref noise_ref 0 1k noisy=0
 STATES = {
     "reset": dict(rst=1, shr=1, shs=0, rd=0, pre=1, selr=0, sels=0, acc=0),
     "reset_sample": dict(rst=0, shr=1, shs=0, rd=0, pre=1, selr=0, sels=0, acc=0),
-    "signal_sample": dict(rst=0, shr=0, shs=1, rd=0, pre=1, selr=0, sels=0, acc=1),
+    "signal_sample": dict(rst=0, shr=0, shs=1, rd=0, pre=1, selr=0, sels=0, acc=0),
+    "transfer": dict(rst=0, shr=0, shs=1, rd=0, pre=1, selr=0, sels=0, acc=1),
     "read": dict(rst=1, shr=0, shs=0, rd=1, pre=0, selr=1, sels=0, acc=0),
 }
 
@@ -155,8 +156,8 @@ wrdata check.txt v(out) v(vo)
     run_ngspice(folder, tran)
     time, wave = measure.read_wrdata(folder / "check.txt", ["v(out)", "v(vo)"])
     start = rows.row_starts(check_rows)[0][1]
-    vo_reset = measure.value_at(time, wave["v(vo)"], (start + 700) * 1e-9)
-    vo_signal = measure.value_at(time, wave["v(vo)"], (start + 1200) * 1e-9)
+    vo_reset = measure.value_at(time, wave["v(vo)"], (start + rows.RESET_SAMPLE_NS) * 1e-9)
+    vo_signal = measure.value_at(time, wave["v(vo)"], (start + rows.SHS_FALL_NS) * 1e-9)
     reset_read, signal_read = rows.read_times(check_rows)[1]
     out_step = (measure.value_at(time, wave["v(out)"], signal_read * 1e-9)
                 - measure.value_at(time, wave["v(out)"], reset_read * 1e-9))
@@ -184,15 +185,15 @@ wrdata check.txt v(out) v(vo)
     cpd = read_value(log, "cpd")
 
     # SIGNAL SAMPLE
-    # acc and shs on, vo held at the half-scale level by a DC current through the DC path
+    # acc has fallen and C_S tracks vo, held at the half-scale level by a DC current
     log, figures["vo_op_signal_v"], (f_signal, s_signal) = sample(
         "signal", "signal_sample", f"ibl bl vss dc {dc_current:g} ac 1",
         capacitance_probe("cf", "vo", 1e3), HOLD_SIGNAL)
     cf = read_value(log, "cf")
 
     # CHARGE LEFT ON THE PHOTODIODE
-    # the same bias point, one noise analysis a deck so that the plots stay apart
-    deck = write_deck(folder, "photodiode", levels("signal_sample") + "\n" + dc_path
+    # acc still on at the end of transfer; what is frozen when it opens is the next frame's
+    deck = write_deck(folder, "photodiode", levels("transfer") + "\n" + dc_path
                       + f"ibl bl vss dc {dc_current:g}\n"
                       + CONTROL.format(body=noise_block("pd", "photodiode")), header, netlist)
     run_ngspice(folder, deck)

@@ -25,16 +25,27 @@ def _reads(time, out, bench_rows):
 
 def readout(folder, vdd):
     bench_rows = rows.BENCH_ROWS["readout"]
-    time, wave = measure.read_wrdata(folder / "readout.txt", ["v(out)", "v(xcolumn.vo)", "i(vdd)"])
+    time, wave = measure.read_wrdata(folder / "readout.txt",
+                                     ["v(out)", "v(xcolumn.vo)", "v(pd)", "i(vdd)"])
+    vo = wave["v(xcolumn.vo)"]
     cds = _reads(time, wave["v(out)"], bench_rows)
     starts, _ = rows.row_starts(bench_rows)
-    windows = rows.settle_windows(bench_rows)
+    windows = [[t * 1e-9 for t in window] for window in rows.settle_windows(bench_rows)]
 
-    # rising step: dark row then full scale held long; falling: full scale then dark held long
-    rising = measure.settle_time(time, wave["v(xcolumn.vo)"], windows[3][0] * 1e-9,
-                                 windows[3][1] * 1e-9, SETTLE_BAND_V)
-    falling = measure.settle_time(time, wave["v(xcolumn.vo)"], windows[4][0] * 1e-9,
-                                  windows[4][1] * 1e-9, SETTLE_BAND_V)
+    # main step: rows 3 (dark to full scale) and 4 (full scale to dark) hold acc 1 us
+    # longer, so each settles against its value just before acc falls
+    rising = measure.settle_time(time, vo, windows[3][0], windows[3][1] - 1e-9, SETTLE_BAND_V)
+    falling = measure.settle_time(time, vo, windows[4][0], windows[4][1] - 1e-9, SETTLE_BAND_V)
+
+    # kick of acc falling, against the value 2 us later when the long shs opens
+    kick = max(measure.settle_time(time, vo, windows[row][1], windows[row][2], SETTLE_BAND_V)
+               for row in (3, 4))
+
+    # what each normal row's sample misses: rows 1 and 3 follow a dark row, rows 2 and 4 a
+    # full-scale row, and only 3 and 4 have time to settle
+    sample_error = max(abs(measure.value_at(time, vo, windows[normal][2])
+                           - measure.value_at(time, vo, windows[long][2]))
+                       for normal, long in ((1, 3), (2, 4)))
 
     # power over the full-scale row of normal length
     first, last = starts[1] * 1e-9, starts[2] * 1e-9
@@ -42,17 +53,24 @@ def readout(folder, vdd):
     supply = -np.trapezoid(wave["i(vdd)"][inside], time[inside]) / (last - first)
     power = vdd * supply + vdd * IBIAS
 
-    vo = wave["v(xcolumn.vo)"]
+    # full-scale photodiode between the end of light and acc rising, where leakage shows
+    light_end = (starts[1] + rows.PHOTO_NS[1] + 2 * rows.EDGE_NS) * 1e-9
+    pd_droop = (measure.value_at(time, wave["v(pd)"], windows[1][0] - 1e-9)
+                - measure.value_at(time, wave["v(pd)"], light_end))
+
     return [
         ("cds_fs_v", cds[1]),
         ("cds_dark_v", cds[2]),
         ("settle_ns", max(rising, falling) * 1e9),
         ("settle_rising_ns", rising * 1e9),
         ("settle_falling_ns", falling * 1e9),
+        ("settle_acc_fall_ns", kick * 1e9),
+        ("sample_error_mv", sample_error * 1e3),
+        ("pd_droop_mv", pd_droop * 1e3),
         ("power_mw", power * 1e3),
         ("supply_ua", supply * 1e6),
-        ("vo_reset_sample_v", measure.value_at(time, vo, (starts[1] + 700) * 1e-9)),
-        ("vo_signal_sample_v", measure.value_at(time, vo, (starts[1] + 1200) * 1e-9)),
+        ("vo_reset_sample_v", measure.value_at(time, vo, (starts[1] + rows.RESET_SAMPLE_NS) * 1e-9)),
+        ("vo_signal_sample_v", measure.value_at(time, vo, windows[1][2])),
     ]
 
 

@@ -9,48 +9,58 @@ ELECTRON = 1.602176634e-19
 FULL_SCALE_E = 75000
 EDGE_NS = 1.0
 ROW_NS = 3000.0
-EXTENSION_NS = 1000.0
 
 # PHASE TABLE
 # Times in ns from the start of a row, high intervals of each phase.  shr rises
-# together with rst so that C_R loads the OTA for the whole reset phase.
+# together with rst so that C_R loads the OTA for the whole reset phase.  The signal
+# sample is taken 200 ns after acc falls, so the access switch's channel charge has
+# left Cf and its threshold mismatch stays out of the difference.
 PHASES = {
     "rst": [(0, 400)],
     "shr": [(0, 700)],
-    "acc": [(750, 1250)],
-    "shs": [(750, 1200)],
-    "rd": [(1300, 2900)],
-    "pre": [(1350, 1400), (2100, 2150)],
-    "selr": [(1450, 2050)],
-    "sels": [(2200, 2800)],
+    "acc": [(750, 1150)],
+    "shs": [(750, 1350)],
+    "rd": [(1400, 2950)],
+    "pre": [(1450, 1500), (2150, 2200)],
+    "selr": [(1550, 2100)],
+    "sels": [(2250, 2850)],
 }
-READ_RESET_NS = 2040.0
-READ_SIGNAL_NS = 2790.0
+READ_RESET_NS = 2090.0
+READ_SIGNAL_NS = 2840.0
+RESET_SAMPLE_NS = 700.0
 ACC_RISE_NS = 750.0
-SHS_FALL_NS = 1200.0
+ACC_FALL_NS = 1150.0
+SHS_FALL_NS = 1350.0
 PHOTO_NS = (100.0, 700.0)
 ACC_LOW = -0.5
+
+# An extended row holds acc 1 us longer and shs 2 us longer, so both the main step
+# and the kick of acc falling end on a settled value.
+ACC_EXTENSION_NS = 1000.0
+SHS_EXTENSION_NS = 2000.0
 
 
 @dataclass(frozen=True)
 class Row:
     charge_e: float = 0.0
-    extended: bool = False   # acc and shs held 1 us longer, later phases shifted
+    extended: bool = False
 
     def length_ns(self):
-        return ROW_NS + (EXTENSION_NS if self.extended else 0.0)
+        return ROW_NS + (SHS_EXTENSION_NS if self.extended else 0.0)
 
     def shift(self, t_ns):
-        """Time of a row event, moved when the row is extended."""
+        """Time of a row event after the signal sample, moved when the row is extended."""
         if self.extended and t_ns > SHS_FALL_NS - 1.0:
-            return t_ns + EXTENSION_NS
+            return t_ns + SHS_EXTENSION_NS
         return t_ns
 
     def intervals(self, phase):
         out = []
         for start, stop in PHASES[phase]:
-            if self.extended and phase in ("acc", "shs"):
-                out.append((start, stop + EXTENSION_NS))
+            if self.extended and phase == "acc":
+                out.append((start, stop + ACC_EXTENSION_NS))
+            elif self.extended and phase == "shs":
+                out.append((start, stop + SHS_EXTENSION_NS))
             else:
                 out.append((self.shift(start), self.shift(stop)))
         return out
@@ -72,9 +82,10 @@ def read_times(rows):
 
 
 def settle_windows(rows):
-    """(acc rise, shs fall) in ns for every row, the span where vo settles."""
+    """(acc rise, acc fall, shs fall) in ns for every row."""
     starts, _ = row_starts(rows)
-    return [(s + ACC_RISE_NS, s + r.intervals("shs")[0][1]) for s, r in zip(starts, rows)]
+    return [(s + ACC_RISE_NS, s + r.intervals("acc")[0][1], s + r.intervals("shs")[0][1])
+            for s, r in zip(starts, rows)]
 
 
 def _pwl(points):
@@ -127,8 +138,6 @@ def deck_sources(rows, name):
     lines.append(f"iphoto pd vss pwl({_pwl(photo_points(rows))})")
     for index, (reset, signal) in enumerate(read_times(rows)):
         lines.append(f".param t_read_reset{index}={reset:g}n t_read_signal{index}={signal:g}n")
-    for index, (rise, fall) in enumerate(settle_windows(rows)):
-        lines.append(f".param t_acc{index}={rise:g}n t_shs{index}={fall:g}n")
     starts, _ = row_starts(rows)
     for index, (start, row) in enumerate(zip(starts, rows)):
         lines.append(f".param t_row{index}={start:g}n t_row_end{index}={start + row.length_ns():g}n")

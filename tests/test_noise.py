@@ -41,7 +41,8 @@ def test_read_spectrum_of_a_failed_run_fails(tmp_path):
 
 def test_phase_levels_of_the_signal_sample():
     text = noise.levels("signal_sample")
-    assert "vacc acc 0 {vdd}" in text
+    assert "vacc acc 0 -0.5" in text
+    assert "vacc acc 0 {vdd}" in noise.levels("transfer")
     assert "vrst rst 0 0" in text
     assert "vshs shs 0 {vdd}" in text
     assert "vshr shr 0 0" in text

@@ -30,26 +30,27 @@ def test_acc_swings_from_minus_half_volt():
     assert level_at(points, 1000.0) == 1.8
 
 
-def test_signal_sample_closes_before_acc_opens():
+def test_samples_bracket_the_transfer():
     row = Row(0)
-    assert row.intervals("shs")[0][1] < row.intervals("acc")[0][1]
     assert row.intervals("shr")[0][1] < row.intervals("acc")[0][0]
+    assert row.intervals("shs")[0][1] - row.intervals("acc")[0][1] == 200.0
+    assert row.intervals("rd")[0][0] > row.intervals("shs")[0][1]
 
 
 def test_extended_row_holds_acc_and_shs_and_shifts_the_rest():
     normal, extended = Row(0), Row(0, True)
-    assert extended.intervals("shs")[0][1] - normal.intervals("shs")[0][1] == rows.EXTENSION_NS
-    assert extended.intervals("acc")[0][1] - normal.intervals("acc")[0][1] == rows.EXTENSION_NS
+    assert extended.intervals("acc")[0][1] - normal.intervals("acc")[0][1] == 1000.0
+    assert extended.intervals("shs")[0][1] - normal.intervals("shs")[0][1] == 2000.0
     assert extended.intervals("rst") == normal.intervals("rst")
-    assert extended.intervals("selr")[0][0] - normal.intervals("selr")[0][0] == rows.EXTENSION_NS
-    assert extended.length_ns() == rows.ROW_NS + rows.EXTENSION_NS
+    assert extended.intervals("selr")[0][0] - normal.intervals("selr")[0][0] == 2000.0
+    assert extended.length_ns() == 5000.0
 
 
 def test_read_times_follow_row_lengths():
     reads = rows.read_times([Row(0), Row(0, True), Row(0)])
-    assert reads[0] == (2040.0, 2790.0)
-    assert reads[1] == (3000.0 + 3040.0, 3000.0 + 3790.0)
-    assert reads[2] == (7000.0 + 2040.0, 7000.0 + 2790.0)
+    assert reads[0] == (2090.0, 2840.0)
+    assert reads[1] == (3000.0 + 4090.0, 3000.0 + 4840.0)
+    assert reads[2] == (8000.0 + 2090.0, 8000.0 + 2840.0)
 
 
 def test_photocurrent_carries_each_row_charge():
