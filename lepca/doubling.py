@@ -39,10 +39,15 @@ def main(argv=None):
         return 1
     change = abs(doubled - normal) / normal * 100.0
     verdict = "met" if change < LIMIT_PCT else "missed"
-    text = (f"| corner | 10 GOhm (e-) | 20 GOhm (e-) | change (%) | below {LIMIT_PCT:g}% |\n"
-            f"|---|---|---|---|---|\n"
-            f"| {args.corner} | {normal:.2f} | {doubled:.2f} | {change:.2f} | {verdict} |\n")
+    text = f"| {args.corner} | {normal:.2f} | {doubled:.2f} | {change:.2f} | {verdict} |\n"
     args.record.parent.mkdir(parents=True, exist_ok=True)
+    if not args.record.is_file():
+        args.record.write_text(
+            "# Noise estimate against the DC path across Cf\n\n"
+            "Written by `make noise-doubling` (lepca/doubling.py), which runs the noise bench\n"
+            "with the 10 GOhm DC path and with 20 GOhm, on the schematic.\n\n"
+            f"| corner | 10 GOhm (e-) | 20 GOhm (e-) | change (%) | below {LIMIT_PCT:g}% |\n"
+            "|---|---|---|---|---|\n")
     with args.record.open("a") as record:
         record.write(text)
     print(text, end="")

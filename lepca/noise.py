@@ -116,9 +116,13 @@ def noise_block(node, tag, reference="vnoise_ref"):
 
 
 def capacitance_probe(name, node, frequency):
-    """AC lines giving the capacitance that a unit AC current sees at a node."""
+    """AC lines giving the capacitance that a unit AC current sees at a node.
+
+    The imaginary part of the admittance is taken, so a resistive path beside the
+    capacitance (the DC path across Cf) does not count.
+    """
     return (f"ac lin 1 {frequency:g} {frequency:g}\n"
-            f"let {name} = 1/(2*pi*{frequency:g}*abs(v({node})))\n"
+            f"let {name} = abs(imag(1/v({node})))/(2*pi*{frequency:g})\n"
             f"echo \"{name} = $&{name}\"\n"
             "setplot op1\n")
 
@@ -188,7 +192,7 @@ wrdata check.txt v(out) v(vo)
     # acc has fallen and C_S tracks vo, held at the half-scale level by a DC current
     log, figures["vo_op_signal_v"], (f_signal, s_signal) = sample(
         "signal", "signal_sample", f"ibl bl vss dc {dc_current:g} ac 1",
-        capacitance_probe("cf", "vo", 1e3), HOLD_SIGNAL)
+        capacitance_probe("cf", "vo", 1e4), HOLD_SIGNAL)
     cf = read_value(log, "cf")
 
     # CHARGE LEFT ON THE PHOTODIODE

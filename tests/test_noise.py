@@ -69,3 +69,14 @@ def test_a_failed_ngspice_run_is_an_error(tmp_path):
     deck.write_text("broken deck\nr1 a 0 1k\n.control\nnoise v(a) vmissing dec 1 1 10\nquit\n.endc\n.end\n")
     with pytest.raises(MeasureError):
         noise.run_ngspice(tmp_path, deck)
+
+
+@pytest.mark.parametrize("resistance", ["10g", "1g", "100meg"])
+def test_capacitance_probe_ignores_a_parallel_resistor(tmp_path, resistance):
+    (tmp_path / ".spiceinit").write_text(noise.SPICEINIT)
+    deck = tmp_path / "probe.sp"
+    deck.write_text("capacitance probe\niprobe 0 a dc 0 ac 1\nc1 a 0 20f\n"
+                    f"r1 a 0 {resistance}\n.control\nop\n"
+                    + noise.capacitance_probe("cf", "a", 1e4) + "quit\n.endc\n.end\n")
+    log = noise.run_ngspice(tmp_path, deck)
+    assert noise.read_value(log, "cf") == pytest.approx(20e-15, rel=1e-3)

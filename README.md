@@ -25,7 +25,51 @@ noise during readout and the charge left on the photodiode.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/lepca.toml` at the four locked corners (tt; ss at
+1.62 V, -20 C and 85 C; ff at 1.98 V, -20 C). Every figure comes from the schematic,
+with estimated wire loads. No block is drawn yet, so the rows that the specification
+sets on the extracted OTA are judged on the schematic until the layout exists. The
+noise figures are estimates from `.noise` at each phase's bias point.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| CDS output for 75,000 e-, typical | 0.42 to 0.78 V | 0.585 V | tt | met |
+| CDS output for 75,000 e- | 0.42 to 0.78 V | 0.495 V | ss_cold | met |
+| read noise after CDS (estimate) | at most 250 e- | 184 e- | ss_hot | met |
+| read noise after CDS, stretch (estimate) | at most 150 e- | 184 e- | ss_hot | missed at tt and ss_hot |
+| settling of the 0.6 V step to 0.1% | at most 400 ns | 280 ns | ss_hot | met |
+| phase margin, readout | at least 55 deg | 88.0 deg | ff_cold | met |
+| phase margin, unity-gain reset | at least 45 deg | 51.3 deg | ss_cold | met |
+| nonlinearity, endpoint fit | at most 0.2% | 0.102% | ff_cold | met |
+| column offset sigma, 30 samples | at most 1 mV | 0.088 mV | tt | met |
+| power | at most 1.6 mW | 1.43 mW | tt | met |
+| model and transistor noise agree | at most 20% | | | not built |
+| sampling-gate on-resistance (project row) | at most 5 kOhm | 4.75 kOhm | ss_cold | met |
+| hold droop over 1.6 us (project row) | at most 0.1 mV | 0.035 mV | ff, 85 C, 1.62 V | met |
+| nonlinearity at ff and 85 C (project row) | at most 0.2% | 0.134% | ff, 85 C, 1.98 V | met |
+
+At ss_hot the noise estimate splits into the OTA and sampling gates after CDS (175 e-),
+the charge left on the photodiode (53 e-) and the follower with its read path (21 e-).
+Noise frozen on vo when reset opens (39 e-) cancels in CDS and is not counted. Doubling
+the DC path that the readout-phase decks put across Cf moves the estimate by at most
+0.14% (doc/runs/noise_doubling.md).
+
+The row timing of the testbenches is:
+
+| Phase | High (ns) | Action |
+|---|---|---|
+| rst | 0 to 400 | reset switch shorts Cf, the OTA is in unity gain |
+| shr | 0 to 700 | C_R tracks vo, the reset sample is taken at 700 ns |
+| acc | 750 to 1150 | the access switch moves the photodiode's charge onto Cf |
+| shs | 750 to 1350 | C_S tracks vo, the signal sample is taken 200 ns after acc falls |
+| rd | 1400 to 2950 | both hold-capacitor bottom plates move from vref to vss |
+| pre | 1450 to 1500, 2150 to 2200 | sfg is discharged to vss |
+| selr | 1550 to 2100 | C_R drives sfg, read at 2090 ns |
+| sels | 2250 to 2850 | C_S drives sfg, read at 2840 ns |
+
+The pixel side of the testbench holds the access switch's p-well and the low level of
+acc at -0.5 V, and vref is 0.55 V through 10 Ohm with 100 pF. The bias current is
+10 uA sunk from the ibias pin, and out drives 2 pF.
 
 ## Use
 
