@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work against the specification, by reading and
 hand calculation. Each finding below changed the plan. A second set of cases (S1 to
-S3) was raised later against the same plan, again by reading only. The last column
-names the bench, test or run that covers each finding, and says plainly where that
-run comes with later work.
+S3) was raised later against the same plan, again by reading only. The first
+transistor cut then changed the phase table (C1), and that change was reviewed on its
+own by hand calculation and schematic runs (C1a to C1c). The last column names the
+bench, test or run that covers each finding, and says plainly where that run comes
+with later work.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +109,39 @@ run comes with later work.
      - shr rises together with rst at 0 ns. The stability bench checks reset with and
        without C_R.
      - stability (``pm_reset_deg`` is the worse case).
+   * - C1
+     - With the signal sample taken while acc is still high, the access switch's
+       channel charge is on Cf in the signal sample and not in the reset sample. Its
+       threshold mismatch gave 1.46 mV of offset sigma over 30 samples at tt (limit
+       1 mV) and a -46 mV mean (dark bench, schematic).
+     - serious
+     - acc 750 to 1150 ns, signal sample at 1350 ns, 200 ns after acc falls. rd, pre and
+       the reads move by 50 to 100 ns (README, row timing). The dark bench now gives
+       0.088 mV of sigma.
+     - dark (offset row), readout, linearity.
+   * - C1a
+     - After the change the charge frozen on the photodiode when acc opens is read
+       twice, once through its opposite on the bitline side in this row and once with
+       the next frame, so its variance doubles (75 e- at ss_hot instead of 53 e-).
+     - moderate
+     - The noise estimate counts that term twice in variance.
+     - noise (``noise_photodiode_e``).
+   * - C1b
+     - Without the access switch's turn-on charge every signal sample sits 29 to 77 mV
+       higher, so vo reaches 1.276 V at full scale with slow devices, low capacitance
+       and 1.62 V (ceiling 1.35 V), and the read-path memory after a bright row grows
+       from -1.77 to -2.23 mV at that crossing.
+     - minor
+     - None yet. The voltage plan's vo and sfg rows are to be redone at the new
+       sample level, and the sfg discharge mended (doc/failures
+       column-overrange-memory).
+     - the crossing runs, not run yet (signoff/pending, ``crossings``).
+   * - C1c
+     - ``settle_acc_fall_ns`` and ``sample_error_mv`` of the readout bench mostly
+       measure a slow drift of vo (0.4 mV/us at ss_hot) in the long rows, not the
+       kick of acc falling, which leaves about 0.2 mV at the sample instant.
+     - minor
+     - None yet. Both figures are printed for information and gate nothing. The
+       settling row measures the main step.
+     - readout.
+

@@ -222,7 +222,10 @@ wrdata check.txt v(out) v(vo)
         raise MeasureError("the two sample spectra have different frequency points")
     gain = ELECTRON / cf
     ota = measure.electrons(measure.cds_variance(f_reset, s_reset, s_signal, SAMPLE_DELAY), gain)
-    photodiode = math.sqrt(measure.integrate(f_pd, s_pd)) * cpd / ELECTRON
+    # The charge frozen on the photodiode when acc opens has its opposite on the bitline
+    # side, which is in this row's signal sample, while the photodiode's own share is
+    # read with the next frame. A row so carries two independent draws of it.
+    photodiode = math.sqrt(2 * measure.integrate(f_pd, s_pd)) * cpd / ELECTRON
     buffer = measure.electrons(2 * measure.integrate(f_buffer, s_buffer), gain * abs(chain_gain))
     frozen = measure.electrons(measure.integrate(f_frozen, s_frozen), gain)
     figures.update(

@@ -35,8 +35,8 @@ noise figures are estimates from `.noise` at each phase's bias point.
 |---|---|---|---|---|
 | CDS output for 75,000 e-, typical | 0.42 to 0.78 V | 0.585 V | tt | met |
 | CDS output for 75,000 e- | 0.42 to 0.78 V | 0.495 V | ss_cold | met |
-| read noise after CDS (estimate) | at most 250 e- | 184 e- | ss_hot | met |
-| read noise after CDS, stretch (estimate) | at most 150 e- | 184 e- | ss_hot | missed at tt and ss_hot |
+| read noise after CDS (estimate) | at most 250 e- | 192 e- | ss_hot | met |
+| read noise after CDS, stretch (estimate) | at most 150 e- | 192 e- | ss_hot | missed at tt and ss_hot |
 | settling of the 0.6 V step to 0.1% | at most 400 ns | 280 ns | ss_hot | met |
 | phase margin, readout | at least 55 deg | 88.0 deg | ff_cold | met |
 | phase margin, unity-gain reset | at least 45 deg | 51.3 deg | ss_cold | met |
@@ -49,7 +49,8 @@ noise figures are estimates from `.noise` at each phase's bias point.
 | nonlinearity at ff and 85 C (project row) | at most 0.2% | 0.134% | ff, 85 C, 1.98 V | met |
 
 At ss_hot the noise estimate splits into the OTA and sampling gates after CDS (175 e-),
-the charge left on the photodiode (53 e-) and the follower with its read path (21 e-).
+the charge left on the photodiode, read twice (75 e-), and the follower with its read
+path (21 e-).
 Noise frozen on vo when reset opens (39 e-) cancels in CDS and is not counted. Doubling
 the DC path that the readout-phase decks put across Cf moves the estimate by at most
 0.14% (doc/runs/noise_doubling.md).
