@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work against the specification, by reading and
 hand calculation. Each finding below changed the plan. A second set of cases (S1 to
 S3) was raised later against the same plan, again by reading only. The first
-transistor cut then changed the phase table (C1), and that change was reviewed on its
-own by hand calculation and schematic runs (C1a to C1c). The last column names the
+transistor cut then changed the phase table (C1), and that change was then checked on
+its own by hand calculation and schematic runs, without a mismatch run or an
+extracted OTA (C1a to C1c). The last column names the
 bench, test or run that covers each finding, and says plainly where that run comes
 with later work.
 

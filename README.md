@@ -95,4 +95,4 @@ listed in `signoff/pending`.
 | lepca/ | row timing and its source generator, the measurements, the noise estimate |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurements, their cases, and the planted faults |
-| doc/ | the design review table and the notes on design failures |
+| doc/ | the design review table, the notes on design failures (doc/failures) and recorded runs of make targets (doc/runs) |
