@@ -196,7 +196,7 @@ wrdata check.txt v(out) v(vo)
     cf = read_value(log, "cf")
 
     # CHARGE LEFT ON THE PHOTODIODE
-    # acc still on at the end of transfer; what is frozen when it opens is the next frame's
+    # acc still on at the end of transfer, the bias point at which the charge freezes
     deck = write_deck(folder, "photodiode", levels("transfer") + "\n" + dc_path
                       + f"ibl bl vss dc {dc_current:g}\n"
                       + CONTROL.format(body=noise_block("pd", "photodiode")), header, netlist)
