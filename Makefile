@@ -2,7 +2,7 @@ CONFIG := signoff/lepca.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all rows check-rows unit signoff test readout sim noise-doubling pending clean
+.PHONY: all rows check-rows unit signoff test readout sim noise-doubling pending clean layout layout-png crossings
 
 all: check-rows
 
@@ -42,3 +42,18 @@ noise-doubling:
 	for corner in tt ss_cold ss_hot ff_cold; do \
 	    $(PYTHON) -m lepca.doubling --corner $$corner --record doc/runs/noise_doubling.md || status=1; \
 	done; exit $${status:-0}
+
+# the drawn core, written as build/layout/lepca_core.gds
+# Magic goes on after a Tcl error, so a run that writes no GDS fails here.
+layout:
+	rm -f build/layout/lepca_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lepca_core.tcl < /dev/null
+	test -s build/layout/lepca_core.gds
+
+# the committed picture of the drawn core
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/lepca_core.gds doc/lepca_core_layout.png
+
+# every block and column bench at the crossing corners, outside CI, recorded with failures
+crossings:
+	$(PYTHON) -m lepca.crossings --record doc/runs/crossings.md
