@@ -15,15 +15,17 @@ check-rows:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the open items are printed whatever the verdict
-signoff:
-	signoff run $(CONFIG); status=$$?; \
+# both configurations; the open items are printed whatever the verdict
+signoff: layout
+	status=0; \
+	signoff run signoff/lepca.toml || status=1; \
+	signoff run signoff/lepca_core.toml || status=1; \
 	echo "--- open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 pending:
 	@cat signoff/pending
 
-test: check-rows unit signoff
+test: layout check-rows unit signoff
 
 # typical readout of the whole column, with its figures
 readout:

@@ -1,4 +1,4 @@
-LEPCA dark: dark flush, dark row judged
+LEPCA dark: dark flush, then dark rows after a dark, a full-scale and an over-range row
 .include circuits/lepca_bias.spice
 .include circuits/lepca_ota.spice
 .include circuits/lepca_core.spice

@@ -1,4 +1,4 @@
-LEPCA linearity: dark flush, nine charges from 0 to 75000 e-
+LEPCA linearity: dark flush, nine charges from 0 to 75000 e- in a mixed order
 .include circuits/lepca_bias.spice
 .include circuits/lepca_ota.spice
 .include circuits/lepca_core.spice

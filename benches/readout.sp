@@ -1,4 +1,4 @@
-LEPCA readout: dark flush, full-scale row, dark row, then both steps held 1 us longer
+LEPCA readout: dark flush, full-scale row, dark row, then a preset step and a dark row held 1 us longer
 .include circuits/lepca_bias.spice
 .include circuits/lepca_ota.spice
 .include circuits/lepca_core.spice
@@ -13,6 +13,13 @@ LEPCA readout: dark flush, full-scale row, dark row, then both steps held 1 us l
 xpixel pd bl acc pwell vss bench_pixel
 xbitline bl vss bench_bitline
 xcolumn vdd vss bl vref ibias rst shr shs rd pre selr sels out lepca_column
+
+* PHOTODIODE PRESET
+* A pixel-side reset transistor takes the photodiode to v_preset before the step row, so the
+* step's charge follows C_pd and the step at vo stays near 0.65 V at every MIM corner. Its
+* gate rests at the p-well level, like acc, because its source sits below 0 V.
+vpdset pdset vss {v_preset}
+xpreset pd preset pdset pwell sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The photodiode starts at the reset level, as after the previous frame, so the
 * flushing row is a dark row and not an over-range one from the power-up level.

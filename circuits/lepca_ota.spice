@@ -7,9 +7,10 @@
 Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1280 l=2 nf=160 ad=185.6 as=187.92 pd=1326.4 ps=1342.98
 
 * INPUT PAIR
-* gm1 2.0 mS at ss_hot after the fold-node loss, wells tied to the tail
-Xinn foldl inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
-Xinp foldr inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+* small, so the bitline sees little gate capacitance and the readout feedback factor stays
+* high; no smaller, for the pair's offset. Wells tied to the tail.
+Xinn foldl inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+Xinp foldr inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 
 * SINKS
 * 24 NMOS units, 240 uA, long and deep in saturation for low noise
@@ -22,9 +23,9 @@ Xncasl mirror vbnc foldl vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=7
 Xncasr out1 vbnc foldr vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * PMOS MIRROR
-* small and strongly inverted, low gm for noise and little gate load on the mirror node
-Xmirl topl mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmirr topr mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* strongly inverted, low gm for noise and offset, little gate load on the mirror node
+Xmirl topl mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmirr topr mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * wide for a small Vdsat, so out1 may rise toward the mirror sources
 Xpcasl mirror vbpc topl vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 Xpcasr out1 vbpc topr vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
@@ -46,20 +47,9 @@ Xdrvc out vbn drvd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.
 Xdrv drvd out1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * COMPENSATION
-* 1.85 pF, bottom plate on out
-Xcc comp out sky130_fd_pr__cap_mim_m3_1 w=30.26 l=30.26
+* 1.77 pF, bottom plate on out
+Xcc comp out sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
 * about 770 Ohm, zero placed for the reset load with C_R
 Xrz comp out1 sky130_fd_pr__res_generic_po w=1 l=16
-
-* WIRE LOADS
-* Estimated wire loads until the block is drawn.
-cw_tail tail vss 20f
-cw_foldl foldl vss 10f
-cw_foldr foldr vss 10f
-cw_mirror mirror vss 5f
-cw_vbpo vbpo vss 5f
-cw_out1 out1 vss 10f
-cw_drvd drvd vss 3f
-cw_out out vss 10f
 
 .ends

@@ -14,9 +14,11 @@ CONFIG = "signoff/lepca.toml"
 
 
 def read_noise(corner, bench):
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
-                            capture_output=True, text=True)
-    log = pathlib.Path(f"build/signoff/lepca.sim.{bench}/spec/{bench}/{corner}/command.log")
+    # an own folder, so that a run of the same bench elsewhere is not emptied under it
+    out = pathlib.Path(f"build/signoff/doubling-{bench}")
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out),
+                             "-j", "2"], capture_output=True, text=True)
+    log = out / "spec" / bench / corner / "command.log"
     if result.returncode != 0 or not log.is_file():
         raise RuntimeError(f"{bench} at {corner} did not run:\n{result.stdout}{result.stderr}")
     for line in log.read_text().splitlines():

@@ -7,6 +7,7 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
+CONVERGED_SHARE = 0.005          # largest part of a noise integral allowed in the sweep's top decade
 
 
 class MeasureError(RuntimeError):
@@ -85,6 +86,77 @@ def settle_time(time, values, start, stop, band):
     return float(min(max(crossing, t0), t1) - start)
 
 
+
+def _window(time, values, start, stop):
+    if not start < stop:
+        raise MeasureError("settling window is empty")
+    inside = (time >= start) & (time <= stop)
+    t, v = np.asarray(time)[inside], np.asarray(values)[inside]
+    if len(t) < 2:
+        raise MeasureError("fewer than two points in the settling window")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("a value in the settling window is not finite")
+    return t, v
+
+
+def _last_outside(t, error, band):
+    """Time after t[0] at which |error| last leaves the band, interpolated."""
+    outside = np.abs(error) > band
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(t) - 1:
+        return float(t[-1] - t[0])
+    edge = band * np.sign(error[last])
+    t0, t1, e0, e1 = t[last], t[last + 1], error[last], error[last + 1]
+    crossing = t0 if e1 == e0 else t0 + (edge - e0) * (t1 - t0) / (e1 - e0)
+    return float(min(max(crossing, t0), t1) - t[0])
+
+
+def drift_line(time, values, start, stop):
+    """Slope and intercept at `start` of a line fitted to `values` from start to stop."""
+    t, v = _window(time, values, start, stop)
+    slope, intercept = np.polyfit(t - start, v, 1)
+    return float(slope), float(intercept)
+
+
+def settle_on_drift(time, values, start, stop, band, fit):
+    """Settling of a step that starts at `start` against a drifting final value.
+
+    The final value is a line fitted over the last `fit` seconds before `stop` and
+    extrapolated back, so a slow drift from leakage is not counted as settling.
+    Returns the settling time, the drift in V/s and the step height at `start`.
+    """
+    if band <= 0:
+        raise MeasureError("settling band must be positive")
+    if not 0 < fit < stop - start:
+        raise MeasureError("the fit must lie inside the settling window")
+    slope, intercept = drift_line(time, values, stop - fit, stop)
+    final_at_start = intercept - slope * (stop - fit - start)
+    t, v = _window(time, values, start, stop)
+    error = v - (final_at_start + slope * (t - start))
+    before = value_at(time, values, start)
+    return _last_outside(t, error, band), slope, final_at_start - before
+
+
+def settle_on_reference(time, values, start, reference, length, band):
+    """Time after `start` until `values` follows its own course from `reference` within `band`.
+
+    Both stretches are `length` long. A stretch that is still outside the band at its
+    end gives the whole length. Returns the settling time and the signed error at the end.
+    """
+    if band <= 0:
+        raise MeasureError("settling band must be positive")
+    if length <= 0:
+        raise MeasureError("settling window is empty")
+    if reference + length > start and start + length > reference:
+        raise MeasureError("the compared stretches overlap")
+    t, v = _window(time, values, start, start + length)
+    follow = np.array([value_at(time, values, reference + (x - start)) for x in t])
+    error = v - follow
+    end = value_at(time, values, start + length) - value_at(time, values, reference + length)
+    return _last_outside(t, error, band), end
+
 # LINEARITY
 def endpoint_inl_pct(charge, output):
     """Largest deviation from the line through the end points, in % of the span."""
@@ -117,8 +189,33 @@ def integrate(frequency, density):
     return float(np.trapezoid(s, f))
 
 
-def cds_variance(frequency, density_first, density_second, delay):
-    """Variance of the difference of two samples `delay` apart.
+def top_decade_share(frequency, density):
+    """Part of a spectrum's integral that lies in the top decade of its sweep."""
+    f = np.asarray(frequency, dtype=float)
+    s = np.asarray(density, dtype=float)
+    total = integrate(f, s)
+    if total <= 0:
+        raise MeasureError("noise spectrum integrates to zero")
+    edge = f[-1] / 10.0
+    if f[0] > edge:
+        raise MeasureError(f"noise sweep {f[0]:g} to {f[-1]:g} Hz spans less than a decade")
+    above = f > edge
+    top = integrate(np.concatenate(([edge], f[above])),
+                    np.concatenate(([np.interp(edge, f, s)], s[above])))
+    return top / total
+
+
+def converged_integral(frequency, density, limit=CONVERGED_SHARE):
+    """Integral of a spectrum whose sweep must reach far enough for it to settle."""
+    share = top_decade_share(frequency, density)
+    if share > limit:
+        raise MeasureError(f"the top decade of the sweep, up to {frequency[-1]:.3g} Hz, carries "
+                           f"{share * 100:.3g}% of the integral (at most {limit * 100:g}%)")
+    return integrate(frequency, density)
+
+
+def cds_density(frequency, density_first, density_second, delay):
+    """Density of the difference of two samples `delay` apart.
 
     Both samples see the same sources through their own bandwidths, so the cross
     term is taken as sqrt(S1 S2) cos(2 pi f delay): white noise adds and 1/f noise
@@ -135,7 +232,12 @@ def cds_variance(frequency, density_first, density_second, delay):
         if np.any(~np.isfinite(s)) or np.any(s < 0):
             raise MeasureError("noise density must be finite and not negative")
     combined = s1 + s2 - 2.0 * np.sqrt(s1 * s2) * np.cos(2.0 * math.pi * f * delay)
-    return integrate(f, np.maximum(combined, 0.0))
+    return np.maximum(combined, 0.0)
+
+
+def cds_variance(frequency, density_first, density_second, delay):
+    """Variance of the difference of two samples `delay` apart."""
+    return integrate(frequency, cds_density(frequency, density_first, density_second, delay))
 
 
 def electrons(variance_v2, volts_per_electron):

@@ -20,12 +20,17 @@ from lepca.measure import MeasureError, ELECTRON
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SAMPLE_DELAY = (rows.SHS_FALL_NS - rows.RESET_SAMPLE_NS) * 1e-9
 DC_RESISTANCE = 10e9             # DC path across Cf for the readout phases
-SWEEP = "dec 20 1 10g"
+POINTS_PER_DECADE = 20
+SWEEP_START_HZ = 1.0
+SWEEP_TOPS_HZ = (1e12, 1e13, 1e14, 1e15, 1e16, 1e17, 1e18)
+SERVO_BAND_V = 5e-3              # .op vo against the transient's at the same instant
+SERVO_STEPS = 4
 TIMEOUT_S = 1200
 
-# Nodes inside lepca_cds that hold the two samples.
-HOLD_RESET = "xcds.top_r"
-HOLD_SIGNAL = "xcds.top_s"
+# The held charge is set by the voltage across each hold capacitor, so the samples are
+# taken across it and the bottom-plate switch's own kT/C is left out.
+HOLD_RESET = "xcds.top_r,xcds.bottom_r"
+HOLD_SIGNAL = "xcds.top_s,xcds.bottom_s"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -107,12 +112,11 @@ def read_spectrum(path):
     return frequency, columns["onoise_spectrum"] ** 2
 
 
-def noise_block(node, tag, reference="vnoise_ref"):
-    return (f"noise v({node}) {reference} {SWEEP}\n"
-            f"setplot noise1\n"
-            f"wrdata {tag}.txt onoise_spectrum\n"
-            f"setplot noise2\n"
-            f"echo \"{tag}_total = $&onoise_total\"\n")
+def noise_block(node, tag, top, reference="vnoise_ref"):
+    return (f"noise v({node}) {reference} dec {POINTS_PER_DECADE} {SWEEP_START_HZ:g} {top:g}\n"
+            f"echo \"{tag}_total = $&onoise_total\"\n"
+            "setplot previous\n"
+            f"wrdata {tag}.txt onoise_spectrum\n")
 
 
 def capacitance_probe(name, node, frequency):
@@ -123,15 +127,62 @@ def capacitance_probe(name, node, frequency):
     """
     return (f"ac lin 1 {frequency:g} {frequency:g}\n"
             f"let {name} = abs(imag(1/v({node})))/(2*pi*{frequency:g})\n"
-            f"echo \"{name} = $&{name}\"\n"
-            "setplot op1\n")
+            f"echo \"{name} = $&{name}\"\n")
+
+
+def servo(source, target, resistance, start):
+    """Control lines that set the DC value of `source` until the .op vo sits at `target`.
+
+    The slope is taken from a 10 mV step first, so neither the leakage nor the sign
+    of the source matters. Newton steps follow, a fixed number of them.
+    """
+    return "\n".join([
+        f"set servo_i = {start:.6e}",
+        f"alter {source} dc = $servo_i",
+        "op",
+        'set servo_v = "$&v(vo)"',
+        f"let servo_x = $servo_i + {0.01 / resistance:.6e}",
+        'set servo_next = "$&servo_x"',
+        f"alter {source} dc = $servo_next",
+        "op",
+        "let servo_x = (v(vo) - $servo_v)/($servo_next - $servo_i)",
+        'set servo_slope = "$&servo_x"',
+        f"repeat {SERVO_STEPS}",
+        f"let servo_x = $servo_next - (v(vo) - {target:.6f})/$servo_slope",
+        'set servo_next = "$&servo_x"',
+        f"alter {source} dc = $servo_next",
+        "op",
+        "end",
+        'echo "servo_current = $servo_next"',
+    ])
+
+
+def check_bias(name, vo_op, vo_tran):
+    if not abs(vo_op - vo_tran) <= SERVO_BAND_V:
+        raise MeasureError(f"{name}: .op vo {vo_op:.4f} V against {vo_tran:.4f} V in the transient, "
+                           f"more than {SERVO_BAND_V * 1e3:g} mV apart")
+
+
+def settled_sweep(label, run):
+    """Call run(top) with rising sweep tops until every spectrum it returns has settled.
+
+    run returns the frequency scale, a list of densities on it and anything else the
+    caller needs, and all three come back from the first sweep that settles.
+    """
+    for top in SWEEP_TOPS_HZ:
+        frequency, densities, extra = run(top)
+        shares = [measure.top_decade_share(frequency, density) for density in densities]
+        if max(shares) <= measure.CONVERGED_SHARE:
+            return frequency, densities, extra
+    raise MeasureError(f"{label}: the top decade up to {top:g} Hz still carries "
+                       f"{max(shares) * 100:.3g}% of the integral")
 
 
 CONTROL = """
 .control
 set wr_singlescale
 set wr_vecnames
-op
+{head}
 echo "vo_op = $&v(vo)"
 {body}
 quit
@@ -170,75 +221,105 @@ wrdata check.txt v(out) v(vo)
     chain_gain = out_step / (vo_signal - vo_reset)
     figures.update(vo_tran_reset_v=vo_reset, vo_tran_signal_v=vo_signal, chain_gain=chain_gain)
 
-    # the DC current puts vo as far above the reset level as the transient has it
-    dc_current = (vo_signal - vo_reset) / dc_resistance
+    vo_transfer = measure.value_at(time, wave["v(vo)"], (start + rows.PHASES["acc"][0][1]) * 1e-9)
+    figures["vo_tran_transfer_v"] = vo_transfer
+
+    # Leakage into bl flows through the DC path too, so the DC current into bl is
+    # servoed until each deck's .op vo sits at the transient's vo of its phase.
+    dc_start = (vo_signal - vo_reset) / dc_resistance
     dc_path = f"rdc bl vo {dc_resistance:g} noisy=0\n"
 
-    def sample(name, state, source, probe, node):
-        deck = write_deck(folder, name, levels(state) + "\n" + dc_path + source + "\n"
-                          + CONTROL.format(body=probe + noise_block(node, "hold_" + name)),
-                          header, netlist)
+    def deck_run(name, setup, head, probes, node, tag, top):
+        deck = write_deck(folder, name, setup + CONTROL.format(
+            head=head, body=probes + noise_block(node, tag, top)), header, netlist)
+        (folder / f"{tag}.txt").unlink(missing_ok=True)
         log = run_ngspice(folder, deck)
-        return log, read_value(log, "vo_op"), read_spectrum(folder / f"hold_{name}.txt")
+        return log, read_spectrum(folder / f"{tag}.txt")
 
-    # RESET SAMPLE
-    # rst has opened and C_R tracks vo; the photodiode capacitance is taken here too
-    log, figures["vo_op_reset_v"], (f_reset, s_reset) = sample(
-        "reset", "reset_sample", "ipd pd vss dc 0 ac 1", capacitance_probe("cpd", "pd", 1e6),
-        HOLD_RESET)
-    cpd = read_value(log, "cpd")
+    # RESET SAMPLE AND SIGNAL SAMPLE
+    # rst has opened and C_R tracks vo, with the photodiode capacitance taken here too;
+    # then acc has fallen and C_S tracks vo at the half-scale level
+    def samples(top):
+        reset_log, (f_reset, s_reset) = deck_run(
+            "reset", levels("reset_sample") + "\n" + dc_path + "ibl bl vss dc 0\nipd pd vss dc 0 ac 1\n",
+            servo("ibl", vo_reset, dc_resistance, 0.0), capacitance_probe("cpd", "pd", 1e6),
+            HOLD_RESET, "hold_reset", top)
+        signal_log, (f_signal, s_signal) = deck_run(
+            "signal", levels("signal_sample") + "\n" + dc_path + f"ibl bl vss dc {dc_start:g} ac 1\n",
+            servo("ibl", vo_signal, dc_resistance, dc_start), capacitance_probe("cf", "vo", 1e4),
+            HOLD_SIGNAL, "hold_signal", top)
+        if not np.array_equal(f_reset, f_signal):
+            raise MeasureError("the two sample spectra have different frequency points")
+        combined = measure.cds_density(f_reset, s_reset, s_signal, SAMPLE_DELAY)
+        return f_reset, [s_reset, s_signal, combined], (reset_log, signal_log)
 
-    # SIGNAL SAMPLE
-    # acc has fallen and C_S tracks vo, held at the half-scale level by a DC current
-    log, figures["vo_op_signal_v"], (f_signal, s_signal) = sample(
-        "signal", "signal_sample", f"ibl bl vss dc {dc_current:g} ac 1",
-        capacitance_probe("cf", "vo", 1e4), HOLD_SIGNAL)
-    cf = read_value(log, "cf")
+    frequency, (s_reset, s_signal, s_cds), (reset_log, signal_log) = settled_sweep("samples", samples)
+    figures["vo_op_reset_v"] = read_value(reset_log, "vo_op")
+    figures["vo_op_signal_v"] = read_value(signal_log, "vo_op")
+    figures["servo_reset_pa"] = read_value(reset_log, "servo_current") * 1e12
+    figures["servo_signal_pa"] = read_value(signal_log, "servo_current") * 1e12
+    check_bias("reset sample", figures["vo_op_reset_v"], vo_reset)
+    check_bias("signal sample", figures["vo_op_signal_v"], vo_signal)
+    cpd = read_value(reset_log, "cpd")
+    cf = read_value(signal_log, "cf")
 
     # CHARGE LEFT ON THE PHOTODIODE
     # acc still on at the end of transfer, the bias point at which the charge freezes
-    deck = write_deck(folder, "photodiode", levels("transfer") + "\n" + dc_path
-                      + f"ibl bl vss dc {dc_current:g}\n"
-                      + CONTROL.format(body=noise_block("pd", "photodiode")), header, netlist)
-    run_ngspice(folder, deck)
-    f_pd, s_pd = read_spectrum(folder / "photodiode.txt")
+    def photodiode_run(top):
+        log, (f_pd, s_pd) = deck_run(
+            "photodiode", levels("transfer") + "\n" + dc_path + f"ibl bl vss dc {dc_start:g}\n",
+            servo("ibl", vo_transfer, dc_resistance, dc_start), "", "pd", "photodiode", top)
+        return f_pd, [s_pd], log
+
+    f_pd, (s_pd,), log = settled_sweep("photodiode", photodiode_run)
+    figures["vo_op_transfer_v"] = read_value(log, "vo_op")
+    figures["servo_transfer_pa"] = read_value(log, "servo_current") * 1e12
+    check_bias("transfer", figures["vo_op_transfer_v"], vo_transfer)
 
     # READ
     # C_R drives sfg through selr after the bottom-plate shift; sfg needs a DC path
-    deck = write_deck(folder, "read", levels("read") + "\n"
-                      + "rsfg sfg sfg_dc 10g noisy=0\nvsfg sfg_dc 0 0.3\n"
-                      + CONTROL.format(body=noise_block("out", "buffer")), header, netlist)
-    run_ngspice(folder, deck)
-    f_buffer, s_buffer = read_spectrum(folder / "buffer.txt")
+    def read_run(top):
+        _, (f_buffer, s_buffer) = deck_run(
+            "read", levels("read") + "\nrsfg sfg sfg_dc 10g noisy=0\nvsfg sfg_dc 0 0.3\n",
+            "op", "", "out", "buffer", top)
+        return f_buffer, [s_buffer], None
+
+    f_buffer, (s_buffer,), _ = settled_sweep("read", read_run)
 
     # FROZEN AT RESET RELEASE
-    deck = write_deck(folder, "reset", levels("reset") + "\n"
-                      + CONTROL.format(body=noise_block("vo", "frozen")), header, netlist)
-    run_ngspice(folder, deck)
-    f_frozen, s_frozen = read_spectrum(folder / "frozen.txt")
+    def frozen_run(top):
+        _, (f_frozen, s_frozen) = deck_run("reset_release", levels("reset") + "\n", "op", "",
+                                           "vo", "frozen", top)
+        return f_frozen, [s_frozen], None
+
+    f_frozen, (s_frozen,), _ = settled_sweep("reset release", frozen_run)
 
     # TERMS
-    if not (np.array_equal(f_reset, f_signal)):
-        raise MeasureError("the two sample spectra have different frequency points")
     gain = ELECTRON / cf
-    ota = measure.electrons(measure.cds_variance(f_reset, s_reset, s_signal, SAMPLE_DELAY), gain)
+    ota = measure.electrons(measure.converged_integral(frequency, s_cds), gain)
     # The charge frozen on the photodiode when acc opens has its opposite on the bitline
     # side, which is in this row's signal sample, while the photodiode's own share is
     # read with the next frame. A row so carries two independent draws of it.
-    photodiode = math.sqrt(2 * measure.integrate(f_pd, s_pd)) * cpd / ELECTRON
-    buffer = measure.electrons(2 * measure.integrate(f_buffer, s_buffer), gain * abs(chain_gain))
-    frozen = measure.electrons(measure.integrate(f_frozen, s_frozen), gain)
+    photodiode = math.sqrt(2 * measure.converged_integral(f_pd, s_pd)) * cpd / ELECTRON
+    buffer = measure.electrons(2 * measure.converged_integral(f_buffer, s_buffer),
+                               gain * abs(chain_gain))
+    frozen = measure.electrons(measure.converged_integral(f_frozen, s_frozen), gain)
     figures.update(
         read_noise_e=measure.root_sum_square([ota, photodiode, buffer]),
         noise_ota_cds_e=ota,
-        noise_reset_sample_e=measure.electrons(measure.integrate(f_reset, s_reset), gain),
-        noise_signal_sample_e=measure.electrons(measure.integrate(f_signal, s_signal), gain),
+        noise_reset_sample_e=measure.electrons(measure.converged_integral(frequency, s_reset), gain),
+        noise_signal_sample_e=measure.electrons(measure.converged_integral(frequency, s_signal),
+                                                gain),
         noise_photodiode_e=photodiode,
         noise_buffer_e=buffer,
         noise_frozen_e=frozen,
         cf_ff=cf * 1e15,
         cpd_ff=cpd * 1e15,
         uv_per_e=gain * 1e6,
+        sweep_top_samples_hz=frequency[-1],
+        sweep_top_photodiode_hz=f_pd[-1],
+        sweep_top_read_hz=f_buffer[-1],
+        sweep_top_reset_release_hz=f_frozen[-1],
     )
     return figures
 
@@ -246,7 +327,9 @@ wrdata check.txt v(out) v(vo)
 ORDER = ["read_noise_e", "noise_ota_cds_e", "noise_photodiode_e", "noise_buffer_e",
          "noise_frozen_e", "noise_reset_sample_e", "noise_signal_sample_e", "cf_ff", "cpd_ff",
          "uv_per_e", "chain_gain", "vo_op_reset_v", "vo_tran_reset_v", "vo_op_signal_v",
-         "vo_tran_signal_v"]
+         "vo_tran_signal_v", "vo_op_transfer_v", "vo_tran_transfer_v", "servo_reset_pa",
+         "servo_signal_pa", "servo_transfer_pa", "sweep_top_samples_hz", "sweep_top_photodiode_hz",
+         "sweep_top_read_hz", "sweep_top_reset_release_hz"]
 
 
 def main(argv=None):

@@ -12,6 +12,7 @@ from lepca.measure import MeasureError
 
 IBIAS = 10e-6
 SETTLE_BAND_V = 0.6e-3
+DRIFT_FIT_S = 500e-9
 
 
 def _reads(time, out, bench_rows):
@@ -23,6 +24,22 @@ def _reads(time, out, bench_rows):
     return values
 
 
+def falls(bench_rows):
+    """(row, reference) pairs: each row after a bright row, and the last row before it
+    that follows a dark row, whose reset phase shows where the fall must end."""
+    pairs = []
+    for index in range(1, len(bench_rows)):
+        if not bench_rows[index - 1].bright():
+            continue
+        references = [m for m in range(1, index) if not bench_rows[m - 1].bright()]
+        if not references:
+            raise MeasureError(f"row {index} follows a bright row, but no earlier row follows a dark one")
+        pairs.append((index, references[-1]))
+    if not pairs:
+        raise MeasureError("no row follows a bright row, so the fall cannot be judged")
+    return pairs
+
+
 def readout(folder, vdd):
     bench_rows = rows.BENCH_ROWS["readout"]
     time, wave = measure.read_wrdata(folder / "readout.txt",
@@ -31,21 +48,41 @@ def readout(folder, vdd):
     cds = _reads(time, wave["v(out)"], bench_rows)
     starts, _ = rows.row_starts(bench_rows)
     windows = [[t * 1e-9 for t in window] for window in rows.settle_windows(bench_rows)]
+    steps = [index for index, row in enumerate(bench_rows) if row.preset and row.extended]
+    if len(steps) != 1:
+        raise MeasureError("the readout rows need exactly one extended preset row")
+    step = steps[0]
 
-    # main step: rows 3 (dark to full scale) and 4 (full scale to dark) hold acc 1 us
-    # longer, so each settles against its value just before acc falls
-    rising = measure.settle_time(time, vo, windows[3][0], windows[3][1] - 1e-9, SETTLE_BAND_V)
-    falling = measure.settle_time(time, vo, windows[4][0], windows[4][1] - 1e-9, SETTLE_BAND_V)
+    # rising step against the line fitted over the end of the long acc window
+    rising, drift, height = measure.settle_on_drift(
+        time, vo, windows[step][0], windows[step][1] - 1e-9, SETTLE_BAND_V, DRIFT_FIT_S)
 
-    # kick of acc falling, against the value 2 us later when the long shs opens
-    kick = max(measure.settle_time(time, vo, windows[row][1], windows[row][2], SETTLE_BAND_V)
-               for row in (3, 4))
+    # each fall from a bright row, against the reset phase of a row after a dark row,
+    # up to the reset sample
+    reset_sample = rows.RESET_SAMPLE_NS * 1e-9
+    falling, fall_error = 0.0, 0.0
+    for index, reference in falls(bench_rows):
+        settle, error = measure.settle_on_reference(
+            time, vo, starts[index] * 1e-9, starts[reference] * 1e-9, reset_sample, SETTLE_BAND_V)
+        if settle >= falling:
+            falling = settle
+        if abs(error) >= abs(fall_error):
+            fall_error = error
 
-    # what each normal row's sample misses: rows 1 and 3 follow a dark row, rows 2 and 4 a
-    # full-scale row, and only 3 and 4 have time to settle
-    sample_error = max(abs(measure.value_at(time, vo, windows[normal][2])
-                           - measure.value_at(time, vo, windows[long][2]))
-                       for normal, long in ((1, 3), (2, 4)))
+    # kick of acc falling in the long rows, against the drifting value when shs opens
+    kick = max(measure.settle_on_drift(time, vo, windows[row][1], windows[row][2] - 1e-9,
+                                       SETTLE_BAND_V, DRIFT_FIT_S)[0]
+               for row, r in enumerate(bench_rows) if r.extended)
+
+    # Cf from the full-scale row, for the leakage that the drift implies
+    full = 1
+    if bench_rows[full].charge_e == 0:
+        raise MeasureError("row 1 of the readout rows must carry charge")
+    vo_reset = measure.value_at(time, vo, (starts[full] + rows.RESET_SAMPLE_NS) * 1e-9)
+    vo_signal = measure.value_at(time, vo, windows[full][2])
+    if vo_signal - vo_reset <= 0:
+        raise MeasureError("vo does not rise in the full-scale row")
+    cf = bench_rows[full].charge_e * rows.ELECTRON / (vo_signal - vo_reset)
 
     # power over the full-scale row of normal length
     first, last = starts[1] * 1e-9, starts[2] * 1e-9
@@ -63,21 +100,38 @@ def readout(folder, vdd):
         ("cds_dark_v", cds[2]),
         ("settle_ns", max(rising, falling) * 1e9),
         ("settle_rising_ns", rising * 1e9),
+        ("settle_step_v", height),
         ("settle_falling_ns", falling * 1e9),
+        ("fall_error_mv", fall_error * 1e3),
         ("settle_acc_fall_ns", kick * 1e9),
-        ("sample_error_mv", sample_error * 1e3),
+        ("drift_mv_per_us", drift * 1e-3),
+        ("leakage_pa", cf * drift * 1e12),
+        ("cf_ff", cf * 1e15),
         ("pd_droop_mv", pd_droop * 1e3),
         ("power_mw", power * 1e3),
         ("supply_ua", supply * 1e6),
-        ("vo_reset_sample_v", measure.value_at(time, vo, (starts[1] + rows.RESET_SAMPLE_NS) * 1e-9)),
-        ("vo_signal_sample_v", measure.value_at(time, vo, windows[1][2])),
+        ("vo_reset_sample_v", vo_reset),
+        ("vo_signal_sample_v", vo_signal),
     ]
 
 
+def dark_after(bench_rows, cds, charge_e):
+    """CDS output of the first dark row that follows a row of the given charge."""
+    for previous, row, value in zip(bench_rows, bench_rows[1:], cds[1:]):
+        if previous.charge_e == charge_e and row.charge_e == 0:
+            return value
+    raise MeasureError(f"no dark row follows a row of {charge_e:g} e-")
+
+
 def dark(folder, vdd):
+    bench_rows = rows.BENCH_ROWS["dark"]
     time, wave = measure.read_wrdata(folder / "dark.txt", ["v(out)"])
-    cds = _reads(time, wave["v(out)"], rows.BENCH_ROWS["dark"])
-    return [("offset_mv", cds[1] * 1e3), ("flush_cds_mv", cds[0] * 1e3)]
+    cds = _reads(time, wave["v(out)"], bench_rows)
+    settled = dark_after(bench_rows, cds, 0)
+    return [("offset_mv", settled * 1e3),
+            ("memory_mv", (dark_after(bench_rows, cds, rows.FULL_SCALE_E) - settled) * 1e3),
+            ("recovery_mv", (dark_after(bench_rows, cds, rows.OVERRANGE_E) - settled) * 1e3),
+            ("flush_cds_mv", cds[0] * 1e3)]
 
 
 def linearity(folder, vdd):
@@ -85,8 +139,13 @@ def linearity(folder, vdd):
     time, wave = measure.read_wrdata(folder / "linearity.txt", ["v(out)"])
     cds = _reads(time, wave["v(out)"], bench_rows)[1:]
     charge = [row.charge_e for row in bench_rows[1:]]
+    if len(set(charge)) != len(charge):
+        raise MeasureError("the linearity rows repeat a charge")
+    if 0 not in charge or rows.FULL_SCALE_E not in charge:
+        raise MeasureError("the linearity rows need a dark and a full-scale row")
     return [("inl_pct", measure.endpoint_inl_pct(charge, cds)),
-            ("cds_zero_v", cds[0]), ("cds_full_v", cds[-1])]
+            ("cds_zero_v", cds[charge.index(0)]),
+            ("cds_full_v", cds[charge.index(rows.FULL_SCALE_E)])]
 
 
 BENCHES = {"readout": readout, "dark": dark, "linearity": linearity}

@@ -14,14 +14,17 @@ ROW_NS = 3000.0
 # Times in ns from the start of a row, high intervals of each phase.  shr rises
 # together with rst so that C_R loads the OTA for the whole reset phase.  The signal
 # sample is taken 200 ns after acc falls, so the access switch's channel charge has
-# left Cf and its threshold mismatch stays out of the difference.
+# left Cf and its threshold mismatch stays out of the difference.  pre holds sfg at vss
+# from the start of the row until just before the reset read, because the follower
+# takes longer than a short pulse to settle from the previous row's signal level and
+# its gate charge would carry that level into the reset read.
 PHASES = {
     "rst": [(0, 400)],
     "shr": [(0, 700)],
     "acc": [(750, 1150)],
     "shs": [(750, 1350)],
     "rd": [(1400, 2950)],
-    "pre": [(1450, 1500), (2150, 2200)],
+    "pre": [(0, 1500), (2150, 2200)],
     "selr": [(1550, 2100)],
     "sels": [(2250, 2850)],
 }
@@ -38,11 +41,22 @@ ACC_LOW = -0.5
 ACC_EXTENSION_NS = 1000.0
 SHS_EXTENSION_NS = 2000.0
 
+# A preset row has no light. During reset a bench reset transistor takes the photodiode
+# 0.85 V below vref instead, and its channel charge about 0.1 V further, so the charge
+# scales with the photodiode's MIM capacitance and the step at vo stays near 0.65 V at
+# every capacitance corner.
+PRESET_NS = (100.0, 350.0)
+PRESET_V = -0.30
+
 
 @dataclass(frozen=True)
 class Row:
     charge_e: float = 0.0
     extended: bool = False
+    preset: bool = False
+
+    def bright(self):
+        return self.preset or self.charge_e != 0
 
     def length_ns(self):
         return ROW_NS + (SHS_EXTENSION_NS if self.extended else 0.0)
@@ -125,6 +139,18 @@ def photo_points(rows):
     return points
 
 
+def preset_points(rows, high="{vdd}", low="0"):
+    """PWL of the preset transistor's gate: high inside PRESET_NS of every preset row."""
+    starts, total = row_starts(rows)
+    points = [(0.0, low)]
+    for start, row in zip(starts, rows):
+        if row.preset:
+            a, b = start + PRESET_NS[0], start + PRESET_NS[1]
+            points += [(a, low), (a + EDGE_NS, high), (b, high), (b + EDGE_NS, low)]
+    points.append((total, low))
+    return points
+
+
 def deck_sources(rows, name):
     """SPICE text: phase sources through 1 kOhm and the photocurrent source."""
     _, total = row_starts(rows)
@@ -135,6 +161,10 @@ def deck_sources(rows, name):
         lines.append(f"v{phase}_src {phase}_src 0 pwl({_pwl(phase_points(rows, phase, low=low))})")
         lines.append(f"r{phase}_src {phase}_src {phase} 1k")
     lines.append(f"iphoto pd vss pwl({_pwl(photo_points(rows))})")
+    if any(row.preset for row in rows):
+        lines.append(f"vpreset_src preset_src 0 pwl({_pwl(preset_points(rows, low=str(ACC_LOW)))})")
+        lines.append("rpreset_src preset_src preset 1k")
+        lines.append(f".param v_preset={PRESET_V:g}")
     for index, (reset, signal) in enumerate(read_times(rows)):
         lines.append(f".param t_read_reset{index}={reset:g}n t_read_signal{index}={signal:g}n")
     starts, _ = row_starts(rows)
@@ -145,10 +175,14 @@ def deck_sources(rows, name):
 
 # BENCH ROWS
 FULL = FULL_SCALE_E
+OVERRANGE_E = 1.5 * FULL_SCALE_E
+# Every level follows one far from it, so a memory of the previous row bends the
+# transfer instead of shifting it along the endpoint line.
+LINEARITY_EIGHTHS = [0, 8, 1, 7, 2, 6, 3, 5, 4]
 BENCH_ROWS = {
-    "readout": [Row(0), Row(FULL), Row(0), Row(FULL, True), Row(0, True)],
-    "dark": [Row(0), Row(0)],
-    "linearity": [Row(0)] + [Row(FULL * k / 8) for k in range(9)],
+    "readout": [Row(0), Row(FULL), Row(0), Row(0, True, True), Row(0, True)],
+    "dark": [Row(0), Row(0), Row(FULL), Row(0), Row(OVERRANGE_E), Row(0)],
+    "linearity": [Row(0)] + [Row(FULL * k / 8) for k in LINEARITY_EIGHTHS],
     "noise_check": [Row(0), Row(FULL / 2)],
 }
 

@@ -68,6 +68,78 @@ def test_settle_time_rejects_empty_window():
         measure.settle_time(time, wave, 1e-6, 0.5e-6, 0.6e-3)
 
 
+
+def drifting_step(tau, height, drift):
+    time = np.linspace(0, 2e-6, 40001)
+    start = 0.2e-6
+    elapsed = np.clip(time - start, 0, None)
+    wave = 0.55 + height * (1 - np.exp(-elapsed / tau)) + drift * elapsed
+    return time, wave, start
+
+
+@pytest.mark.parametrize("height", [0.65, -0.65])
+@pytest.mark.parametrize("drift", [0.6e3, -0.6e3, 0.0])
+def test_settle_on_drift_takes_out_the_drift(height, drift):
+    tau = 40e-9
+    time, wave, start = drifting_step(tau, height, drift)
+    settle, slope, step = measure.settle_on_drift(time, wave, start, 1.9e-6, 0.6e-3, 0.5e-6)
+    assert settle == pytest.approx(tau * math.log(0.65 / 0.6e-3), rel=0.01)
+    assert slope == pytest.approx(drift, rel=1e-3, abs=1e-3)
+    assert step == pytest.approx(height, abs=1e-5)
+
+
+def test_drift_spoils_a_fixed_final_value():
+    # the same step judged against its value at the end reads far slower
+    time, wave, start = drifting_step(40e-9, 0.65, 0.6e3)
+    plain = measure.settle_time(time, wave, start, 1.9e-6, 0.6e-3)
+    settle = measure.settle_on_drift(time, wave, start, 1.9e-6, 0.6e-3, 0.5e-6)[0]
+    assert plain > 2 * settle
+
+
+def test_settle_on_drift_rejects_bad_windows():
+    time, wave, start = drifting_step(40e-9, 0.65, 0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_on_drift(time, wave, start, 1.9e-6, 0.6e-3, 2e-6)
+    with pytest.raises(MeasureError):
+        measure.settle_on_drift(time, wave, 1.9e-6, start, 0.6e-3, 0.1e-6)
+    wave[30000] = math.nan
+    with pytest.raises(MeasureError):
+        measure.settle_on_drift(time, wave, start, 1.9e-6, 0.6e-3, 0.5e-6)
+
+
+def two_resets(tau_late, level_late, level_early=0.55):
+    """An early reset from the dark level and a late one from level_late, both to 0.55 V."""
+    time = np.linspace(0, 3e-6, 30001)
+    wave = np.full_like(time, level_early)
+    late = time >= 1.5e-6
+    wave[late] = 0.55 + (level_late - 0.55) * np.exp(-(time[late] - 1.5e-6) / tau_late)
+    return time, wave
+
+
+@pytest.mark.parametrize("level", [1.2, 0.0])
+def test_settle_on_reference_of_a_fall_and_a_rise(level):
+    tau = 50e-9
+    time, wave = two_resets(tau, level)
+    settle, error = measure.settle_on_reference(time, wave, 1.5e-6, 0.2e-6, 0.7e-6, 0.6e-3)
+    assert settle == pytest.approx(tau * math.log(abs(level - 0.55) / 0.6e-3), rel=0.01)
+    assert abs(error) < 0.6e-3
+
+
+def test_settle_on_reference_unsettled_takes_the_whole_stretch():
+    tau = 200e-9
+    time, wave = two_resets(tau, 1.2)
+    settle, error = measure.settle_on_reference(time, wave, 1.5e-6, 0.2e-6, 0.7e-6, 0.6e-3)
+    assert settle == pytest.approx(0.7e-6)
+    assert error == pytest.approx(0.65 * math.exp(-0.7e-6 / tau), rel=1e-3)
+
+
+def test_settle_on_reference_rejects_overlap_and_short_records():
+    time, wave = two_resets(50e-9, 1.2)
+    with pytest.raises(MeasureError):
+        measure.settle_on_reference(time, wave, 1.5e-6, 1.0e-6, 0.7e-6, 0.6e-3)
+    with pytest.raises(MeasureError):
+        measure.settle_on_reference(time, wave, 2.5e-6, 0.2e-6, 0.7e-6, 0.6e-3)
+
 # LINEARITY
 def bowed(points=9, bow=0.002):
     charge = np.linspace(0, 75000, points)
@@ -154,6 +226,71 @@ def test_noise_rejects_negative_or_nan_density():
         measure.integrate(frequency, np.array([1.0, -1.0, 1.0]))
     with pytest.raises(MeasureError):
         measure.cds_variance(frequency, np.array([1.0, math.nan, 1.0]), np.ones(3), 1e-7)
+
+
+def test_converged_rc_sweep_returns_kt_over_c():
+    capacitance = 15e-15
+    frequency, density = rc_spectrum(2.5e3, capacitance)
+    assert measure.top_decade_share(frequency, density) < 1e-5
+    assert measure.converged_integral(frequency, density) == pytest.approx(
+        BOLTZMANN * 300.0 / capacitance, rel=0.005)
+
+
+@pytest.mark.parametrize("decades_above", [0.5, 1, 2])
+def test_truncated_rc_sweep_fails(decades_above):
+    # the access switch on the photodiode, swept to a few times its corner only
+    frequency, density = rc_spectrum(2.5e3, 15e-15)
+    corner = 1 / (2 * math.pi * 2.5e3 * 15e-15)
+    keep = frequency <= corner * 10 ** decades_above
+    with pytest.raises(MeasureError, match="top decade"):
+        measure.converged_integral(frequency[keep], density[keep])
+
+
+def test_sweep_to_10ghz_misses_the_access_switch():
+    frequency = np.logspace(0, 10, 201)
+    corner = 1 / (2 * math.pi * 2.5e3 * 15e-15)
+    density = 4 * BOLTZMANN * 300.0 * 2.5e3 / (1 + (frequency / corner) ** 2)
+    with pytest.raises(MeasureError):
+        measure.converged_integral(frequency, density)
+
+
+def test_top_decade_share_of_white_noise():
+    frequency = np.linspace(1.0, 1000.0, 100000)
+    # flat from 1 Hz to 1 kHz: 900 of 999 lie above 100 Hz
+    assert measure.top_decade_share(frequency, np.ones_like(frequency)) == pytest.approx(
+        900 / 999, rel=1e-6)
+
+
+def test_top_decade_share_of_a_first_order_tail():
+    frequency = np.logspace(0, 4, 8001)
+    # 1/f^2 from 1 Hz to 10 kHz: 9e-4 of 1 - 1e-4 lies in the top decade
+    share = measure.top_decade_share(frequency, frequency ** -2.0)
+    assert share == pytest.approx(9e-4 / (1 - 1e-4), rel=1e-3)
+
+
+def test_top_decade_share_between_grid_points():
+    frequency = np.array([1.0, 50.0, 150.0, 1000.0])
+    # the decade starts at 100 Hz, between two points of a flat density
+    assert measure.top_decade_share(frequency, np.ones(4)) == pytest.approx(900 / 999)
+
+
+def test_top_decade_share_rejects_bad_spectra():
+    with pytest.raises(MeasureError):
+        measure.top_decade_share(np.array([1.0, 5.0]), np.array([1.0, 1.0]))
+    with pytest.raises(MeasureError):
+        measure.top_decade_share(np.array([1.0, 10.0, 100.0]), np.zeros(3))
+    with pytest.raises(MeasureError):
+        measure.top_decade_share(np.array([1.0, 10.0, 100.0]), np.array([1.0, math.nan, 1.0]))
+    with pytest.raises(MeasureError):
+        measure.converged_integral(np.array([1.0, 100.0, 10.0]), np.ones(3))
+
+
+def test_cds_density_at_zero_delay_and_half_period():
+    frequency = np.array([1e6, 2e6])
+    first, second = np.array([1.0, 1.0]), np.array([4.0, 4.0])
+    assert measure.cds_density(frequency, first, second, 0.0).tolist() == pytest.approx([1.0, 1.0])
+    # 250 ns is half a period at 2 MHz, where the two samples add in full
+    assert measure.cds_density(frequency, first, second, 250e-9)[1] == pytest.approx(9.0)
 
 
 def test_electrons_from_kt_over_cf():

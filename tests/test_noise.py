@@ -1,9 +1,14 @@
+import math
+import pathlib
+import subprocess
+
+import numpy as np
 import pytest
 
-from lepca import noise
-from lepca.measure import MeasureError
+from lepca import doubling, measure, noise
+from lepca.measure import BOLTZMANN, MeasureError
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def test_read_value_finds_an_echoed_figure(tmp_path):
@@ -80,3 +85,142 @@ def test_capacitance_probe_ignores_a_parallel_resistor(tmp_path, resistance):
                     + noise.capacitance_probe("cf", "a", 1e4) + "quit\n.endc\n.end\n")
     log = noise.run_ngspice(tmp_path, deck)
     assert noise.read_value(log, "cf") == pytest.approx(20e-15, rel=1e-3)
+
+
+# SWEEP TOP
+def rc_run(corner, calls):
+    def run(top):
+        calls.append(top)
+        frequency = np.logspace(0, math.log10(top), 20 * round(math.log10(top)) + 1)
+        density = 1e-16 / (1 + (frequency / corner) ** 2)
+        return frequency, [density], top
+    return run
+
+
+def test_sweep_rises_until_the_spectrum_settles():
+    calls = []
+    # a 5 GHz corner needs about 1000 times its frequency for 0.5% in the top decade
+    frequency, (density,), top = noise.settled_sweep("pd", rc_run(5e9, calls))
+    assert calls == [1e12, 1e13]
+    assert frequency[-1] == pytest.approx(1e13) and top == 1e13
+    assert measure.integrate(frequency, density) == pytest.approx(1e-16 * math.pi / 2 * 5e9, rel=0.01)
+
+
+def test_sweep_that_never_settles_fails():
+    calls = []
+    with pytest.raises(MeasureError, match="top decade"):
+        noise.settled_sweep("pd", rc_run(1e17, calls))
+    assert calls == list(noise.SWEEP_TOPS_HZ)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_fails_on_its_worst_spectrum(order):
+    def run(top):
+        frequency = np.logspace(0, math.log10(top), 241)
+        fast = 1 / (1 + (frequency / 1e17) ** 2)
+        slow = 1 / (1 + (frequency / 1e3) ** 2)
+        return frequency, [slow, fast][::order], None
+    with pytest.raises(MeasureError):
+        noise.settled_sweep("both", run)
+
+
+def test_ngspice_rc_settles_at_kt_over_c(tmp_path):
+    # 2.5 kOhm on 15 fF, the access switch on the photodiode, corner near 4 GHz
+    (tmp_path / ".spiceinit").write_text(noise.SPICEINIT)
+
+    def run(top):
+        deck = tmp_path / "rc.sp"
+        deck.write_text("rc\nvin in 0 dc 0 ac 1\nr1 in a 2.5k\nc1 a 0 15f\n.options temp=27\n"
+                        ".control\nset wr_singlescale\nset wr_vecnames\nop\n"
+                        + noise.noise_block("a", "rc", top, reference="vin") + "quit\n.endc\n.end\n")
+        noise.run_ngspice(tmp_path, deck)
+        frequency, density = noise.read_spectrum(tmp_path / "rc.txt")
+        return frequency, [density], top
+
+    frequency, (density,), _ = run(1e10)
+    with pytest.raises(MeasureError):
+        measure.converged_integral(frequency, density)
+    frequency, (density,), top = noise.settled_sweep("rc", run)
+    assert top == 1e13
+    assert measure.converged_integral(frequency, density) == pytest.approx(
+        BOLTZMANN * 300.15 / 15e-15, rel=0.005)
+
+
+# HOLD SAMPLES
+def test_hold_samples_are_taken_across_the_capacitors():
+    assert "noise v(xcds.top_r,xcds.bottom_r) vnoise_ref" in noise.noise_block(noise.HOLD_RESET, "r", 1e12)
+    assert "noise v(xcds.top_s,xcds.bottom_s) vnoise_ref" in noise.noise_block(noise.HOLD_SIGNAL, "s", 1e12)
+
+
+# BIAS SERVO
+@pytest.mark.parametrize("direction", ["vo 0", "0 vo"])
+@pytest.mark.parametrize("target", [0.556, 0.811])
+def test_servo_brings_vo_to_the_target(tmp_path, direction, target):
+    # 8 pA of leakage through 10 GOhm, with the servoed source either way round
+    (tmp_path / ".spiceinit").write_text(noise.SPICEINIT)
+    deck = tmp_path / "servo.sp"
+    deck.write_text(f"servo\nvbl bl 0 0.55\nrdc vo bl 10g\nileak 0 vo dc 8p\nibl {direction} dc 0\n"
+                    ".control\n" + noise.servo("ibl", target, 10e9, 0.0)
+                    + '\necho "vo_op = $&v(vo)"\nquit\n.endc\n.end\n')
+    log = noise.run_ngspice(tmp_path, deck)
+    assert noise.read_value(log, "vo_op") == pytest.approx(target, abs=1e-4)
+
+
+@pytest.mark.parametrize("op, tran", [(0.639, 0.556), (0.556, 0.639), (0.8931, 0.8811)])
+def test_bias_too_far_from_the_transient_fails(op, tran):
+    with pytest.raises(MeasureError, match="mV apart"):
+        noise.check_bias("reset sample", op, tran)
+
+
+@pytest.mark.parametrize("op, tran", [(0.559, 0.556), (0.556, 0.559)])
+def test_bias_near_the_transient_passes(op, tran):
+    noise.check_bias("reset sample", op, tran)
+
+
+def test_bias_check_rejects_nan():
+    with pytest.raises(MeasureError):
+        noise.check_bias("signal sample", math.nan, 0.81)
+
+
+def test_a_failed_estimate_exits_non_zero(monkeypatch, tmp_path, capsys):
+    for name in ("HEADER", "NETLIST", "DIR", "VDD"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path) if name != "VDD" else "1.8")
+
+    def truncated(*args):
+        raise MeasureError("photodiode: the top decade up to 1e+18 Hz still carries 3% of the integral")
+    monkeypatch.setattr(noise, "estimate", truncated)
+    assert noise.main([]) == 1
+    assert "top decade" in capsys.readouterr().err
+
+
+# DC PATH DOUBLED
+def fake_signoff(monkeypatch, tmp_path, figures, returncode=0):
+    monkeypatch.chdir(tmp_path)
+
+    def run(command, **kwargs):
+        bench, corner, out = command[3], command[5], pathlib.Path(command[7])
+        if bench in figures:
+            log = out / "spec" / bench / corner / "command.log"
+            log.parent.mkdir(parents=True, exist_ok=True)
+            log.write_text(figures[bench])
+        return subprocess.CompletedProcess(command, returncode, "", "")
+    monkeypatch.setattr(doubling.subprocess, "run", run)
+
+
+@pytest.mark.parametrize("doubled, status", [("156.0", 0), ("160.0", 1), ("150.0", 1)])
+def test_doubling_record(monkeypatch, tmp_path, doubled, status):
+    fake_signoff(monkeypatch, tmp_path, {"noise": "read_noise_e = 155.0\n",
+                                         "noise_doubled": f"x = 1\nread_noise_e = {doubled}\n"})
+    record = tmp_path / "record.md"
+    assert doubling.main(["--corner", "tt", "--record", str(record)]) == status
+    assert f"| tt | 155.00 | {float(doubled):.2f} |" in record.read_text()
+
+
+@pytest.mark.parametrize("figures, returncode", [
+    ({"noise": "read_noise_e = 155.0\n", "noise_doubled": "read_noise_e = \n"}, 0),
+    ({"noise": "read_noise_e = 155.0\n"}, 0),
+    ({"noise": "read_noise_e = 155.0\n", "noise_doubled": "read_noise_e = 155.1\n"}, 1),
+])
+def test_doubling_without_a_figure_fails(monkeypatch, tmp_path, figures, returncode):
+    fake_signoff(monkeypatch, tmp_path, figures, returncode)
+    assert doubling.main(["--corner", "tt", "--record", str(tmp_path / "record.md")]) == 1

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -22,14 +24,62 @@ def synthetic_out(bench_rows, levels, time):
     return out
 
 
-def test_dark_offset_is_signal_minus_reset(tmp_path):
+def dark_figures(tmp_path, levels):
     bench_rows = rows.BENCH_ROWS["dark"]
     _, total = rows.row_starts(bench_rows)
     time = np.linspace(0, total * 1e-9, 60001)
-    write_wave(tmp_path / "dark.txt", time, {"v(out)": synthetic_out(bench_rows, [0.3, -0.002], time)})
-    figures = dict(post.dark(tmp_path, 1.8))
+    write_wave(tmp_path / "dark.txt", time, {"v(out)": synthetic_out(bench_rows, levels, time)})
+    return dict(post.dark(tmp_path, 1.8))
+
+
+def test_dark_rows_follow_a_dark_a_full_scale_and_an_overrange_row():
+    charges = [row.charge_e for row in rows.BENCH_ROWS["dark"]]
+    assert charges == [0, 0, 75000, 0, 112500, 0]
+
+
+def test_dark_offset_is_signal_minus_reset(tmp_path):
+    figures = dark_figures(tmp_path, [0.3, -0.002, 0.5, -0.002, 0.75, -0.002])
     assert figures["offset_mv"] == pytest.approx(-2.0, abs=1e-6)
     assert figures["flush_cds_mv"] == pytest.approx(300.0, abs=1e-6)
+    assert figures["memory_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["recovery_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("memory, recovery", [(-0.7e-3, -2.5e-3), (0.4e-3, 3e-3), (1e-3, -1e-3)])
+def test_dark_memory_and_recovery_keep_their_sign(tmp_path, memory, recovery):
+    settled = 0.15e-3
+    figures = dark_figures(tmp_path, [0.02, settled, 0.5, settled + memory, 0.75, settled + recovery])
+    assert figures["offset_mv"] == pytest.approx(settled * 1e3, abs=1e-6)
+    assert figures["memory_mv"] == pytest.approx(memory * 1e3, abs=1e-6)
+    assert figures["recovery_mv"] == pytest.approx(recovery * 1e3, abs=1e-6)
+
+
+def test_dark_after_picks_the_row_by_its_predecessor():
+    bench_rows = [rows.Row(0), rows.Row(75000), rows.Row(0), rows.Row(0), rows.Row(75000), rows.Row(0)]
+    cds = [9.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    assert post.dark_after(bench_rows, cds, 75000) == 2.0
+    assert post.dark_after(bench_rows, cds, 0) == 3.0
+
+
+def test_dark_without_a_full_scale_row_fails(tmp_path, monkeypatch):
+    bench_rows = [rows.Row(0), rows.Row(0), rows.Row(rows.OVERRANGE_E), rows.Row(0)]
+    monkeypatch.setitem(rows.BENCH_ROWS, "dark", bench_rows)
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 60001)
+    write_wave(tmp_path / "dark.txt", time, {"v(out)": synthetic_out(bench_rows, [0.0] * 4, time)})
+    with pytest.raises(MeasureError, match="75000"):
+        post.dark(tmp_path, 1.8)
+    with pytest.raises(MeasureError):
+        post.dark_after(bench_rows[:1], [0.0], 0)
+
+
+def test_dark_record_cut_short_fails(tmp_path):
+    bench_rows = rows.BENCH_ROWS["dark"]
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, 0.6 * total * 1e-9, 60001)
+    write_wave(tmp_path / "dark.txt", time, {"v(out)": np.full_like(time, 0.5)})
+    with pytest.raises(MeasureError):
+        post.dark(tmp_path, 1.8)
 
 
 def test_linearity_of_a_straight_line_is_zero_and_a_bow_is_seen(tmp_path):
@@ -37,7 +87,7 @@ def test_linearity_of_a_straight_line_is_zero_and_a_bow_is_seen(tmp_path):
     _, total = rows.row_starts(bench_rows)
     time = np.linspace(0, total * 1e-9, 200001)
     charge = np.array([r.charge_e for r in bench_rows[1:]])
-    x = charge / charge[-1]
+    x = charge / charge.max()
     straight = list(0.55 * x)
     write_wave(tmp_path / "linearity.txt", time,
                {"v(out)": synthetic_out(bench_rows, [0.2] + straight, time)})
@@ -46,6 +96,50 @@ def test_linearity_of_a_straight_line_is_zero_and_a_bow_is_seen(tmp_path):
     write_wave(tmp_path / "linearity.txt", time,
                {"v(out)": synthetic_out(bench_rows, [0.2] + bowed, time)})
     assert dict(post.linearity(tmp_path, 1.8))["inl_pct"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_linearity_order_is_mixed_and_complete():
+    charges = [row.charge_e for row in rows.BENCH_ROWS["linearity"]]
+    assert charges[0] == 0
+    assert sorted(charges[1:]) == [75000 * k / 8 for k in range(9)]
+    steps = np.diff(charges[1:])
+    assert (steps > 0).any() and (steps < 0).any()
+
+
+def linearity_with_memory(tmp_path, bench_rows, memory_per_volt):
+    """A straight transfer whose every row reads low by a share of the previous row's level."""
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 100001)
+    levels = [0.6 * row.charge_e / 75000 for row in bench_rows]
+    read = [levels[0]] + [level - memory_per_volt * previous
+                          for previous, level in zip(levels, levels[1:])]
+    write_wave(tmp_path / "linearity.txt", time, {"v(out)": synthetic_out(bench_rows, read, time)})
+    return dict(post.linearity(tmp_path, 1.8))
+
+
+def test_mixed_order_shows_a_memory_that_a_climb_hides(tmp_path, monkeypatch):
+    # 1 mV per 0.6 V of the previous row, about what a full-scale row left at ss_hot
+    memory = 1e-3 / 0.6
+    mixed = linearity_with_memory(tmp_path, rows.BENCH_ROWS["linearity"], memory)
+    climb = [rows.Row(0)] + [rows.Row(75000 * k / 8) for k in range(9)]
+    monkeypatch.setitem(rows.BENCH_ROWS, "linearity", climb)
+    monotone = linearity_with_memory(tmp_path, climb, memory)
+    assert monotone["inl_pct"] < 0.03
+    assert mixed["inl_pct"] > 0.1
+
+
+def test_linearity_endpoints_are_taken_by_charge(tmp_path):
+    figures = linearity_with_memory(tmp_path, rows.BENCH_ROWS["linearity"], 0.0)
+    assert figures["cds_zero_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["cds_full_v"] == pytest.approx(0.6, abs=1e-9)
+    assert figures["inl_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_linearity_without_full_scale_fails(tmp_path, monkeypatch):
+    short = [rows.Row(0)] + [rows.Row(75000 * k / 8) for k in (0, 4, 2, 7)]
+    monkeypatch.setitem(rows.BENCH_ROWS, "linearity", short)
+    with pytest.raises(MeasureError):
+        linearity_with_memory(tmp_path, short, 0.0)
 
 
 def test_missing_wave_file_fails(tmp_path):
@@ -60,18 +154,27 @@ def test_main_needs_a_folder_and_supply(monkeypatch):
     assert post.main(["dark"]) == 2
 
 
-def synthetic_readout(tmp_path, tau_rising, tau_falling, supply=1e-3):
-    """vo steps 0.6 V up at acc rise in row 3 and back down in row 4, first order."""
+FULL_STEP_V = 0.6
+PRESET_STEP_V = 0.65
+
+
+def synthetic_readout(tmp_path, tau_rising, tau_falling, drift=0.0, supply=1e-3):
+    """vo rises 0.6 V in the full-scale row and 0.65 V in the preset row, first order and
+    with a drift in V/s during the preset row, and falls back in the next reset."""
     bench_rows = rows.BENCH_ROWS["readout"]
-    _, total = rows.row_starts(bench_rows)
+    starts, total = rows.row_starts(bench_rows)
     time = np.arange(0, total * 1e-9, 0.5e-9)
     windows = rows.settle_windows(bench_rows)
     vo = np.full_like(time, 0.55)
-    for row, tau, sign in ((3, tau_rising, 1), (4, tau_falling, -1)):
-        start = windows[row][0] * 1e-9
-        base = 0.55 if sign > 0 else 1.15
-        after = time >= start
-        vo[after] = base + sign * 0.6 * (1 - np.exp(-(time[after] - start) / tau))
+    for row, height, slope in ((1, FULL_STEP_V, 0.0), (3, PRESET_STEP_V, drift)):
+        start, stop = windows[row][0] * 1e-9, starts[row + 1] * 1e-9
+        during = (time >= start) & (time < stop)
+        elapsed = time[during] - start
+        vo[during] = 0.55 + height * (1 - np.exp(-elapsed / tau_rising)) + slope * elapsed
+        top = 0.55 + height * (1 - np.exp(-(stop - start) / tau_rising)) + slope * (stop - start)
+        end = starts[row + 2] * 1e-9 if row + 2 < len(starts) else time[-1] + 1e-9
+        after = (time >= stop) & (time < end)
+        vo[after] = 0.55 + (top - 0.55) * np.exp(-(time[after] - stop) / tau_falling)
     out = synthetic_out(bench_rows, [0.0, 0.5, 0.0, 0.5, 0.0], time)
     write_wave(tmp_path / "readout.txt", time,
                {"v(out)": out, "v(xcolumn.vo)": vo, "v(pd)": np.full_like(time, 0.55),
@@ -79,16 +182,55 @@ def synthetic_readout(tmp_path, tau_rising, tau_falling, supply=1e-3):
     return dict(post.readout(tmp_path, 1.8))
 
 
+def preset_fall_ns(tau_rising, tau_falling, drift):
+    """Settling of the fall after the preset row to the 0.6 mV band, in ns."""
+    bench_rows = rows.BENCH_ROWS["readout"]
+    starts, _ = rows.row_starts(bench_rows)
+    held = (starts[4] - starts[3] - rows.ACC_RISE_NS) * 1e-9
+    top = PRESET_STEP_V * (1 - math.exp(-held / tau_rising)) + drift * held
+    return tau_falling * math.log(top / 0.6e-3) * 1e9
+
+
+def test_readout_rows_hold_one_extended_preset_step():
+    bench_rows = rows.BENCH_ROWS["readout"]
+    assert [row.preset for row in bench_rows] == [False, False, False, True, False]
+    assert bench_rows[3].extended and bench_rows[3].charge_e == 0
+    assert post.falls(bench_rows) == [(2, 1), (4, 3)]
+
+
 def test_readout_settling_is_the_worse_step_in_either_order(tmp_path):
-    import math
     slow, fast = 40e-9, 20e-9
     first = synthetic_readout(tmp_path, slow, fast)
     second = synthetic_readout(tmp_path, fast, slow)
-    expected = slow * math.log(1000) * 1e9
-    assert first["settle_ns"] == pytest.approx(expected, rel=0.01)
-    assert second["settle_ns"] == pytest.approx(expected, rel=0.01)
-    assert first["settle_rising_ns"] == pytest.approx(second["settle_falling_ns"], rel=0.01)
-    assert first["settle_falling_ns"] == pytest.approx(fast * math.log(1000) * 1e9, rel=0.01)
+    rising = slow * math.log(PRESET_STEP_V / 0.6e-3) * 1e9
+    assert first["settle_rising_ns"] == pytest.approx(rising, rel=0.01)
+    assert first["settle_falling_ns"] == pytest.approx(preset_fall_ns(slow, fast, 0.0), rel=0.01)
+    assert first["settle_ns"] == pytest.approx(rising, rel=0.01)
+    assert second["settle_falling_ns"] == pytest.approx(preset_fall_ns(fast, slow, 0.0), rel=0.01)
+    assert second["settle_ns"] == pytest.approx(second["settle_falling_ns"], rel=1e-9)
+    assert second["settle_ns"] > second["settle_rising_ns"] * 1.5
+
+
+@pytest.mark.parametrize("drift", [0.6e3, -0.6e3])
+def test_readout_drift_is_left_out_of_settling_and_printed(tmp_path, drift):
+    tau = 40e-9
+    figures = synthetic_readout(tmp_path, tau, 20e-9, drift=drift)
+    assert figures["settle_rising_ns"] == pytest.approx(tau * math.log(PRESET_STEP_V / 0.6e-3) * 1e9,
+                                                         rel=0.02)
+    assert figures["settle_step_v"] == pytest.approx(PRESET_STEP_V, abs=1e-4)
+    assert figures["drift_mv_per_us"] == pytest.approx(drift * 1e-3, rel=1e-3)
+    cf = 75000 * rows.ELECTRON / FULL_STEP_V
+    assert figures["cf_ff"] == pytest.approx(cf * 1e15, rel=1e-3)
+    assert figures["leakage_pa"] == pytest.approx(cf * drift * 1e12, rel=2e-3)
+
+
+def test_readout_fall_unsettled_at_the_reset_sample_takes_the_whole_reset(tmp_path):
+    tau_falling = 150e-9
+    figures = synthetic_readout(tmp_path, 20e-9, tau_falling)
+    assert figures["settle_falling_ns"] == pytest.approx(rows.RESET_SAMPLE_NS)
+    left = PRESET_STEP_V * math.exp(-rows.RESET_SAMPLE_NS * 1e-9 / tau_falling)
+    assert figures["fall_error_mv"] == pytest.approx(left * 1e3, rel=0.01)
+    assert figures["settle_ns"] == pytest.approx(rows.RESET_SAMPLE_NS)
 
 
 def test_readout_power_and_signal(tmp_path):
@@ -97,3 +239,21 @@ def test_readout_power_and_signal(tmp_path):
     assert figures["power_mw"] == pytest.approx(1.8 * (1e-3 + 10e-6) * 1e3, rel=1e-6)
     assert figures["cds_fs_v"] == pytest.approx(0.5, abs=1e-9)
     assert figures["cds_dark_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_readout_without_a_preset_row_fails(tmp_path, monkeypatch):
+    synthetic_readout(tmp_path, 30e-9, 30e-9)
+    monkeypatch.setitem(rows.BENCH_ROWS, "readout",
+                        [rows.Row(0), rows.Row(75000), rows.Row(0), rows.Row(75000, True),
+                         rows.Row(0, True)])
+    with pytest.raises(MeasureError):
+        post.readout(tmp_path, 1.8)
+
+
+def test_readout_without_vo_fails(tmp_path):
+    bench_rows = rows.BENCH_ROWS["readout"]
+    _, total = rows.row_starts(bench_rows)
+    time = np.arange(0, total * 1e-9, 1e-9)
+    write_wave(tmp_path / "readout.txt", time, {"v(out)": np.zeros_like(time)})
+    with pytest.raises(MeasureError):
+        post.readout(tmp_path, 1.8)

@@ -79,3 +79,20 @@ def test_check_reports_a_stale_file(tmp_path):
 def test_unknown_phase_is_an_error():
     with pytest.raises(KeyError):
         rows.phase_points([Row(0)], "rstb")
+
+
+def test_pre_holds_sfg_until_the_reset_read_and_never_during_a_read():
+    points = rows.phase_points([Row(0), Row(0)], "pre")
+    # held from the start of each row, released 50 ns before selr rises
+    assert level_at(points, 1.0) == 1.8 and level_at(points, 1499.0) == 1.8
+    assert level_at(points, 3002.0) == 1.8
+    for phase in ("selr", "sels"):
+        for rise, fall in Row(0).intervals(phase):
+            assert level_at(points, rise) == 0.0 and level_at(points, fall) == 0.0
+            assert level_at(points, (rise + fall) / 2) == 0.0
+    assert Row(0).intervals("selr")[0][0] - Row(0).intervals("pre")[0][1] == 50.0
+
+
+def test_dark_and_linearity_rows_start_with_a_dark_flush():
+    for name in ("dark", "linearity"):
+        assert rows.BENCH_ROWS[name][0] == Row(0)
