@@ -33,8 +33,8 @@ xpreset pd preset pdset pwell sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xcolumn.vo) v(bl) v(pd) i(vdd)
+save v(out) v(xcolumn.vo) v(xcolumn.sfg) v(bl) v(pd) i(vdd)
 run
-wrdata readout.txt v(out) v(xcolumn.vo) v(bl) v(pd) i(vdd)
+wrdata readout.txt v(out) v(xcolumn.vo) v(xcolumn.sfg) v(bl) v(pd) i(vdd)
 .endc
 .end

@@ -43,7 +43,7 @@ def falls(bench_rows):
 def readout(folder, vdd):
     bench_rows = rows.BENCH_ROWS["readout"]
     time, wave = measure.read_wrdata(folder / "readout.txt",
-                                     ["v(out)", "v(xcolumn.vo)", "v(pd)", "i(vdd)"])
+                                     ["v(out)", "v(xcolumn.vo)", "v(xcolumn.sfg)", "v(pd)", "i(vdd)"])
     vo = wave["v(xcolumn.vo)"]
     cds = _reads(time, wave["v(out)"], bench_rows)
     starts, _ = rows.row_starts(bench_rows)
@@ -95,6 +95,12 @@ def readout(folder, vdd):
     pd_droop = (measure.value_at(time, wave["v(pd)"], windows[1][0] - 1e-9)
                 - measure.value_at(time, wave["v(pd)"], light_end))
 
+    # read-path levels of the full-scale row, for the voltage plan
+    reset_read, signal_read = [t * 1e-9 for t in rows.read_times(bench_rows)[full]]
+    levels = [(f"{node}_{read}_v", measure.value_at(time, wave[column], instant))
+              for node, column in (("sfg", "v(xcolumn.sfg)"), ("out", "v(out)"))
+              for read, instant in (("reset", reset_read), ("signal", signal_read))]
+
     return [
         ("cds_fs_v", cds[1]),
         ("cds_dark_v", cds[2]),
@@ -112,6 +118,7 @@ def readout(folder, vdd):
         ("supply_ua", supply * 1e6),
         ("vo_reset_sample_v", vo_reset),
         ("vo_signal_sample_v", vo_signal),
+        *levels,
     ]
 
 

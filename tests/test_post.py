@@ -156,6 +156,7 @@ def test_main_needs_a_folder_and_supply(monkeypatch):
 
 FULL_STEP_V = 0.6
 PRESET_STEP_V = 0.65
+SOURCE_GATE_V = 0.7
 
 
 def synthetic_readout(tmp_path, tau_rising, tau_falling, drift=0.0, supply=1e-3):
@@ -177,8 +178,8 @@ def synthetic_readout(tmp_path, tau_rising, tau_falling, drift=0.0, supply=1e-3)
         vo[after] = 0.55 + (top - 0.55) * np.exp(-(time[after] - stop) / tau_falling)
     out = synthetic_out(bench_rows, [0.0, 0.5, 0.0, 0.5, 0.0], time)
     write_wave(tmp_path / "readout.txt", time,
-               {"v(out)": out, "v(xcolumn.vo)": vo, "v(pd)": np.full_like(time, 0.55),
-                "i(vdd)": np.full_like(time, -supply)})
+               {"v(out)": out, "v(xcolumn.vo)": vo, "v(xcolumn.sfg)": out - SOURCE_GATE_V,
+                "v(pd)": np.full_like(time, 0.55), "i(vdd)": np.full_like(time, -supply)})
     return dict(post.readout(tmp_path, 1.8))
 
 
@@ -257,3 +258,11 @@ def test_readout_without_vo_fails(tmp_path):
     write_wave(tmp_path / "readout.txt", time, {"v(out)": np.zeros_like(time)})
     with pytest.raises(MeasureError):
         post.readout(tmp_path, 1.8)
+
+
+def test_readout_read_levels_of_the_full_scale_row(tmp_path):
+    figures = synthetic_readout(tmp_path, 30e-9, 30e-9)
+    reset, signal = figures["out_reset_v"], figures["out_signal_v"]
+    assert signal - reset == pytest.approx(figures["cds_fs_v"], abs=1e-9)
+    assert figures["sfg_reset_v"] == pytest.approx(reset - SOURCE_GATE_V, abs=1e-9)
+    assert figures["sfg_signal_v"] == pytest.approx(signal - SOURCE_GATE_V, abs=1e-9)
