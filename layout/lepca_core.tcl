@@ -76,27 +76,32 @@ array set device {
 
 # FLOORPLAN
 # Rows from the bottom, each a list of units left to right. The input pair is ABBA over BAAB
-# with end dummies, and the sinks are LR over RL. The first-stage output and mirror devices sit
-# together at the left of the two bottom rows, near the trunks. Cc is split in two, so that it can
-# grow past the 30 um side of one MIM.
+# with end dummies, stacked above the sinks (LR over RL) and below the tail, so that the fold
+# nodes and the tail stay within a few rows. The cascodes, mirror, driver, Rz and Cc follow the
+# pair in its upper row, which keeps out1 and the mirror node on one short line each. Cc is split
+# in two, so that it can grow past the 30 um side of one MIM.
 set rows {
-    {Xncasl Xncasr Xdrv Xsinkl Xsinkr Xdrvc Xlsrc}
-    {Xrz Xmirl Xmirr Xpcasl Xpcasr Xsinkr Xsinkl Xn1 Xn1c Xpass}
-    {Xinvp Xinvn Xdummy Xrst Xcf Xpd Xinn Xinp Xinp Xinn Xpd}
-    {Xpd Xinp Xinn Xinn Xinp Xpd Xn2 Xn3}
+    {Xsinkl Xsinkr Xn1 Xlsrc Xn2}
+    {Xsinkr Xsinkl Xn1c Xpass Xn3}
+    {Xpd Xinn Xinp Xinp Xinn Xpd Xcf Xrst Xdummy Xinvn Xinvp}
+    {Xpd Xinp Xinn Xinn Xinp Xpd Xncasl Xncasr Xdrvc Xdrv Xrz Xpcasr Xpcasl Xmirl Xmirr Xcc Xcc}
+    {Xtail Xtail Xtail Xtail}
+    {Xtail Xtail Xtail Xtail}
     {Xldio Xref Xrefc Xr2 Xr1 Xr1c Xp3}
-    {Xtail Xtail Xtail Xtail}
-    {Xtail Xtail Xtail Xtail}
     {Xload Xload Xload Xload}
-    {Xcc Xcc}
 }
 set ports {vdd vss bl vref vo vfb rst ibias vbp vbpc}
 # bl is drawn next to the row and vfb, rst and vo away from it, to keep Cf's strays small
-set order {bl tail foldl foldr vref vbn vbnc vbp vbpc vbpo mirror topl topr out1 comp drvd refs r1 n1 ibias rstb vss vdd vo rst vfb}
+set order {bl vref vbn vbnc vbp vbpc vbpo refs r1 n1 ibias rstb vss vdd vo rst vfb}
 set wide {vdd vss}
+set local {out1 drvd mirror foldl foldr topl topr comp tail}  ;# most sensitive first, for the lowest tracks
+# Source and drain contacts cover half of each finger, for less wiring capacitance, except on the
+# pair and the driver, whose source resistance would cut their gm.
+set contacted {Xinn Xinp Xpd Xdrv}
 set tagged {Xinn Xinp Xsinkl Xsinkr}  ;# drain net written on each unit, for the picture
 
 set gap 1.5
+set pitch 1.2  ;# local line tracks
 set grid 0.005
 
 # HELPERS
@@ -106,13 +111,15 @@ proc g {v} {expr {round($v / $::grid) * $::grid}}
 proc internal {args} {lmap v $args {format %di [expr {round([magic::u2i $v])}]}}
 
 proc rect {layer x0 y0 x1 y1} {
-    box values {*}[internal $x0 $y0 $x1 $y1]
+    box values {*}[internal [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
     paint $layer
 }
 
 proc pad {layer x y half} {rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]}
 
+# centres snapped first, or the two edges of a cut can round apart and lose the cut
 proc via {name x y} {
+    set x [g $x]; set y [g $y]
     switch $name {
         via1 {pad m1 $x $y 0.2; pad m2 $x $y 0.2; pad via1 $x $y 0.13}
         via2 {pad m2 $x $y 0.22; pad m3 $x $y 0.22; pad via2 $x $y 0.14}
@@ -150,6 +157,24 @@ proc bar {net xa xb yc h xvia} {
     rect m1 [expr {min($xa, $xb)}] [expr {$yc - $h}] [expr {max($xa, $xb)}] [expr {$yc + $h}]
     via via1 $xvia $yc
     riser $net $xvia $yc
+}
+
+# risers of one net in the current row up to a line at yl; returns their x
+proc rise {net yl} {
+    set xs {}
+    foreach r $::risers {
+        lassign $r rnet rx ry layer
+        if {$rnet ne $net} continue
+        lappend xs $rx
+        if {$layer eq "m4"} {
+            rect m4 [expr {$rx - 0.25}] $ry [expr {$rx + 0.25}] $yl
+            via via3 $rx $yl
+        } else {
+            rect m2 [expr {$rx - 0.15}] $ry [expr {$rx + 0.15}] $yl
+            via via2 $rx $yl
+        }
+    }
+    return $xs
 }
 
 # PLACEMENT
@@ -193,12 +218,13 @@ proc unit_size {inst count} {
 proc place_mos {name kind size nets x y} {
     lassign $nets nd ng ns nb
     set nf [dict get $size nf]
+    set cover [expr {[lsearch -exact $::contacted [string range $name 0 [string last _ $name]-1]] >= 0 ? 100 : 50}]
     set params [list w [dict get $size w] l [dict get $size l] nf $nf m 1 \
-        guard 1 topc 1 botc 0 viagt 100 viagb 0 viagl 0 viagr 0]
+        guard 1 topc 1 botc 0 diffcov $cover viagt 100 viagb 0 viagl 0 viagr 0]
     # Drain vias on the upper part of the fingers and source vias on the lower part, so each
     # bar crosses the device on its own contacts alone. Narrow single fingers keep full vias.
     set split [expr {$nf > 1 || [dict get $size w] >= 2}]
-    if {$split} {lappend params viadrn -40 viasrc +40} else {lappend params viadrn 100 viasrc 100}
+    if {$split} {lappend params viadrn -25 viasrc +25} else {lappend params viadrn 100 viasrc 100}
     lassign [generate $name $kind [expr {$x + 1.9}] $y $params] child top dx dy bbox
     lassign $bbox cx0 cy0 cx1 cy1
 
@@ -292,9 +318,10 @@ proc place_res {name size nets x y} {
 }
 
 # DRAW
-# Every terminal leaves its guard ring on a metal 1 bar to a via, rises on metal 2 to a bus of
-# metal 3 lines above its row, and nets used in more than one row are joined by metal 4 trunks
-# on the left, where the ports are labelled.
+# Every terminal leaves its guard ring on a metal 1 bar to a via and rises on metal 2 to a metal 3
+# line. The first-stage nets and the tail run on short local lines within their rows, joined by
+# metal 4 straps. The other nets use a bus of lines above each row, and those in more than one row
+# are joined by metal 4 trunks on the left, where the ports are labelled.
 load lepca_core
 select top cell
 erase *
@@ -311,6 +338,7 @@ set lines {}
 set xmax 0.0
 foreach row $rows {
     set risers {}
+    set boxes {}
     set x 0.0
     set top $y
     foreach inst $row {
@@ -326,37 +354,96 @@ foreach row $rows {
         }
         set x [expr {[lindex $b 2] + $gap}]
         set top [expr {max($top, [lindex $b 3])}]
+        lappend boxes [list [lindex $b 0] [lindex $b 2] [lindex $b 3] [string match cap_mim* $kind]]
     }
     set xmax [expr {max($xmax, $x)}]
 
-    # BUS ABOVE THE ROW
-    set nets {}
-    foreach r $risers {lappend nets [lindex $r 0]}
+    # Every first-stage net in the row gets a track below the bus, drawn once all rows are placed.
+    set nets [lsort -unique [lmap r $risers {lindex $r 0}]]
+    set index [llength [array names rowrisers]]
+    set rowrisers($index) $risers
+    set rowboxes($index) $boxes
     set yline [expr {$top + 1.2}]
+    foreach net $local {
+        if {[lsearch -exact $nets $net] >= 0} {set yline [expr {$yline + $pitch}]}
+    }
+    set rowspan($index) [list [expr {$y + 0.2}] [expr {$yline - 0.6}]]
+
+    # BUS ABOVE THE ROW
     foreach net $order {
-        if {[lsearch -exact $nets $net] < 0} continue
+        if {[lsearch -exact $nets $net] < 0 || [lsearch -exact $local $net] >= 0} continue
         set w [expr {[lsearch -exact $wide $net] >= 0 ? 1.0 : 0.4}]
         set yl [g [expr {$yline + $w / 2.0}]]
-        set xs {}
-        foreach r $risers {
-            lassign $r rnet rx ry layer
-            if {$rnet ne $net} continue
-            lappend xs $rx
-            if {$layer eq "m4"} {
-                rect m4 [expr {$rx - 0.25}] $ry [expr {$rx + 0.25}] $yl
-                via via3 $rx $yl
-            } else {
-                rect m2 [expr {$rx - 0.15}] $ry [expr {$rx + 0.15}] $yl
-                via via2 $rx $yl
-            }
-        }
+        set xs [rise $net $yl]
         lappend lines [list $net $yl $w [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         set yline [expr {$yline + $w + 0.6}]
     }
     foreach r $risers {
-        if {[lsearch -exact $order [lindex $r 0]] < 0} {fail "net [lindex $r 0] is not in the bus order"}
+        if {[lsearch -exact [concat $order $local] [lindex $r 0]] < 0} {fail "net [lindex $r 0] is not in the bus order"}
     }
     set y [expr {$yline + 1.5}]
+}
+
+# LOCAL NETS
+# A local net stays off the trunks. Its rows are joined by an m4 strap at the x that keeps its
+# lines shortest. Each line spans only its own terminals and the strap, at the middle height of
+# its terminals on the nearest free track, so the risers stay short. The lines may cross devices,
+# which hold no metal 3, but keep 1.8 um above a MIM for its plate spacing.
+set straps {}
+set tracks {}
+foreach net $local {
+    set spans {}
+    foreach index [lsort -integer [array names rowrisers]] {
+        set xs [lmap r $rowrisers($index) {if {[lindex $r 0] ne $net} continue; lindex $r 1}]
+        if {[llength $xs] > 0} {lappend spans [list $index [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]}
+    }
+    if {[llength $spans] == 0} continue
+    set best {}
+    foreach span $spans {
+        foreach xs [lrange $span 1 2] {
+            set cost 0.0
+            foreach m $spans {set cost [expr {$cost + max([lindex $m 2], $xs) - min([lindex $m 1], $xs)}]}
+            if {$best eq "" || $cost < [lindex $best 1] - 0.01} {set best [list $xs $cost]}
+        }
+    }
+    set xs [lindex $best 0]
+    foreach s $straps {
+        if {abs([lindex $s 0] - $xs) < 1.2} {set xs [expr {[lindex $s 0] + 1.2}]}
+    }
+    set ys {}
+    foreach span $spans {
+        lassign $span index xa xb
+        set xa [expr {min($xa, $xs)}]; set xb [expr {max($xb, $xs, $xa + 1.0)}]
+        set ry [lsort -real [lmap r $rowrisers($index) {if {[lindex $r 0] ne $net} continue; lindex $r 2}]]
+        set y0 [lindex $ry [expr {[llength $ry] / 2}]]
+        foreach b $rowboxes($index) {
+            lassign $b bx0 bx1 btop mim
+            if {$mim && $bx0 < $xb + 2.0 && $bx1 > $xa - 2.0} {set y0 [expr {max($y0, $btop + 1.8)}]}
+        }
+        set free 0
+        foreach k {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 8 9 10} {
+            set yl [g [expr {$y0 + $k * $pitch}]]
+            if {$yl < [lindex $rowspan($index) 0] || $yl > [lindex $rowspan($index) 1]} continue
+            set free 1
+            foreach t $tracks {
+                lassign $t tindex ty ta tb
+                if {$tindex == $index && $ta < $xb + 1.5 && $tb > $xa - 1.5 && abs($ty - $yl) < $pitch - 0.01} {set free 0}
+            }
+            if {$free} break
+        }
+        if {!$free} {fail "no free track for $net in row $index"}
+        set risers $rowrisers($index)
+        rise $net $yl
+        rect m3 [expr {$xa - 0.25}] [expr {$yl - 0.2}] [expr {$xb + 0.25}] [expr {$yl + 0.2}]
+        lappend tracks [list $index $yl $xa $xb]
+        lappend ys $yl
+    }
+    if {[llength $spans] > 1} {
+        foreach yl $ys {via via3 $xs $yl}
+        set ya [tcl::mathfunc::min {*}$ys]; set yb [tcl::mathfunc::max {*}$ys]
+        rect m4 [expr {$xs - 0.3}] [expr {$ya - 0.25}] [expr {$xs + 0.3}] [expr {$yb + 0.25}]
+        lappend straps [list $xs]
+    }
 }
 
 # TRUNKS

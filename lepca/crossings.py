@@ -27,7 +27,8 @@ CORNERS = {
 
 
 def command(benches, corners, out, cores, schematic):
-    line = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
+    # nominal devices only: the mismatch rows keep their own corners in CI
+    line = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0",
             "--out", str(out), "-j", str(cores)]
     if schematic:
         line.append("--schematic")
@@ -44,7 +45,10 @@ def record(path, runs):
             "",
             "Written by `make crossings` (lepca/crossings.py). Each command below ran once; its",
             "output is kept as signoff printed it, misses and errors included. The netlist each",
-            "run used (schematic or extracted core) is named in its last line.",
+            "run used (schematic or extracted core) is named in its last line. Devices are",
+            "nominal (no mismatch samples). With --corner, signoff judges every row of a bench",
+            "at each corner given, also rows that the specification sets at fewer corners",
+            "(power at typical only), and adds a row's own temperature and supply variants.",
             "",
             "| Corner | Conditions |",
             "|---|---|"]

@@ -8,6 +8,7 @@ def test_command_names_every_corner_once():
     assert line[:4] == ["signoff", "sim", crossings.CONFIG, "readout"]
     assert line[line.index("--corner") + 1] == "ff_hot_lv,ss_cold_hv"
     assert line[line.index("-j") + 1] == "3"
+    assert line[line.index("--samples") + 1] == "0"
     assert "--schematic" not in line
     assert "--schematic" in crossings.command(["readout"], ["ff_hot_lv"], "build/x", 1, True)
 
