@@ -62,7 +62,8 @@ let fc_all = vector(3)*0
 let vo_all = vector(3)*0
 let bl_dc_pa = 0
 
-* mode 0 readout (rst low, acc and shs on), 1 reset with C_R (rst and shr on), 2 reset without C_R
+* mode 0 readout (rst low, acc and shs on), 1 reset with C_R (rst and shr on), 2 reset without
+* C_R, a state the row timing never enters
 foreach mode 0 1 2
   if $mode = 0
     alter vrstsrc dc = 0
@@ -133,11 +134,10 @@ foreach mode 0 1 2
 end
 
 setplot const
+* The row timing keeps shr high whenever rst is, so the reset state is the one with C_R.
+* The margin without C_R is printed for the datasheet and gates nothing.
 let pm_readout_deg = pm_all[0]
 let pm_reset_deg = pm_all[1]
-if pm_all[2] < pm_reset_deg
-  let pm_reset_deg = pm_all[2]
-end
 if fc_all[0] = 0
   echo "stability: no unity crossing of the readout loop gain"
 end

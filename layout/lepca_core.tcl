@@ -28,9 +28,9 @@ set Xr1     {w 32 l 2 nf 4}
 set Xr1c    {w 16 l 0.35 nf 2}
 set Xn1c    {w 4 l 0.5 nf 1}
 set Xn1     {w 2 l 4 nf 1}
-set Xcf     {w 3.01 l 3.01}
+set Xcf     {w 2.85 l 2.85}
 set Xrst    {w 7 l 0.15 nf 1}
-set Xdummy  {w 3.3 l 0.15 nf 1}
+set Xdummy  {w 2.0 l 0.15 nf 1}
 set Xinvn   {w 0.42 l 0.15 nf 1}
 set Xinvp   {w 1 l 0.15 nf 1}
 set Xpd     {w 80 l 0.35 nf 8}  ;# four input-pair end dummies of two fingers

@@ -11,8 +11,10 @@ EDGE_NS = 1.0
 ROW_NS = 3000.0
 
 # PHASE TABLE
-# Times in ns from the start of a row, high intervals of each phase.  shr rises
-# together with rst so that C_R loads the OTA for the whole reset phase.  The signal
+# Times in ns from the start of a row, high intervals of each phase.  shr rises 10 ns
+# before the row starts and stays high past the end of rst, because the OTA in
+# unity-gain reset is stable only with C_R on vo (the stability bench prints the margin
+# without it, which is short at slow devices and low MIM capacitance).  The signal
 # sample is taken 200 ns after acc falls, so the access switch's channel charge has
 # left Cf and its threshold mismatch stays out of the difference.  pre holds sfg at vss
 # from the start of the row until just before the reset read, because the follower
@@ -20,7 +22,7 @@ ROW_NS = 3000.0
 # its gate charge would carry that level into the reset read.
 PHASES = {
     "rst": [(0, 400)],
-    "shr": [(0, 700)],
+    "shr": [(-10, 700)],
     "acc": [(750, 1150)],
     "shs": [(750, 1350)],
     "rd": [(1400, 2950)],

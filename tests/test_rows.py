@@ -24,6 +24,20 @@ def test_reset_and_reset_sample_start_high():
     assert level_at(shr, 0.0) == 1.8 and level_at(shr, 690.0) == 1.8 and level_at(shr, 710.0) == 0.0
 
 
+@pytest.mark.parametrize("bench", sorted(rows.BENCH_ROWS))
+def test_reset_sample_capacitor_is_on_whenever_reset_is(bench):
+    bench_rows = rows.BENCH_ROWS[bench]
+    rst = rows.phase_points(bench_rows, "rst")
+    shr = rows.phase_points(bench_rows, "shr")
+    _, total = rows.row_starts(bench_rows)
+    for t in np.arange(0.0, total, 0.5):
+        if level_at(rst, t) > 0.0:
+            assert level_at(shr, t) == 1.8, f"rst without shr at {t} ns"
+    starts, _ = rows.row_starts(bench_rows)
+    for start in starts[1:]:
+        assert level_at(shr, start - 5.0) == 1.8 and level_at(rst, start - 5.0) == 0.0
+
+
 def test_acc_swings_from_minus_half_volt():
     points = rows.phase_points([Row(0)], "acc", low=str(rows.ACC_LOW))
     assert level_at(points, 100.0) == pytest.approx(-0.5)
