@@ -146,3 +146,59 @@ with later work.
        settling row measures the main step.
      - readout.
 
+   * - F1
+     - Reset phase margin 41.4 deg without C_R and 52.8 deg with it at slow devices,
+       -20 C, 1.62 V and low MIM capacitance (stability bench, schematic). Cc is a MIM
+       and falls with the cap corner while the non-dominant poles stay low.
+     - serious
+     - Input pair W 400 to 240, lower fold nodes, mirror and reset switch resized
+       (doc/failures core-reset-margin-lowcap). The drawn core lost more margin to
+       wiring (doc/failures layout-reset-margin), so the reset state is now defined
+       with C_R on vo: shr rises 10 ns before rst and falls 300 ns after it. The
+       margin without C_R is still printed (41.9 deg at ss_cold_lowcap, extracted).
+     - stability at the fifth corner ss_cold_lowcap of signoff/lepca.toml;
+       pm_reset_deg 51.5 deg worst with C_R (ff_cold, extracted core);
+       tests/test_rows.py checks that shr is high whenever rst is.
+   * - F2
+     - settle_ns 460 ns at ff, 85 C, 1.62 V and 433 ns at ss, 85 C with low MIM. The
+       falling step was a 40 mV kick, hot drift entered the final value and the ss step
+       was 0.51 V.
+     - serious
+     - A preset row whose charge follows C_pd/Cf gives a step near 0.65 V; the final
+       value is a line fitted over the end of the hold; the fall is judged at the reset
+       sample; the slow main pole at ff hot was fixed with F1's sizes
+       (doc/failures core-settling-fast-hot).
+     - readout (settle_ns, settle_step_v, drift_mv_per_us); project row
+       settling_fast_hot. On the extracted core the row read 441 ns before the
+       dummy and Cf were resized; the rerun is listed in signoff/pending.
+   * - F3
+     - The .noise sweep stopped at 10 GHz, below the access switch's corner.
+     - serious
+     - Sweeps rise a decade at a time until the top decade holds under 0.5% of each
+       term, else the estimate fails (doc/failures noise-sweep-top).
+     - tests/test_measure.py and tests/test_noise.py (a 10 GHz RC sweep fails).
+   * - F4
+     - Hold noise was taken at the top plate, counting the bottom-plate switch's kT/C.
+     - serious
+     - Samples taken as v(top, bottom) (doc/failures noise-hold-plates).
+     - noise bench.
+   * - F5
+     - Leakage through the 10 GOhm DC path moved the .op vo 83 mV off the transient.
+     - moderate
+     - The DC current is servoed; the estimate fails beyond 5 mV
+       (doc/failures noise-bias-leakage).
+     - noise prints vo_op_* beside vo_tran_*; within 0.1 mV on the schematic.
+   * - F6
+     - A dark row after a full-scale row read 0.5 to 1.8 mV low; the climbing
+       linearity order hid it.
+     - moderate
+     - sfg is held at vss from the start of each row until 50 ns before the reset read
+       (doc/failures column-row-memory); linearity runs its charges out of order.
+     - dark prints memory_mv and recovery_mv; project row memory (within 0.3 mV).
+       On the extracted core it read 0.443 mV at ff_cold before the dummy and Cf
+       were resized; the rerun is listed in signoff/pending.
+   * - F7
+     - About 12 pA onto Cf at 85 C.
+     - minor
+     - Found: reset switch and dummy diffusions on bl (doc/failures core-hot-leakage).
+     - readout prints leakage_pa and drift_mv_per_us.
