@@ -25,11 +25,11 @@ noise during readout and the charge left on the photodiode.
 
 ## Results
 
-Figures from `signoff run signoff/lepca.toml` at the four locked corners (tt; ss at
-1.62 V, -20 C and 85 C; ff at 1.98 V, -20 C). Every figure comes from the schematic,
-with estimated wire loads. No block is drawn yet, so the rows that the specification
-sets on the extracted OTA are judged on the schematic until the layout exists. The
-noise figures are estimates from `.noise` at each phase's bias point.
+lepca_core is drawn (layout/lepca_core.tcl, doc/lepca_core_layout.png) and every bench
+of signoff/lepca.toml now simulates its extracted netlist. The table below is from the
+earlier schematic run at the four locked corners and is kept until the extracted run is
+recorded; the open rows of the extracted core are listed in signoff/pending. The noise
+figures are estimates from `.noise` at each phase's bias point.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -60,11 +60,11 @@ The row timing of the testbenches is:
 | Phase | High (ns) | Action |
 |---|---|---|
 | rst | 0 to 400 | reset switch shorts Cf, the OTA is in unity gain |
-| shr | 0 to 700 | C_R tracks vo, the reset sample is taken at 700 ns |
+| shr | -10 to 700 | C_R tracks vo, the reset sample is taken at 700 ns; shr must be high whenever rst is, because the unity-gain reset is stable only with C_R on vo |
 | acc | 750 to 1150 | the access switch moves the photodiode's charge onto Cf |
 | shs | 750 to 1350 | C_S tracks vo, the signal sample is taken 200 ns after acc falls |
 | rd | 1400 to 2950 | both hold-capacitor bottom plates move from vref to vss |
-| pre | 1450 to 1500, 2150 to 2200 | sfg is discharged to vss |
+| pre | 0 to 1500, 2150 to 2200 | sfg is held at vss until 50 ns before each read |
 | selr | 1550 to 2100 | C_R drives sfg, read at 2090 ns |
 | sels | 2250 to 2850 | C_S drives sfg, read at 2840 ns |
 
@@ -80,7 +80,9 @@ project), together with ngspice, Python 3 with NumPy and the SKY130 PDK under
 
 ```
 make readout     # typical readout of the whole column, printing its figures
-make test        # unit tests, then signoff run on signoff/lepca.toml, then the open items
+make layout      # the drawn core, build/layout/lepca_core.gds
+make test        # layout, unit tests, signoff run on signoff/lepca.toml and signoff/lepca_core.toml, open items
+make crossings   # every bench at the crossing corners, recorded in doc/runs/crossings.md
 ```
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner. The open items are
