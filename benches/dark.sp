@@ -1,4 +1,4 @@
-LEPCA dark: dark flush, then dark rows after a dark, a full-scale and an over-range row
+LEPCA dark: dark flush, then the dark row whose CDS output is the column offset
 .include circuits/lepca_bias.spice
 .include circuits/lepca_ota.spice
 .include circuits/lepca_core.spice

@@ -38,11 +38,20 @@ Xlsrc vbpo vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4
 * two units, so the load below is a copy at twenty times the current
 Xldio vbpo vbpo vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
+* OUTPUT CASCODE BIAS
+* The output cascode's gate has its own line. On vbn, its drain-gate capacitance kicked the
+* sinks' gate by about 3 mV on each vo step, and the slow recovery of vbn left a 0.8 mV tail
+* at vo some 400 ns later. This line is small, so its kick is large but over in a few ns.
+* two tail units, 10 uA, a copy of the vbn branch
+Xcsrc vbno vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* one sink unit as a diode, so vbno sits at the vbn level
+Xcdio vbno vbno vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * OUTPUT STAGE
 * 40 units, 200 uA, the only device between vo and vdd so that vo reaches 1.35 V at 1.62 V
 Xload out vbpo vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=80 ad=92.8 as=95.12 pd=663.2 ps=679.78
 * cascode for the output gain, about 0.3 V left across the driver
-Xdrvc out vbn drvd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+Xdrvc out vbno drvd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 * short and narrow, little load on out1 for the reset-phase margin
 Xdrv drvd out1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 

@@ -14,6 +14,8 @@ set Xlsrc   {w 2 l 4 nf 1}
 set Xldio   {w 32 l 2 nf 4}
 set Xload   {w 640 l 2 nf 80}
 set Xdrvc   {w 100 l 0.15 nf 10}
+set Xcsrc   {w 32 l 2 nf 4}
+set Xcdio   {w 2 l 4 nf 1}
 set Xdrv    {w 30 l 0.15 nf 6}
 set Xcc     {w 29.6 l 29.6}
 set Xrz     {w 1 l 16}
@@ -52,7 +54,9 @@ array set device {
     Xlsrc  {nfet_01v8 vbpo vbn vss vss}
     Xldio  {pfet_01v8 vbpo vbpo vdd vdd}
     Xload  {pfet_01v8 vo vbpo vdd vdd}
-    Xdrvc  {nfet_01v8 vo vbn drvd vss}
+    Xdrvc  {nfet_01v8 vo vbno drvd vss}
+    Xcsrc  {pfet_01v8 vbno vbp vdd vdd}
+    Xcdio  {nfet_01v8 vbno vbno vss vss}
     Xdrv   {nfet_01v8 drvd out1 vss vss}
     Xcc    {cap_mim_m3_1 comp vo}
     Xrz    {res_generic_po comp out1 vss}
@@ -81,18 +85,18 @@ array set device {
 # pair in its upper row, which keeps out1 and the mirror node on one short line each. Cc is split
 # in two, so that it can grow past the 30 um side of one MIM.
 set rows {
-    {Xsinkl Xsinkr Xn1 Xlsrc Xn2}
+    {Xsinkl Xsinkr Xn1 Xlsrc Xcdio Xn2}
     {Xsinkr Xsinkl Xn1c Xpass Xn3}
     {Xpd Xinn Xinp Xinp Xinn Xpd Xcf Xrst Xdummy Xinvn Xinvp}
     {Xpd Xinp Xinn Xinn Xinp Xpd Xncasl Xncasr Xdrvc Xdrv Xrz Xpcasr Xpcasl Xmirl Xmirr Xcc Xcc}
     {Xtail Xtail Xtail Xtail}
     {Xtail Xtail Xtail Xtail}
-    {Xldio Xref Xrefc Xr2 Xr1 Xr1c Xp3}
+    {Xldio Xcsrc Xref Xrefc Xr2 Xr1 Xr1c Xp3}
     {Xload Xload Xload Xload}
 }
 set ports {vdd vss bl vref vo vfb rst ibias vbp vbpc}
 # bl is drawn next to the row and vfb, rst and vo away from it, to keep Cf's strays small
-set order {bl vref vbn vbnc vbp vbpc vbpo refs r1 n1 ibias rstb vss vdd vo rst vfb}
+set order {bl vref vbn vbnc vbp vbpc vbpo vbno refs r1 n1 ibias rstb vss vdd vo rst vfb}
 set wide {vdd vss}
 set local {out1 drvd mirror foldl foldr topl topr comp tail}  ;# most sensitive first, for the lowest tracks
 # Source and drain contacts cover half of each finger, for less wiring capacitance, except on the

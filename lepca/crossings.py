@@ -10,7 +10,7 @@ CONFIG = "benches/crossings/sim.toml"
 # BLOCKS AND COLUMN
 # The shortest bench of each block, then the column's own benches.
 BENCHES = ["core_dc", "stability", "cds_ron", "cds_droop", "buffer_dc", "readout", "linearity",
-           "dark", "noise"]
+           "dark", "memory", "noise"]
 
 # CROSSINGS
 # What the specification's ranges allow beyond the locked corners, with the project corner

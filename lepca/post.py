@@ -134,8 +134,16 @@ def dark(folder, vdd):
     bench_rows = rows.BENCH_ROWS["dark"]
     time, wave = measure.read_wrdata(folder / "dark.txt", ["v(out)"])
     cds = _reads(time, wave["v(out)"], bench_rows)
+    return [("offset_mv", dark_after(bench_rows, cds, 0) * 1e3),
+            ("flush_cds_mv", cds[0] * 1e3)]
+
+
+def memory(folder, vdd):
+    bench_rows = rows.BENCH_ROWS["memory"]
+    time, wave = measure.read_wrdata(folder / "memory.txt", ["v(out)"])
+    cds = _reads(time, wave["v(out)"], bench_rows)
     settled = dark_after(bench_rows, cds, 0)
-    return [("offset_mv", settled * 1e3),
+    return [("dark_mv", settled * 1e3),
             ("memory_mv", (dark_after(bench_rows, cds, rows.FULL_SCALE_E) - settled) * 1e3),
             ("recovery_mv", (dark_after(bench_rows, cds, rows.OVERRANGE_E) - settled) * 1e3),
             ("flush_cds_mv", cds[0] * 1e3)]
@@ -155,7 +163,7 @@ def linearity(folder, vdd):
             ("cds_full_v", cds[charge.index(rows.FULL_SCALE_E)])]
 
 
-BENCHES = {"readout": readout, "dark": dark, "linearity": linearity}
+BENCHES = {"readout": readout, "dark": dark, "memory": memory, "linearity": linearity}
 
 
 def main(argv=None):

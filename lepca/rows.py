@@ -183,7 +183,10 @@ OVERRANGE_E = 1.5 * FULL_SCALE_E
 LINEARITY_EIGHTHS = [0, 8, 1, 7, 2, 6, 3, 5, 4]
 BENCH_ROWS = {
     "readout": [Row(0), Row(FULL), Row(0), Row(0, True, True), Row(0, True)],
-    "dark": [Row(0), Row(0), Row(FULL), Row(0), Row(OVERRANGE_E), Row(0)],
+    # two rows: a flush and the dark row read for the offset, short for its 30 samples
+    "dark": [Row(0), Row(0)],
+    # a dark row after a dark, a full-scale and an over-range row
+    "memory": [Row(0), Row(0), Row(FULL), Row(0), Row(OVERRANGE_E), Row(0)],
     "linearity": [Row(0)] + [Row(FULL * k / 8) for k in LINEARITY_EIGHTHS],
     "noise_check": [Row(0), Row(FULL / 2)],
 }

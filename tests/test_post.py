@@ -24,32 +24,49 @@ def synthetic_out(bench_rows, levels, time):
     return out
 
 
-def dark_figures(tmp_path, levels):
-    bench_rows = rows.BENCH_ROWS["dark"]
+def bench_figures(tmp_path, name, levels):
+    bench_rows = rows.BENCH_ROWS[name]
     _, total = rows.row_starts(bench_rows)
     time = np.linspace(0, total * 1e-9, 60001)
-    write_wave(tmp_path / "dark.txt", time, {"v(out)": synthetic_out(bench_rows, levels, time)})
-    return dict(post.dark(tmp_path, 1.8))
+    write_wave(tmp_path / f"{name}.txt", time, {"v(out)": synthetic_out(bench_rows, levels, time)})
+    return dict(post.BENCHES[name](tmp_path, 1.8))
 
 
-def test_dark_rows_follow_a_dark_a_full_scale_and_an_overrange_row():
-    charges = [row.charge_e for row in rows.BENCH_ROWS["dark"]]
+def test_dark_rows_are_a_flush_and_a_dark_row():
+    assert [row.charge_e for row in rows.BENCH_ROWS["dark"]] == [0, 0]
+
+
+def test_memory_rows_follow_a_dark_a_full_scale_and_an_overrange_row():
+    charges = [row.charge_e for row in rows.BENCH_ROWS["memory"]]
     assert charges == [0, 0, 75000, 0, 112500, 0]
 
 
 def test_dark_offset_is_signal_minus_reset(tmp_path):
-    figures = dark_figures(tmp_path, [0.3, -0.002, 0.5, -0.002, 0.75, -0.002])
+    figures = bench_figures(tmp_path, "dark", [0.3, -0.002])
     assert figures["offset_mv"] == pytest.approx(-2.0, abs=1e-6)
+    assert figures["flush_cds_mv"] == pytest.approx(300.0, abs=1e-6)
+
+
+def test_dark_offset_is_the_second_row_not_the_flush(tmp_path):
+    figures = bench_figures(tmp_path, "dark", [-0.002, 0.3])
+    assert figures["offset_mv"] == pytest.approx(300.0, abs=1e-6)
+    assert figures["flush_cds_mv"] == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_memory_of_equal_dark_rows_is_zero(tmp_path):
+    figures = bench_figures(tmp_path, "memory", [0.3, -0.002, 0.5, -0.002, 0.75, -0.002])
+    assert figures["dark_mv"] == pytest.approx(-2.0, abs=1e-6)
     assert figures["flush_cds_mv"] == pytest.approx(300.0, abs=1e-6)
     assert figures["memory_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["recovery_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("memory, recovery", [(-0.7e-3, -2.5e-3), (0.4e-3, 3e-3), (1e-3, -1e-3)])
-def test_dark_memory_and_recovery_keep_their_sign(tmp_path, memory, recovery):
+def test_memory_and_recovery_keep_their_sign(tmp_path, memory, recovery):
     settled = 0.15e-3
-    figures = dark_figures(tmp_path, [0.02, settled, 0.5, settled + memory, 0.75, settled + recovery])
-    assert figures["offset_mv"] == pytest.approx(settled * 1e3, abs=1e-6)
+    figures = bench_figures(tmp_path, "memory",
+                            [0.02, settled, 0.5, settled + memory, 0.75, settled + recovery])
+    assert figures["dark_mv"] == pytest.approx(settled * 1e3, abs=1e-6)
     assert figures["memory_mv"] == pytest.approx(memory * 1e3, abs=1e-6)
     assert figures["recovery_mv"] == pytest.approx(recovery * 1e3, abs=1e-6)
 
@@ -61,25 +78,36 @@ def test_dark_after_picks_the_row_by_its_predecessor():
     assert post.dark_after(bench_rows, cds, 0) == 3.0
 
 
-def test_dark_without_a_full_scale_row_fails(tmp_path, monkeypatch):
+def test_memory_without_a_full_scale_row_fails(tmp_path, monkeypatch):
     bench_rows = [rows.Row(0), rows.Row(0), rows.Row(rows.OVERRANGE_E), rows.Row(0)]
-    monkeypatch.setitem(rows.BENCH_ROWS, "dark", bench_rows)
+    monkeypatch.setitem(rows.BENCH_ROWS, "memory", bench_rows)
     _, total = rows.row_starts(bench_rows)
     time = np.linspace(0, total * 1e-9, 60001)
-    write_wave(tmp_path / "dark.txt", time, {"v(out)": synthetic_out(bench_rows, [0.0] * 4, time)})
+    write_wave(tmp_path / "memory.txt", time, {"v(out)": synthetic_out(bench_rows, [0.0] * 4, time)})
     with pytest.raises(MeasureError, match="75000"):
-        post.dark(tmp_path, 1.8)
+        post.memory(tmp_path, 1.8)
     with pytest.raises(MeasureError):
         post.dark_after(bench_rows[:1], [0.0], 0)
 
 
-def test_dark_record_cut_short_fails(tmp_path):
-    bench_rows = rows.BENCH_ROWS["dark"]
+def test_dark_without_a_dark_row_after_a_dark_row_fails(tmp_path, monkeypatch):
+    bench_rows = [rows.Row(0), rows.Row(75000)]
+    monkeypatch.setitem(rows.BENCH_ROWS, "dark", bench_rows)
     _, total = rows.row_starts(bench_rows)
-    time = np.linspace(0, 0.6 * total * 1e-9, 60001)
-    write_wave(tmp_path / "dark.txt", time, {"v(out)": np.full_like(time, 0.5)})
+    time = np.linspace(0, total * 1e-9, 60001)
+    write_wave(tmp_path / "dark.txt", time, {"v(out)": synthetic_out(bench_rows, [0.0, 0.5], time)})
     with pytest.raises(MeasureError):
         post.dark(tmp_path, 1.8)
+
+
+@pytest.mark.parametrize("name", ["dark", "memory"])
+def test_record_cut_short_fails(tmp_path, name):
+    bench_rows = rows.BENCH_ROWS[name]
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, 0.6 * total * 1e-9, 60001)
+    write_wave(tmp_path / f"{name}.txt", time, {"v(out)": np.full_like(time, 0.5)})
+    with pytest.raises(MeasureError):
+        post.BENCHES[name](tmp_path, 1.8)
 
 
 def test_linearity_of_a_straight_line_is_zero_and_a_bow_is_seen(tmp_path):
@@ -142,10 +170,11 @@ def test_linearity_without_full_scale_fails(tmp_path, monkeypatch):
         linearity_with_memory(tmp_path, short, 0.0)
 
 
-def test_missing_wave_file_fails(tmp_path):
+@pytest.mark.parametrize("name", ["dark", "memory"])
+def test_missing_wave_file_fails(tmp_path, name):
     with pytest.raises(MeasureError):
-        post.dark(tmp_path, 1.8)
-    assert post.main(["dark", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
+        post.BENCHES[name](tmp_path, 1.8)
+    assert post.main([name, "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
 
 
 def test_main_needs_a_folder_and_supply(monkeypatch):

@@ -107,6 +107,6 @@ def test_pre_holds_sfg_until_the_reset_read_and_never_during_a_read():
     assert Row(0).intervals("selr")[0][0] - Row(0).intervals("pre")[0][1] == 50.0
 
 
-def test_dark_and_linearity_rows_start_with_a_dark_flush():
-    for name in ("dark", "linearity"):
+def test_dark_memory_and_linearity_rows_start_with_a_dark_flush():
+    for name in ("dark", "memory", "linearity"):
         assert rows.BENCH_ROWS[name][0] == Row(0)

@@ -1,0 +1,33 @@
+LEPCA memory: dark flush, then dark rows after a dark, a full-scale and an over-range row
+.include circuits/lepca_bias.spice
+.include circuits/lepca_ota.spice
+.include circuits/lepca_core.spice
+.include circuits/lepca_cds.spice
+.include circuits/lepca_buffer.spice
+.include circuits/lepca_column.spice
+.include benches/lib/bench_pixel.spice
+.include benches/lib/bench_supplies.spice
+.include benches/lib/rows_memory.spice
+
+* DUT
+xpixel pd bl acc pwell vss bench_pixel
+xbitline bl vss bench_bitline
+xcolumn vdd vss bl vref ibias rst shr shs rd pre selr sels out lepca_column
+
+* The photodiode starts at the reset level, as after the previous frame, so the
+* flushing row is a dark row and not an over-range one from the power-up level.
+.ic v(pd)=0.55
+
+* Held levels are compared to a fraction of a millivolt, so the tolerances are tight.
+.option reltol=1e-5 vntol=1e-7 abstol=1e-14
+.tran 0.2n {t_stop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(xcolumn.vo) v(bl) v(pd) i(vdd)
+run
+wrdata memory.txt v(out) v(xcolumn.vo) v(bl) v(pd) i(vdd)
+.endc
+.end
