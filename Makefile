@@ -54,7 +54,7 @@ layout:
 
 # the committed picture of the drawn core
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/lepca_core.gds doc/lepca_core_layout.png
+	$(PYTHON) layout/plot_layout.py build/layout/lepca_core.gds doc/lepca_core_layout.png
 
 # every block and column bench at the crossing corners, outside CI, recorded with failures
 crossings:

@@ -25,9 +25,10 @@ xpreset pd preset pdset pwell sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 * flushing row is a dark row and not an over-range one from the power-up level.
 .ic v(pd)=0.55
 
-* Held levels are compared to a fraction of a millivolt, so the tolerances are tight.
-.option reltol=1e-5 vntol=1e-7 abstol=1e-14
-.tran 0.2n {t_stop}
+* Held levels are compared to a fraction of a millivolt, so the tolerances are tight, and the
+* step is left to the error control under a 1 ns ceiling (doc/failures column-simulator-tolerance).
+.option reltol=1e-6 vntol=1e-7 abstol=1e-14
+.tran 1n {t_stop}
 
 .control
 set num_threads=1

@@ -133,9 +133,12 @@ with later work.
        and 1.62 V (ceiling 1.35 V), and the read-path memory after a bright row grows
        from -1.77 to -2.23 mV at that crossing.
      - minor
-     - None yet. The voltage plan's vo and sfg rows are to be redone at the new
-       sample level, and the sfg discharge mended (doc/failures
-       column-overrange-memory).
+     - The sfg discharge was mended under F6 (sfg held at vss until each read). The
+       voltage plan is redone at the present sample level on the extracted core
+       (README, read-path levels, from the signoff run and doc/runs/crossings.md): vo
+       reaches 1.247 V at 1.62 V (ff, 85 C), under the 1.35 V ceiling, and sfg stays
+       within -0.017 to 0.723 V. The reset pedestal is -21 to +44 mV about vref, over
+       the plan's 15 mV; it costs vo headroom only, which the figures above include.
      - the crossing runs, not run yet (signoff/pending, ``crossings``).
    * - C1c
      - ``settle_acc_fall_ns`` and ``sample_error_mv`` of the readout bench mostly
@@ -169,8 +172,11 @@ with later work.
        sample; the slow main pole at ff hot was fixed with F1's sizes
        (doc/failures core-settling-fast-hot).
      - readout (settle_ns, settle_step_v, drift_mv_per_us); project row
-       settling_fast_hot. On the extracted core the row read 441 ns before the
-       dummy and Cf were resized; the rerun is listed in signoff/pending.
+       settling_fast_hot. On the extracted core the tail of the vbn kick left the
+       band (426.7 ns at ss_hot, 700 ns at ff, 85 C, 1.62 V); the output cascode now
+       has its own gate line (doc/failures core-cascode-gate-kick), giving 313.6 ns
+       and 293.0 ns there (extracted core, signoff sim of readout at ss_hot and
+       ff_cold).
    * - F3
      - The .noise sweep stopped at 10 GHz, below the access switch's corner.
      - serious
@@ -194,9 +200,10 @@ with later work.
      - moderate
      - sfg is held at vss from the start of each row until 50 ns before the reset read
        (doc/failures column-row-memory); linearity runs its charges out of order.
-     - dark prints memory_mv and recovery_mv; project row memory (within 0.3 mV).
-       On the extracted core it read 0.443 mV at ff_cold before the dummy and Cf
-       were resized; the rerun is listed in signoff/pending.
+     - memory prints memory_mv and recovery_mv; project row memory (within 0.3 mV).
+       On the extracted core it read -0.394 mV at ff_cold, from the vbn kick of the
+       fall in reset; with the output cascode on its own gate line it reads 0.037 mV
+       there (doc/failures core-cascode-gate-kick).
    * - F7
      - About 12 pA onto Cf at 85 C.
      - minor

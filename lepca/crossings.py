@@ -12,6 +12,10 @@ CONFIG = "benches/crossings/sim.toml"
 BENCHES = ["core_dc", "stability", "cds_ron", "cds_droop", "buffer_dc", "readout", "linearity",
            "dark", "memory", "noise"]
 
+# Block benches that instantiate a sub-block of the drawn core (lepca_bias, lepca_ota), which
+# the extracted netlist does not hold apart, so they run on the schematic.
+SCHEMATIC_ONLY = {"core_dc"}
+
 # CROSSINGS
 # What the specification's ranges allow beyond the locked corners, with the project corner
 # of signoff/lepca.toml, which CI runs too.
@@ -49,6 +53,8 @@ def record(path, runs):
             "nominal (no mismatch samples). With --corner, signoff judges every row of a bench",
             "at each corner given, also rows that the specification sets at fewer corners",
             "(power at typical only), and adds a row's own temperature and supply variants.",
+            "The block bench core_dc instantiates lepca_bias and lepca_ota apart, which the",
+            "extracted core does not hold, so it runs on the schematic (--schematic).",
             "",
             "| Corner | Conditions |",
             "|---|---|"]
@@ -77,7 +83,8 @@ def main(argv=None):
 
     runs, failed = [], False
     for bench in benches:
-        line = command([bench], corners, args.out / bench, args.cores, args.schematic)
+        line = command([bench], corners, args.out / bench, args.cores,
+                       args.schematic or bench in SCHEMATIC_ONLY)
         try:
             result = subprocess.run(line, capture_output=True, text=True)
         except FileNotFoundError:

@@ -33,3 +33,23 @@ def test_record_lists_corners_and_exit_status(tmp_path):
     text = path.read_text()
     assert "ff_hot_lv" in text and "$ signoff sim x" in text
     assert "error: readout failed" in text and "(exit status 1)" in text
+
+
+def test_core_block_bench_runs_on_the_schematic(tmp_path, monkeypatch):
+    lines = []
+
+    class Done:
+        returncode = 0
+        stdout = "ok\n"
+        stderr = ""
+
+    def fake_run(line, **kwargs):
+        lines.append(line)
+        return Done()
+
+    monkeypatch.setattr(crossings.subprocess, "run", fake_run)
+    status = crossings.main(["--record", str(tmp_path / "c.md"), "--bench", "core_dc",
+                             "--bench", "readout"])
+    assert status == 0
+    assert "--schematic" in lines[0] and lines[0][3] == "core_dc"
+    assert "--schematic" not in lines[1] and lines[1][3] == "readout"

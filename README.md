@@ -25,35 +25,69 @@ noise during readout and the charge left on the photodiode.
 
 ## Results
 
-lepca_core is drawn (layout/lepca_core.tcl, doc/lepca_core_layout.png) and every bench
-of signoff/lepca.toml now simulates its extracted netlist. The table below is from the
-earlier schematic run at the four locked corners and is kept until the extracted run is
-recorded; the open rows of the extracted core are listed in signoff/pending. The noise
-figures are estimates from `.noise` at each phase's bias point.
+lepca_core is drawn (layout/lepca_core.tcl, doc/lepca_core_layout.png), and every bench
+of signoff/lepca.toml simulates its extracted netlist (capacitance only); lepca_cds and
+lepca_buffer are simulated from their schematics, with estimated wire loads on vo, sfg
+and vbp. The figures below are from `signoff run` of both configurations as `.ci/run`
+runs them on a clean clone, at the four locked corners and the project corner
+ss_cold_lowcap (slow devices, -20 C, 1.62 V, high resistance, low capacitance). signoff
+marks the rows "met on the schematic" because the sample-and-hold and the buffer have no
+layout. The noise figures are estimates from `.noise` at each phase's bias point.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| CDS output for 75,000 e-, typical | 0.42 to 0.78 V | 0.585 V | tt | met |
-| CDS output for 75,000 e- | 0.42 to 0.78 V | 0.495 V | ss_cold | met |
-| read noise after CDS (estimate) | at most 250 e- | 192 e- | ss_hot | met |
-| read noise after CDS, stretch (estimate) | at most 150 e- | 192 e- | ss_hot | missed at tt and ss_hot |
-| settling of the 0.6 V step to 0.1% | at most 400 ns | 280 ns | ss_hot | met |
-| phase margin, readout | at least 55 deg | 88.0 deg | ff_cold | met |
-| phase margin, unity-gain reset | at least 45 deg | 51.3 deg | ss_cold | met |
-| nonlinearity, endpoint fit | at most 0.2% | 0.102% | ff_cold | met |
-| column offset sigma, 30 samples | at most 1 mV | 0.088 mV | tt | met |
-| power | at most 1.6 mW | 1.43 mW | tt | met |
+| CDS output for 75,000 e-, typical | 0.42 to 0.78 V | 0.579 V | tt | met |
+| CDS output for 75,000 e- | 0.42 to 0.78 V | 0.496 V | ss_cold | met |
+| read noise after CDS (estimate) | at most 250 e- | 160.6 e- | ss_hot | met |
+| read noise after CDS, stretch (estimate) | at most 150 e- | 160.6 e- | ss_hot | missed at ss_hot |
+| settling of the 0.6 V step to 0.1% | at most 400 ns | 313.6 ns | ss_hot | met |
+| phase margin, readout | at least 55 deg | 88.5 deg | ff_cold | met |
+| phase margin, unity-gain reset | at least 45 deg | 51.0 deg | ff_cold | met |
+| nonlinearity, endpoint fit | at most 0.2% | 0.112% | tt | met |
+| column offset sigma, 30 samples | at most 1 mV | 0.026 mV | tt | met |
+| power | at most 1.6 mW | 1.52 mW | tt | met |
 | model and transistor noise agree | at most 20% | | | not built |
 | sampling-gate on-resistance (project row) | at most 5 kOhm | 4.75 kOhm | ss_cold | met |
 | hold droop over 1.6 us (project row) | at most 0.1 mV | 0.035 mV | ff, 85 C, 1.62 V | met |
-| nonlinearity at ff and 85 C (project row) | at most 0.2% | 0.134% | ff, 85 C, 1.98 V | met |
+| nonlinearity at ff and 85 C (project row) | at most 0.2% | 0.152% | ff, 85 C, 1.98 V | met |
+| settling at ff, 85 C, 1.62 V (project row) | at most 400 ns | 293.0 ns | ff, 85 C, 1.62 V | met |
+| reset phase margin at ff, 85 C, 1.62 V (project row) | at least 45 deg | 45.1 deg | ff, 85 C, 1.62 V | met |
+| dark row after a full-scale row (project row) | within 0.3 mV | 0.031 mV | ss_hot | met |
 
-At ss_hot the noise estimate splits into the OTA and sampling gates after CDS (175 e-),
-the charge left on the photodiode, read twice (75 e-), and the follower with its read
-path (21 e-).
-Noise frozen on vo when reset opens (39 e-) cancels in CDS and is not counted. Doubling
-the DC path that the readout-phase decks put across Cf moves the estimate by at most
-0.14% (doc/runs/noise_doubling.md).
+The drawn core's own configuration, signoff/lepca_core.toml, passed DRC (the kit's
+KLayout deck and Magic's rules), LVS and extraction in the same run, with pair_offset
+(input-referred offset of the extracted core in unity-gain reset, sigma of 30 samples at
+typical) at 1.66 mV against at most 2 mV; the layout is 41,167 um2. The planted faults
+were caught: cf_tenfold (Cf drawn ten times too large on each side) by function_tt, and
+layout_sink_gate by LVS.
+
+At ss_hot the noise estimate splits into the OTA and sampling gates after CDS (137.5 e-),
+the charge left on the photodiode, read twice (80.2 e-), and the follower with its read
+path (21.2 e-).
+Noise frozen on vo when reset opens (38.8 e-) cancels in CDS and is not counted. Doubling
+the DC path that the readout-phase decks put across Cf moved the estimate by at most
+0.14% on the schematic (doc/runs/noise_doubling.md).
+
+The crossing corners that the specification's ranges allow beyond these (slow devices at
+-20 C and 1.98 V, fast devices at 85 C and 1.62 V, and the passives against the
+transistors) are run outside CI by `make crossings`, recorded in doc/runs/crossings.md
+(extracted core; the block bench core_dc on the schematic). There every row is met
+except power, which the specification sets at typical only (1.72 mW at fast devices,
+85 C, 1.98 V), and the stretch noise row (169.1 e- there). The thinnest margin is the
+reset phase margin at fast devices, 85 C and 1.62 V, 45.1 deg, which is kept as the
+project row pm_reset_fast_hot; settling reads at most 350.3 ns (fast devices, 85 C,
+1.62 V with high-resistance, high-capacitance passives).
+
+The levels of the read path at full scale (75,000 e-), from the readout bench on the
+extracted core (the `signoff run` above for the five corners of signoff/lepca.toml, and
+doc/runs/crossings.md for the crossings), against the plan's limits:
+
+| Node | Measured | Where the ends fall | Limit |
+|---|---|---|---|
+| vo at the reset sample | 0.529 to 0.594 V | ss_cold_lowrc, ff_hot_highrc | the plan allows 15 mV of reset pedestal about vref (0.55 V); the pedestal is -21 to +44 mV |
+| vo at the signal sample | 1.047 to 1.283 V | ss_cold, ff_cold (1.98 V) | at 1.62 V at most 1.247 V (ff, 85 C), under the 1.35 V ceiling |
+| sfg, reset and signal reads | -0.017 to 0.723 V | ss_cold_lowcap, ff_cold | -0.02 to 0.75 V |
+| out, reset and signal reads | 0.29 to 1.31 V | ff, 85 C, 1.62 V; ss_cold_lowcap | follower source Vsd at least 0.15 V (0.23 V at ss_cold_lowcap, buffer_dc bench) |
 
 The row timing of the testbenches is:
 
@@ -75,13 +109,14 @@ acc at -0.5 V, and vref is 0.55 V through 10 Ohm with 100 pF. The bias current i
 ## Use
 
 The sign-off tool `signoff` must be installed (it is part of the workplace, not of this
-project), together with ngspice, Python 3 with NumPy and the SKY130 PDK under
-`$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+project), together with ngspice, Magic, Netgen, KLayout, Python 3 with the packages of
+requirements.txt and the SKY130 PDK under `$PDK_ROOT`; `.ci/run` installs what it can. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
 ```
 make readout     # typical readout of the whole column, printing its figures
 make layout      # the drawn core, build/layout/lepca_core.gds
 make test        # layout, unit tests, signoff run on signoff/lepca.toml and signoff/lepca_core.toml, open items
+make layout-png  # the picture doc/lepca_core_layout.png (needs KLayout's Python module)
 make crossings   # every bench at the crossing corners, recorded in doc/runs/crossings.md
 ```
 
