@@ -41,7 +41,7 @@ Xldio vbpo vbpo vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd
 * OUTPUT CASCODE BIAS
 * The output cascode's gate has its own line. On vbn, its drain-gate capacitance kicked the
 * sinks' gate by about 3 mV on each vo step, and the slow recovery of vbn left a 0.8 mV tail
-* at vo some 400 ns later. This line is small, so its kick is large but over in a few ns.
+* at vo some 350 ns later. This line is small, so its kick is large but over in a few ns.
 * two tail units, 10 uA, a copy of the vbn branch
 Xcsrc vbno vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 * one sink unit as a diode, so vbno sits at the vbn level

@@ -128,7 +128,7 @@ listed in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: lepca_bias, lepca_ota, lepca_core, lepca_cds, lepca_buffer and the top, lepca_column |
-| benches/ | the column testbenches (readout, dark, memory, linearity), the stability bench, the block benches under core/, cds/ and buffer/, and the testbench pixel, bitline and row sources under lib/ |
+| benches/ | the column testbenches (readout, dark, memory, linearity), the stability bench, the block benches under core/, cds/ and buffer/, and the testbench pixel, bitline, row sources and shared transient settings under lib/ |
 | lepca/ | row timing and its source generator, the measurements, the noise estimate |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurements, their cases, and the planted faults |
