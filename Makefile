@@ -2,7 +2,7 @@ CONFIG := signoff/lepca.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all rows check-rows unit signoff test readout sim noise-doubling pending clean layout layout-png crossings
+.PHONY: all rows check-rows unit signoff test readout sim noise-doubling pending clean layout layout-png crossings plots
 
 all: check-rows
 
@@ -59,3 +59,13 @@ layout-png: layout
 # every block and column bench at the crossing corners, outside CI, recorded with failures
 crossings:
 	$(PYTHON) -m lepca.crossings --record doc/runs/crossings.md
+
+# the datasheet plots in doc/plots, each from one bench at one corner run here
+PLOT_RUNS := linearity:tt readout:tt stability:tt noise:tt noise:ss_cold noise:ss_hot noise:ff_cold noise:ss_cold_lowcap
+
+plots: layout
+	for run in $(PLOT_RUNS); do \
+	    bench=$${run%%:*}; corner=$${run#*:}; \
+	    signoff sim signoff/lepca.toml $$bench --corner $$corner --out build/plots/$${bench}_$$corner -j 2 || exit 1; \
+	done
+	$(PYTHON) -m lepca.plots build/plots doc/plots

@@ -53,6 +53,8 @@ bservo bl 0 i = v(servogain)*(v(votarget) - v(vofilt))
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let supply = v(vdd)
 setplot const
@@ -105,6 +107,18 @@ foreach mode 0 1 2
   let loopph = cph(loop)*180/pi
   let freq = real(frequency)
   let npts = length(loopmag)
+
+  * loop gain curves for the datasheet plots
+  * The names are picked per mode, because ngspice would read "$mode.txt" as one variable.
+  if $mode = 0
+    wrdata loop_readout.txt loopmag loopph
+  end
+  if $mode = 1
+    wrdata loop_reset_cr.txt loopmag loopph
+  end
+  if $mode = 2
+    wrdata loop_reset_nocr.txt loopmag loopph
+  end
 
   * worst margin over every crossing of unity, -999 if there is none
   let k = 0

@@ -38,44 +38,49 @@ set norefvalue
 set ngbehavior=hsa
 """
 
-BLOCKS = """
-.include {root}/benches/lib/bench_pixel.spice
-.include {root}/benches/lib/bench_supplies.spice
-xpixel pd bl acc pwell vss bench_pixel
-xbitline bl vss bench_bitline
-xcore vdd vss bl vref vo vo rst ibias vbp vbpc lepca_core
-xcds vdd vss vo vref shr shs rd pre selr sels sfg lepca_cds
-xbuffer vdd vss sfg out vbp lepca_buffer
-* ngspice wants an AC value on the noise input source, so a separate one is used
-vnoise_ref noise_ref 0 dc 0 ac 1
-rnoise_ref noise_ref 0 1k noisy=0
-"""
-
-# PHASE LEVELS
-# Each phase's bias point as static levels (1 = VDD, 0 = 0 V; acc low is -0.5 V).
-STATES = {
-    "reset": dict(rst=1, shr=1, shs=0, rd=0, pre=1, selr=0, sels=0, acc=0),
-    "reset_sample": dict(rst=0, shr=1, shs=0, rd=0, pre=1, selr=0, sels=0, acc=0),
-    "signal_sample": dict(rst=0, shr=0, shs=1, rd=0, pre=1, selr=0, sels=0, acc=0),
-    "transfer": dict(rst=0, shr=0, shs=1, rd=0, pre=1, selr=0, sels=0, acc=1),
-    "read": dict(rst=1, shr=0, shs=0, rd=1, pre=0, selr=1, sels=0, acc=0),
-}
+# DECKS
+# The circuits are plain decks under benches/noise: column.spice holds the column and the
+# noise reference, and one deck a phase holds its levels and its own circuit lines. Each
+# run writes a wrapper deck that includes them by absolute paths (ngspice looks for a
+# relative include in its working folder first), sets the values computed here as .param
+# lines and adds the control block.
+DECKS = ROOT / "benches" / "noise"
+LIB = ROOT / "benches" / "lib"
 
 
-def levels(state):
-    lines = []
-    for phase, high in STATES[state].items():
-        low = rows.ACC_LOW if phase == "acc" else 0
-        lines.append(f"v{phase} {phase} 0 {'{vdd}' if high else low}")
-    return "\n".join(lines)
+def deck_path(name):
+    """Path of one deck under benches/noise, which must exist."""
+    path = DECKS / f"{name}.spice"
+    if not path.is_file():
+        raise MeasureError(f"no deck {name}: {path} is missing")
+    return path
 
 
-def write_deck(folder, name, body, header, netlist):
-    text = (f"LEPCA noise estimate: {name}\n.include {header}\n.include {netlist}\n"
-            + BLOCKS.format(root=ROOT) + body + "\n.end\n")
+def includes(phase):
+    """The files one phase's run includes after the netlist, in order."""
+    files = [LIB / "bench_pixel.spice", LIB / "bench_supplies.spice", deck_path("column")]
+    if phase == "check":
+        files.append(LIB / "rows_noise_check.spice")
+    return files + [deck_path(phase)]
+
+
+def wrapper(name, header, netlist, files, params, control):
+    """Text of a run's deck: title, header, netlist, other includes, .param lines, control."""
+    lines = [f"LEPCA noise estimate: {name}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in files]
+    if params:
+        lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
+    return "\n".join(lines) + "\n" + control + "\n.end\n"
+
+
+def write_deck(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     return path
+
+
+# An undefined .param is fatal in ngspice; its own line names the parameter.
+FAILURE_MARKS = ("undefined parameter", "aborted", "fatal")
 
 
 def run_ngspice(folder, deck):
@@ -87,11 +92,14 @@ def run_ngspice(folder, deck):
         raise MeasureError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{deck.name}: ngspice timed out") from None
-    log.write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).lower().splitlines()
-              if line.strip().startswith("error") or "aborted" in line or "fatal" in line]
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    failed = [line.strip() for line in output.splitlines()
+              if line.strip().lower().startswith("error")
+              or any(mark in line.lower() for mark in FAILURE_MARKS)]
     if result.returncode != 0 or failed:
-        raise MeasureError(f"{deck.name}: ngspice failed, see {log.name}")
+        cause = f" ({failed[0]})" if failed else ""
+        raise MeasureError(f"{deck.name}: ngspice failed{cause}, see {log.name}")
     return log
 
 
@@ -178,6 +186,13 @@ def settled_sweep(label, run):
                        f"{max(shares) * 100:.3g}% of the integral")
 
 
+CHECK_CONTROL = """.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata check.txt v(out) v(vo)
+.endc"""
+
 CONTROL = """
 .control
 set wr_singlescale
@@ -198,16 +213,8 @@ def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE):
     # TRANSIENT REFERENCE
     # a dark row, then a half-scale row: vo at both sample instants and the gain to out
     check_rows = rows.BENCH_ROWS["noise_check"]
-    tran = write_deck(folder, "check", f"""
-.include {ROOT}/benches/lib/rows_noise_check.spice
-.tran 0.2n {{t_stop}}
-.control
-set wr_singlescale
-set wr_vecnames
-save v(out) v(vo)
-run
-wrdata check.txt v(out) v(vo)
-.endc""", header, netlist)
+    tran = write_deck(folder, "check", wrapper("check", header, netlist, includes("check"), {},
+                                               CHECK_CONTROL))
     run_ngspice(folder, tran)
     time, wave = measure.read_wrdata(folder / "check.txt", ["v(out)", "v(vo)"])
     start = rows.row_starts(check_rows)[0][1]
@@ -227,11 +234,14 @@ wrdata check.txt v(out) v(vo)
     # Leakage into bl flows through the DC path too, so the DC current into bl is
     # servoed until each deck's .op vo sits at the transient's vo of its phase.
     dc_start = (vo_signal - vo_reset) / dc_resistance
-    dc_path = f"rdc bl vo {dc_resistance:g} noisy=0\n"
 
-    def deck_run(name, setup, head, probes, node, tag, top):
-        deck = write_deck(folder, name, setup + CONTROL.format(
-            head=head, body=probes + noise_block(node, tag, top)), header, netlist)
+    def dc_path(start):
+        return {"rdc": f"{dc_resistance:g}", "ibl_start": f"{start:g}"}
+
+    def deck_run(phase, params, head, probes, node, tag, top):
+        control = CONTROL.format(head=head, body=probes + noise_block(node, tag, top))
+        deck = write_deck(folder, phase, wrapper(phase, header, netlist, includes(phase), params,
+                                                 control))
         (folder / f"{tag}.txt").unlink(missing_ok=True)
         log = run_ngspice(folder, deck)
         return log, read_spectrum(folder / f"{tag}.txt")
@@ -241,11 +251,11 @@ wrdata check.txt v(out) v(vo)
     # then acc has fallen and C_S tracks vo at the half-scale level
     def samples(top):
         reset_log, (f_reset, s_reset) = deck_run(
-            "reset", levels("reset_sample") + "\n" + dc_path + "ibl bl vss dc 0\nipd pd vss dc 0 ac 1\n",
+            "reset_sample", dc_path(0.0),
             servo("ibl", vo_reset, dc_resistance, 0.0), capacitance_probe("cpd", "pd", 1e6),
             HOLD_RESET, "hold_reset", top)
         signal_log, (f_signal, s_signal) = deck_run(
-            "signal", levels("signal_sample") + "\n" + dc_path + f"ibl bl vss dc {dc_start:g} ac 1\n",
+            "signal_sample", dc_path(dc_start),
             servo("ibl", vo_signal, dc_resistance, dc_start), capacitance_probe("cf", "vo", 1e4),
             HOLD_SIGNAL, "hold_signal", top)
         if not np.array_equal(f_reset, f_signal):
@@ -267,7 +277,7 @@ wrdata check.txt v(out) v(vo)
     # acc still on at the end of transfer, the bias point at which the charge freezes
     def photodiode_run(top):
         log, (f_pd, s_pd) = deck_run(
-            "photodiode", levels("transfer") + "\n" + dc_path + f"ibl bl vss dc {dc_start:g}\n",
+            "transfer", dc_path(dc_start),
             servo("ibl", vo_transfer, dc_resistance, dc_start), "", "pd", "photodiode", top)
         return f_pd, [s_pd], log
 
@@ -279,17 +289,14 @@ wrdata check.txt v(out) v(vo)
     # READ
     # C_R drives sfg through selr after the bottom-plate shift; sfg needs a DC path
     def read_run(top):
-        _, (f_buffer, s_buffer) = deck_run(
-            "read", levels("read") + "\nrsfg sfg sfg_dc 10g noisy=0\nvsfg sfg_dc 0 0.3\n",
-            "op", "", "out", "buffer", top)
+        _, (f_buffer, s_buffer) = deck_run("read", {}, "op", "", "out", "buffer", top)
         return f_buffer, [s_buffer], None
 
     f_buffer, (s_buffer,), _ = settled_sweep("read", read_run)
 
     # FROZEN AT RESET RELEASE
     def frozen_run(top):
-        _, (f_frozen, s_frozen) = deck_run("reset_release", levels("reset") + "\n", "op", "",
-                                           "vo", "frozen", top)
+        _, (f_frozen, s_frozen) = deck_run("reset", {}, "op", "", "vo", "frozen", top)
         return f_frozen, [s_frozen], None
 
     f_frozen, (s_frozen,), _ = settled_sweep("reset release", frozen_run)

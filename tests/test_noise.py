@@ -44,17 +44,97 @@ def test_read_spectrum_of_a_failed_run_fails(tmp_path):
         noise.read_spectrum(CASES / "wave_garbled.txt")
 
 
-def test_phase_levels_of_the_signal_sample():
-    text = noise.levels("signal_sample")
-    assert "vacc acc 0 -0.5" in text
-    assert "vacc acc 0 {vdd}" in noise.levels("transfer")
-    assert "vrst rst 0 0" in text
-    assert "vshs shs 0 {vdd}" in text
-    assert "vshr shr 0 0" in text
+# PHASE DECKS
+# Each phase's bias point as static levels (1 = VDD, 0 = 0 V; acc low is -0.5 V), as the
+# decks under benches/noise must write them.
+STATES = {
+    "reset": dict(rst=1, shr=1, shs=0, rd=0, pre=1, selr=0, sels=0, acc=0),
+    "reset_sample": dict(rst=0, shr=1, shs=0, rd=0, pre=1, selr=0, sels=0, acc=0),
+    "signal_sample": dict(rst=0, shr=0, shs=1, rd=0, pre=1, selr=0, sels=0, acc=0),
+    "transfer": dict(rst=0, shr=0, shs=1, rd=0, pre=1, selr=0, sels=0, acc=1),
+    "read": dict(rst=1, shr=0, shs=0, rd=1, pre=0, selr=1, sels=0, acc=0),
+}
+SERVOED = ["reset_sample", "signal_sample", "transfer"]
+
+
+def deck_levels(phase):
+    """Every `vNAME NAME 0 VALUE` source line of a phase deck, as NAME: [VALUE, ...]."""
+    found = {}
+    for line in noise.deck_path(phase).read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0] == f"v{parts[1]}" and parts[2] == "0":
+            found.setdefault(parts[1], []).append(parts[3])
+    return found
+
+
+@pytest.mark.parametrize("phase", list(STATES))
+def test_phase_deck_writes_each_level_once(phase):
+    expected = {name: ["{vdd}" if high else ("-0.5" if name == "acc" else "0")]
+                for name, high in STATES[phase].items()}
+    assert deck_levels(phase) == expected
 
 
 def test_reset_sample_keeps_the_pixel_off():
-    assert "vacc acc 0 -0.5" in noise.levels("reset_sample")
+    assert deck_levels("reset_sample")["acc"] == ["-0.5"]
+    assert deck_levels("transfer")["acc"] == ["{vdd}"]
+
+
+def test_decks_hold_no_parameter_defaults():
+    for path in noise.DECKS.glob("*.spice"):
+        assert not [line for line in path.read_text().lower().splitlines()
+                    if line.strip().startswith(".param")], path.name
+
+
+def test_a_missing_phase_deck_fails_clearly(monkeypatch, tmp_path):
+    (tmp_path / "column.spice").write_text("* column\n")
+    monkeypatch.setattr(noise, "DECKS", tmp_path)
+    with pytest.raises(MeasureError, match="no deck transfer: .*transfer.spice is missing"):
+        noise.includes("transfer")
+
+
+def test_includes_end_in_the_phase_deck():
+    files = noise.includes("read")
+    assert [path.name for path in files] == ["bench_pixel.spice", "bench_supplies.spice",
+                                             "column.spice", "read.spice"]
+    assert all(path.is_absolute() and path.is_file() for path in files)
+    assert [path.name for path in noise.includes("check")][-2:] == ["rows_noise_check.spice",
+                                                                    "check.spice"]
+
+
+def test_wrapper_order():
+    text = noise.wrapper("transfer", "/h.spice", "/n.spice", [pathlib.Path("/a.spice")],
+                         {"rdc": "1e+10", "ibl_start": "2.5e-11"}, ".control\nop\n.endc")
+    assert text.splitlines() == ["LEPCA noise estimate: transfer", ".include /h.spice",
+                                 ".include /n.spice", ".include /a.spice",
+                                 ".param rdc=1e+10 ibl_start=2.5e-11", ".control", "op", ".endc",
+                                 ".end"]
+
+
+def run_phase_deck(tmp_path, phase, params):
+    """A servoed phase deck on a stand-in for the column: resistors from bl and vo to ground."""
+    (tmp_path / ".spiceinit").write_text(noise.SPICEINIT)
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "stub.spice").write_text("vvss vss 0 0\nrbl bl 0 1k\nrvo vo 0 1k\nrpd pd 0 1k\n")
+    deck = noise.write_deck(tmp_path, phase, noise.wrapper(
+        phase, tmp_path / "header.spice", tmp_path / "stub.spice", [noise.deck_path(phase)],
+        params, '.control\nop\necho "vo_op = $&v(vo)"\nquit\n.endc'))
+    return noise.run_ngspice(tmp_path, deck)
+
+
+@pytest.mark.parametrize("phase", SERVOED)
+def test_phase_deck_takes_its_values_from_the_wrapper(tmp_path, phase):
+    # 1 uA out of bl, which has 1 kOhm to ground and 2 kOhm (rdc) to vo, which has 1 kOhm
+    log = run_phase_deck(tmp_path, phase, {"rdc": "2k", "ibl_start": "1u"})
+    assert noise.read_value(log, "vo_op") == pytest.approx(-0.25e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("phase", SERVOED)
+@pytest.mark.parametrize("missing", ["rdc", "ibl_start"])
+def test_a_wrapper_missing_a_parameter_fails(tmp_path, phase, missing):
+    params = {name: value for name, value in {"rdc": "1e+10", "ibl_start": "0"}.items()
+              if name != missing}
+    with pytest.raises(MeasureError, match=rf"ngspice failed \(Undefined parameter \[{missing}\]\)"):
+        run_phase_deck(tmp_path, phase, params)
 
 
 def test_main_refuses_a_short_dc_path(monkeypatch, tmp_path):
