@@ -2,7 +2,7 @@ CONFIG := signoff/lepca.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all rows check-rows unit signoff test readout sim noise-doubling pending clean layout layout-png crossings plots
+.PHONY: all rows check-rows unit signoff test readout sim noise-doubling pending clean layout layout-png crossings plots records records-plots
 
 all: check-rows
 
@@ -69,3 +69,13 @@ plots: layout
 	    signoff sim signoff/lepca.toml $$bench --corner $$corner --out build/plots/$${bench}_$$corner -j 2 || exit 1; \
 	done
 	$(PYTHON) -m lepca.plots build/plots doc/plots
+
+# the model against the transistors at tt, outside CI, recorded with failures in doc/runs
+records: layout
+	status=0; \
+	$(PYTHON) -m lepca.records run || status=1; \
+	$(MAKE) --no-print-directory records-plots || status=1; \
+	exit $$status
+
+records-plots:
+	$(PYTHON) -m lepca.records plot

@@ -158,8 +158,9 @@ def settle_on_reference(time, values, start, reference, length, band):
     return _last_outside(t, error, band), end
 
 # LINEARITY
-def endpoint_inl_pct(charge, output):
-    """Largest deviation from the line through the end points, in % of the span."""
+def endpoint_deviation_pct(charge, output):
+    """Points sorted by charge, with the signed deviation of each from the line through
+    the end points, in % of the span."""
     x = np.asarray(charge, dtype=float)
     y = np.asarray(output, dtype=float)
     if len(x) != len(y) or len(x) < 3:
@@ -172,7 +173,12 @@ def endpoint_inl_pct(charge, output):
     if span == 0:
         raise MeasureError("output does not move over the charge range")
     line = y[0] + (x - x[0]) * span / (x[-1] - x[0])
-    return float(np.max(np.abs(y - line)) / abs(span) * 100.0)
+    return x, y, (y - line) / abs(span) * 100.0
+
+
+def endpoint_inl_pct(charge, output):
+    """Largest deviation from the line through the end points, in % of the span."""
+    return float(np.max(np.abs(endpoint_deviation_pct(charge, output)[2])))
 
 
 # NOISE

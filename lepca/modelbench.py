@@ -122,17 +122,18 @@ def slew_rate(time, values, start, edges=SLEW_EDGES_V):
 
 # BLOCK RUNS
 class Runner:
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, pixel=None):
         self.folder = folder
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
+        self.pixel = pixel or LIBRARY / "bench_pixel.spice"   # pixel and bitline
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(noise.SPICEINIT)
 
     def run(self, name, block, params, control, supplies=True):
         lines = [f"LEPCA model block run: {name}", f".include {self.header}",
-                 f".include {self.netlist}", f".include {LIBRARY / 'bench_pixel.spice'}"]
+                 f".include {self.netlist}", f".include {self.pixel}"]
         if supplies:
             lines.append(f".include {LIBRARY / 'bench_supplies.spice'}")
         lines.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items()))
@@ -321,9 +322,15 @@ wrdata follower_noise.txt inoise_spectrum
     beta = cf / (cf + c_input)
     beta_transfer = cf / (cf + c_input + c_pd)
     amplifiers = {}
+    # With rst closed the current probe on bl also carries the reset switch's channel
+    # noise, which the model counts as its own term, so the reset amplifier takes the
+    # input current noise measured with rst open.
+    open_current = reset_sample[4]
     for name, (f, gain, density, _, current), feedback in (
             ("reset_sample", reset_sample, beta), ("reset", reset, 1.0),
             ("signal", signal, beta), ("transfer", transfer, beta_transfer)):
+        if name == "reset":
+            current = open_current
         amplifiers[name] = fit_amplifier(f, gain, density, min(feedback, 0.5), slew, current)
 
     column = model.Column(

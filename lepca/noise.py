@@ -56,9 +56,12 @@ def deck_path(name):
     return path
 
 
-def includes(phase):
-    """The files one phase's run includes after the netlist, in order."""
-    files = [LIB / "bench_pixel.spice", LIB / "bench_supplies.spice", deck_path("column")]
+def includes(phase, pixel=None):
+    """The files one phase's run includes after the netlist, in order.
+
+    A bench with another bitline gives its own copy of bench_pixel.spice as pixel.
+    """
+    files = [pixel or LIB / "bench_pixel.spice", LIB / "bench_supplies.spice", deck_path("column")]
     if phase == "check":
         files.append(LIB / "rows_noise_check.spice")
     return files + [deck_path(phase)]
@@ -205,7 +208,7 @@ quit
 """
 
 
-def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE):
+def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE, pixel=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     figures = {}
@@ -213,8 +216,8 @@ def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE):
     # TRANSIENT REFERENCE
     # a dark row, then a half-scale row: vo at both sample instants and the gain to out
     check_rows = rows.BENCH_ROWS["noise_check"]
-    tran = write_deck(folder, "check", wrapper("check", header, netlist, includes("check"), {},
-                                               CHECK_CONTROL))
+    tran = write_deck(folder, "check", wrapper("check", header, netlist, includes("check", pixel),
+                                               {}, CHECK_CONTROL))
     run_ngspice(folder, tran)
     time, wave = measure.read_wrdata(folder / "check.txt", ["v(out)", "v(vo)"])
     start = rows.row_starts(check_rows)[0][1]
@@ -240,8 +243,8 @@ def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE):
 
     def deck_run(phase, params, head, probes, node, tag, top):
         control = CONTROL.format(head=head, body=probes + noise_block(node, tag, top))
-        deck = write_deck(folder, phase, wrapper(phase, header, netlist, includes(phase), params,
-                                                 control))
+        deck = write_deck(folder, phase, wrapper(phase, header, netlist, includes(phase, pixel),
+                                                 params, control))
         (folder / f"{tag}.txt").unlink(missing_ok=True)
         log = run_ngspice(folder, deck)
         return log, read_spectrum(folder / f"{tag}.txt")

@@ -156,19 +156,7 @@ def save(fig, out, name, source):
 # MEASUREMENTS
 def endpoint_deviation_pct(charge, output):
     """Signed deviation of each point from the line through the end points, in % of the span."""
-    x = np.asarray(charge, dtype=float)
-    y = np.asarray(output, dtype=float)
-    if len(x) != len(y) or len(x) < 3:
-        raise MeasureError("endpoint fit needs at least three points of equal count")
-    order = np.argsort(x)
-    x, y = x[order], y[order]
-    if x[-1] == x[0]:
-        raise MeasureError("endpoint fit needs two distinct charges")
-    span = y[-1] - y[0]
-    if span == 0:
-        raise MeasureError("output does not move over the charge range")
-    line = y[0] + (x - x[0]) * span / (x[-1] - x[0])
-    return x, y, (y - line) / abs(span) * 100.0
+    return measure.endpoint_deviation_pct(charge, output)
 
 
 def step_window(bench_rows):
@@ -350,6 +338,103 @@ def noise_corners(runs, out):
 
 # MODEL CURVES
 # Curves of the Python model, read from the tables recorded in doc/runs/, are placed here.
+BANDWIDTH_RECORD = ROOT / "doc" / "runs" / "model_bandwidth.md"
+BANDWIDTH_LEVELS = ["kT (C_in + Cf) (e-)", "kT Cf (e-)"]
+BANDWIDTH_SWEEP = ["GBW (MHz)", "read noise, CDS (e-)", "read noise, no CDS (e-)",
+                   "frozen reset charge (e-)", "switch share (e-)", "amplifier share (e-)"]
+BANDWIDTH_POINTS = ["Cc factor", "GBW (MHz)", "model (e-)", "model sweep (e-)",
+                    "estimate (e-)", "model against estimate (%)"]
+
+
+def table_cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def record_table(path, columns):
+    """Numbers of the one table in a record whose header row holds exactly `columns`."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if line.strip().startswith("|") and table_cells(line) == columns]
+    if len(starts) != 1:
+        raise PlotError(f"{path}: {len(starts)} tables headed '{' | '.join(columns)}', not one")
+    start = starts[0]
+    rule = lines[start + 1] if start + 1 < len(lines) else ""
+    if (len(table_cells(rule)) != len(columns)
+            or not all(re.fullmatch(r":?-{3,}:?", cell) for cell in table_cells(rule))):
+        raise PlotError(f"{path}: the table headed '{columns[0]} | ...' has no rule line")
+    values = []
+    for line in lines[start + 2:]:
+        if not line.strip().startswith("|"):
+            break
+        cells = table_cells(line)
+        if len(cells) != len(columns):
+            raise PlotError(f"{path}: row '{line.strip()}' has {len(cells)} cells, "
+                            f"not {len(columns)}")
+        try:
+            row = [float(cell) for cell in cells]
+        except ValueError:
+            raise PlotError(f"{path}: unreadable number in row '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in row):
+            raise PlotError(f"{path}: a value in row '{line.strip()}' is not finite")
+        values.append(row)
+    if not values:
+        raise PlotError(f"{path}: the table headed '{columns[0]} | ...' has no rows")
+    return np.array(values)
+
+
+def bandwidth_tables(record):
+    """Levels, model sweep and transistor points of the bandwidth record."""
+    levels = record_table(record, BANDWIDTH_LEVELS)
+    sweep = record_table(record, BANDWIDTH_SWEEP)
+    points = record_table(record, BANDWIDTH_POINTS)
+    if len(levels) != 1 or np.any(levels <= 0):
+        raise PlotError(f"{record}: the level table needs one row of positive charges")
+    if len(sweep) < 3 or np.any(np.diff(sweep[:, 0]) <= 0) or np.any(sweep <= 0):
+        raise PlotError(f"{record}: the sweep needs three rising GBW points at least "
+                        "and positive values")
+    if np.any(points[:, :5] <= 0):
+        raise PlotError(f"{record}: a transistor point is not positive")
+    return levels[0], sweep, points
+
+
+def noise_bandwidth(record, out):
+    record = pathlib.Path(record)
+    levels, sweep, points = bandwidth_tables(record)
+    try:
+        name = record.resolve().relative_to(ROOT)
+    except ValueError:
+        name = record.name
+
+    fig, axes = plt.subplots(figsize=SIZE_IN)
+    gbw = sweep[:, 0] * 1e6
+    axes.loglog(gbw, sweep[:, 1], color="tab:blue", label="model, after CDS")
+    axes.loglog(gbw, sweep[:, 2], color="tab:red", label="model, without CDS")
+    factors = ", ".join(f"x{factor:g}" for factor in points[:, 0])
+    axes.loglog(points[:, 1] * 1e6, points[:, 4], "o", color="black", markersize=5,
+                label=f"estimate, extracted core with Cc {factors}")
+    axes.loglog(points[:, 1] * 1e6, points[:, 2], "x", color="tab:blue", markersize=7,
+                label="model on the same block runs")
+    for value, label in zip(levels, ("kT (C$_{in}$ + C$_f$)", "kT C$_f$")):
+        axes.axhline(value, color="gray", linestyle="--", linewidth=0.8)
+        axes.text(gbw[-1], value * 1.06, f"{label}, {value:.0f} e$^-$", fontsize=7, color="gray",
+                  ha="right")
+    axes.set_xlabel("gain-bandwidth product (Hz)")
+    axes.set_ylabel("read noise (e$^-$ rms)")
+    axes.set_ylim(0.5 * min(levels.min(), sweep[:, 1:3].min()), 2 * sweep[:, 1:3].max())
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left", framealpha=0.9)
+    axes.set_title(f"read noise against the OTA's GBW at tt, from {name}", fontsize=8)
+    fig.tight_layout()
+    out = pathlib.Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "noise_bandwidth.png"
+    fig.savefig(path, dpi=DPI, metadata={"Software": "lepca/plots.py (make records)",
+                                         "Source": str(name)})
+    plt.close(fig)
+    return path
 
 
 PLOTS = {"transfer": transfer, "settling": settling, "loop_gain": loop_gain,

@@ -279,3 +279,50 @@ def test_readout_wave_without_vo_fails_naming_it(tmp_path):
     result = draw(tmp_path, tmp_path / "out", "settling")
     assert result.returncode == 1
     assert str(path) in result.stderr and "v(xcolumn.vo)" in result.stderr
+
+
+# MODEL CURVES
+BANDWIDTH = CASES / "model_bandwidth.md"
+
+
+def test_bandwidth_record_tables_read_back():
+    levels, sweep, points = plots.bandwidth_tables(BANDWIDTH)
+    assert list(levels) == [375.0, 57.0]
+    assert sweep[:, 0].tolist() == [0.003, 1, 160, 1000]
+    assert sweep[2].tolist() == [160, 140.0, 700.0, 690.0, 390.0, 569.2]
+    assert points[:, 0].tolist() == [1, 4]
+    assert points[1].tolist() == [4, 42.0, 125.0, 126.0, 120.0, 4.2]
+
+
+def test_noise_bandwidth_png_is_small(tmp_path):
+    png = plots.noise_bandwidth(BANDWIDTH, tmp_path / "out")
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert png.stat().st_size < 80_000
+
+
+def test_garbled_bandwidth_record_fails_naming_it():
+    path = CASES / "model_bandwidth_garbled.md"
+    with pytest.raises(PlotError, match="model_bandwidth_garbled.md: unreadable number.*5OO"):
+        plots.bandwidth_tables(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("| 1000 | 150.0 | 720.0 | 710.0 |", "| 1000 | 150.0 | 720.0 |"),
+     "has 5 cells, not 6"),
+    (lambda text: text.replace("| 160 | 140.0", "| 0.5 | 140.0"), "three rising GBW points"),
+    (lambda text: text.replace("| kT Cf (e-) |", "| kT C_f (e-) |"), "0 tables headed"),
+    (lambda text: text + "\n| kT (C_in + Cf) (e-) | kT Cf (e-) |\n|---|---|\n| 1 | 2 |\n",
+     "2 tables headed"),
+    (lambda text: text.replace("| 375.0 | 57.0 |\n", ""), "has no rows"),
+])
+def test_bad_bandwidth_record_fails(tmp_path, change, message):
+    path = tmp_path / "model_bandwidth.md"
+    path.write_text(change(BANDWIDTH.read_text()))
+    with pytest.raises(PlotError, match=message):
+        plots.bandwidth_tables(path)
+
+
+def test_missing_bandwidth_record_fails(tmp_path):
+    with pytest.raises(PlotError, match="no such file"):
+        plots.noise_bandwidth(tmp_path / "model_bandwidth.md", tmp_path / "out")
+    assert not (tmp_path / "out" / "noise_bandwidth.png").exists()

@@ -23,6 +23,10 @@ samples and cancels, because the reset sample is taken after reset has opened an
 has settled, and before the access switch turns on. What remains is the amplifier's
 noise during readout and the charge left on the photodiode.
 
+The datasheet is doc/datasheet.md, with the figures at every corner, the noise by
+phase, the row timing and the main curves. The column model and its agreement with the
+transistors are described in doc/model.md.
+
 ## Results
 
 lepca_core is drawn (layout/lepca_core.tcl, doc/lepca_core_layout.png), and every bench
@@ -46,7 +50,7 @@ layout. The noise figures are estimates from `.noise` at each phase's bias point
 | nonlinearity, endpoint fit | at most 0.2% | 0.112% | tt | met |
 | column offset sigma, 30 samples | at most 1 mV | 0.026 mV | tt | met |
 | power | at most 1.6 mW | 1.52 mW | tt | met |
-| model and transistor noise agree | at most 20% | | | not built |
+| model and transistor read noise agree | at most 20% | 3.3% | ff_cold | met |
 | sampling-gate on-resistance (project row) | at most 5 kOhm | 4.75 kOhm | ss_cold | met |
 | hold droop over 1.6 us (project row) | at most 0.1 mV | 0.035 mV | ff, 85 C, 1.62 V | met |
 | nonlinearity at ff and 85 C (project row) | at most 0.2% | 0.152% | ff, 85 C, 1.98 V | met |
@@ -58,8 +62,9 @@ The drawn core's own configuration, signoff/lepca_core.toml, passed DRC (the kit
 KLayout deck and Magic's rules), LVS and extraction in the same run, with pair_offset
 (input-referred offset of the extracted core in unity-gain reset, sigma of 30 samples at
 typical) at 1.66 mV against at most 2 mV; the layout is 41,167 um2. The planted faults
-were caught: cf_tenfold (Cf drawn ten times too large on each side) by function_tt, and
-layout_sink_gate by LVS.
+were caught: cf_tenfold (Cf drawn ten times too large on each side) by function_tt,
+cc_halved (the Miller capacitor drawn at half its area, which doubles the GBW that the
+model's block runs measure) by pm_reset, and layout_sink_gate by LVS.
 
 At ss_hot the noise estimate splits into the OTA and sampling gates after CDS (137.5 e-),
 the charge left on the photodiode, read twice (80.2 e-), and the follower with its read
@@ -118,6 +123,8 @@ make layout      # the drawn core, build/layout/lepca_core.gds
 make test        # layout, unit tests, signoff run on signoff/lepca.toml and signoff/lepca_core.toml, open items
 make layout-png  # the picture doc/lepca_core_layout.png (needs KLayout's Python module)
 make crossings   # every bench at the crossing corners, recorded in doc/runs/crossings.md
+make plots       # the datasheet's curves in doc/plots from benches at their corners
+make records     # the model's long records in doc/runs/model_*.md and doc/plots/noise_bandwidth.png
 ```
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner. The open items are
@@ -128,8 +135,8 @@ listed in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: lepca_bias, lepca_ota, lepca_core, lepca_cds, lepca_buffer and the top, lepca_column |
-| benches/ | the column testbenches (readout, dark, memory, linearity), the stability bench, the block benches under core/, cds/ and buffer/, and the testbench pixel, bitline, row sources and shared transient settings under lib/ |
-| lepca/ | row timing and its source generator, the measurements, the noise estimate |
+| benches/ | the column testbenches (readout, dark, memory, linearity), the stability bench, the block benches under core/, cds/ and buffer/, the noise estimate's phase decks under noise/, the model's block decks under model/, and the testbench pixel, bitline, row sources and shared transient settings under lib/ |
+| lepca/ | row timing and its source generator, the measurements, the noise estimate, the column model and its bench, the long records and the plot script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurements, their cases, and the planted faults |
-| doc/ | the design review table, the notes on design failures (doc/failures) and recorded runs of make targets (doc/runs) |
+| doc/ | the datasheet, the model's description, the design review table, the notes on design failures (doc/failures), recorded runs of make targets (doc/runs) and the plots (doc/plots) |

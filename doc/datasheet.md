@@ -1,0 +1,192 @@
+# LEPCA column charge amplifier, SKY130
+
+LEPCA reads one passive pixel per row time onto a column output. An OTA holds the bitline at a virtual ground and integrates the pixel's charge on a 20 fF MIM feedback capacitor. A correlated-double-sampling sample-and-hold stores a reset level and a signal level on two 1.5 pF MIM capacitors, and a PMOS source follower passes both in turn to the column output, where their difference is the signal. A full signal of 75,000 e- gives 0.6 V at the output. The column runs on the 1.8 V devices of SKY130 from 1.62 to 1.98 V and from -20 to 85 C, and draws 1.52 mW at typical.
+
+The reset sample is taken after the reset switch has opened and vo has settled, and before the access switch turns on. The noise frozen on the bitline and on Cf when reset opens is then in both samples and cancels. What remains is the amplifier's noise during the two samples, raised by a noise gain near 43, and the charge left on the photodiode when its access switch opens. Without CDS the frozen charge alone would be about 600 e- (model, doc/model.md).
+
+## Block diagram
+
+```
+ pixel (testbench)       lepca_core                        lepca_cds                 lepca_buffer
+ PD 15 fF --acc--+-- bl --+-[Cf 20 fF]--+ vfb          +--TG shr--C_R--+
+                 |        +--[rst sw]---+  |            |               +--selr--+
+             Cb 0.67 pF   +-(-) OTA --- vo +------------+--TG shs--C_S--+--sels--+-- sfg -- PMOS SF -- out
+                   vref --+-(+)   ^                       bottom plates: vref / vss      ^
+                                  |                                                      |
+                       ibias -- lepca_bias -- vbn vbnc vbp vbpc -------------------------+
+```
+
+| Block | Contents |
+|---|---|
+| lepca_core (drawn) | cascode bias from the ibias pin, two-stage OTA (cascoded folded first stage, Miller Cc 1.77 pF), Cf, reset switch with a half-size dummy |
+| lepca_cds | two transmission-gate sampling gates, C_R and C_S (1.5 pF each), bottom-plate switches to vref and vss, read switches onto sfg, sfg discharge |
+| lepca_buffer | PMOS source follower in its own n-well, 15 uA from a copy of the bias |
+
+## Pins
+
+| Pin | Direction | Level | Load or drive |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | 1.52 mW at typical |
+| vss | supply | 0 V | |
+| bl | input | held at vref during readout | bitline of 0.67 pF with the pixels' access switches |
+| vref | input | 0.55 V | OTA input gate and the hold capacitors' bottom plates; drive it through at most 10 Ohm with 100 pF of decoupling |
+| ibias | input | sinks 10 uA | current from a source of at least 1 MOhm output resistance |
+| rst | input | 0 / vdd | reset switch gate and the dummy's inverter |
+| shr, shs | input | 0 / vdd | one minimum inverter each, driving the sampling gates |
+| rd | input | 0 / vdd | bottom-plate switch inverters |
+| pre | input | 0 / vdd | sfg discharge gate |
+| selr, sels | input | 0 / vdd | read switch gates |
+| out | output | 0.29 to 1.31 V | 2 pF |
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| supply vdd | 1.62 to 1.98 V |
+| temperature | -20 to 85 C |
+| vref | 0.55 V |
+| ibias | 10 uA |
+| photodiode | 15 fF, behind an nfet access switch (W 1 um, L 0.15 um) |
+| acc low level and access switch p-well | -0.5 V |
+| bitline | 0.67 pF |
+| full signal | 75,000 e- |
+
+The access switch's p-well and the low level of acc sit at -0.5 V so that the photodiode, which falls to about vref - 0.8 V at full signal, never forward-biases its junction.
+
+## Row timing
+
+```
+ ns      0    400 700 750   1150 1350 1400  1550  2090 2150 2250  2840 2950 3000
+ rst    _/'''''\________________________________________________________________
+ shr    '''''''''''\________________________________________________________/'''
+ acc    _______________/''''''\_________________________________________________
+ shs    _______________/''''''''''''\___________________________________________
+ rd     ______________________________/''''''''''''''''''''''''''''''''''\______
+ pre    '''''''''''''''''''''''''''''''''\__________/'\_____________________''''
+ selr   _____________________________________/''''''\___________________________
+ sels   ____________________________________________________/'''''''\___________
+ read                                                ^ reset          ^ signal
+```
+
+| Phase | High (ns) | Notes |
+|---|---|---|
+| rst | 0 to 400 | Cf discharged, the OTA in unity gain |
+| shr | -10 to 700 | must be high whenever rst is, because the unity-gain reset is stable only with C_R on vo; the reset sample is taken at its fall, 300 ns after rst falls |
+| acc | 750 to 1150 | 400 ns, against at most 350 ns of settling to 0.1% over every corner and crossing |
+| shs | 750 to 1350 | falls at least 200 ns after acc, so the access switch's channel charge has left Cf before the signal sample |
+| rd | 1400 to 2950 | both bottom plates move from vref to vss |
+| pre | 0 to 1500, 2150 to 2200 | sfg held at vss until 50 ns before each read, so no level is carried from the previous read |
+| selr | 1550 to 2100 | reset level read at 2090 ns |
+| sels | 2250 to 2850 | signal level read at 2840 ns |
+
+Every edge in the testbenches rises and falls in 1 ns.
+
+## Performance
+
+Figures from `signoff run signoff/lepca.toml` (build/signoff/lepca), which ended SIGNOFF PASS. The core is simulated from its extracted layout (capacitance only), the sample-and-hold and the buffer from their schematics. The noise figures are estimates from `.noise` at each phase's bias point with the CDS correlation applied. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C), ff_cold (1.98 V, -20 C, low R and C), ss_cold_lowcap (slow devices, 1.62 V, -20 C, high R, low C).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_cold_lowcap |
+|---|---|---|---|---|---|---|
+| CDS output for 75,000 e- (V) | 0.42 to 0.78 | 0.579 | 0.496 | 0.497 | 0.679 | 0.677 |
+| read noise after CDS (e-) | at most 250 | 137.7 | 128.9 | 160.6 | 117.7 | 113.4 |
+| read noise, stretch (e-) | at most 150 | met | met | missed | met | met |
+| settling of the 0.6 V step to 0.1% (ns) | at most 400 | 257.3 | 244.1 | 313.6 | 210.5 | 205.4 |
+| phase margin, readout (deg) | at least 55 | 88.9 | 89.4 | 89.2 | 88.5 | 89.1 |
+| phase margin, unity-gain reset (deg) | at least 45 | 59.0 | 61.9 | 63.6 | 51.0 | 52.6 |
+| nonlinearity, endpoint fit (%) | at most 0.2 | 0.112 | 0.084 | 0.095 | 0.112 | 0.086 |
+| offset sigma after CDS, 30 samples (mV) | at most 1 | 0.026 | | | | |
+| power (mW) | at most 1.6 at tt | 1.52 | 1.33 | 1.35 | 1.71 | 1.33 |
+| model and transistor read noise (%) | at most 20 | 2.2 | 3.3 | 1.7 | 3.3 | 1.8 |
+
+The power limit is set at typical only. The offset is judged at typical with fixed-seed mismatch. The stretch noise row gates nothing and misses at ss_hot by 10.6 e-.
+
+Rows of the project, from the same run:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| sampling-gate on-resistance over vo 0.52 to 1.35 V | at most 5 kOhm | 4.75 kOhm | ss_cold |
+| hold droop over 1.6 us | at most 0.1 mV | 0.035 mV | ff and ss at 85 C, 1.62 and 1.98 V |
+| nonlinearity at fast devices, 85 C | at most 0.2% | 0.152% | 1.62 and 1.98 V |
+| settling at fast devices, 85 C, 1.62 V | at most 400 ns | 293.0 ns | |
+| reset phase margin at fast devices, 85 C, 1.62 V | at least 45 deg | 45.1 deg | |
+| dark row after a full-scale row | within 0.3 mV | 0.031 mV | ss_hot |
+
+The drawn core's own configuration (signoff/lepca_core.toml) checks DRC, LVS and extraction, and the input pair's offset in unity-gain reset, 1.66 mV sigma against at most 2 mV (30 samples at typical).
+
+### Crossing corners
+
+The corners that the specification's ranges allow beyond the five above were run once by `make crossings` (doc/runs/crossings.md, extracted core): slow devices at -20 C and 1.98 V, fast devices at 85 C and 1.62 V, and slow and fast devices with the passives at the opposite extreme. The worst figures there:
+
+| Row | Worst | Where |
+|---|---|---|
+| CDS output (V) | 0.496 to 0.678 | fast, 85 C, 1.62 V; slow, 85 C, low R and C |
+| read noise (e-) | 169.1 | fast, 85 C, 1.98 V, high R and C |
+| settling (ns) | 350.3 | fast, 85 C, 1.62 V, high R and C |
+| phase margin, readout (deg) | 88.2 | fast, 85 C, 1.62 V |
+| phase margin, reset (deg) | 45.1 | fast, 85 C, 1.62 V |
+| nonlinearity (%) | 0.158 | fast, 85 C, 1.62 V, high R and C |
+| power (mW) | 1.72 | fast, 85 C, 1.98 V, high R and C |
+| sampling-gate on-resistance (kOhm) | 4.75 | slow, -20 C, low R and C |
+| hold droop (mV) | 0.035 | fast, 85 C, 1.62 V |
+| dark row after a full-scale row (mV) | 0.073 | fast, 85 C, 1.98 V, high R and C |
+
+Every row is met there except the stretch noise row and power, which the specification sets at typical only.
+
+## Noise by phase
+
+The estimate (`noise` bench) and the model (`model` bench, doc/model.md) at each corner, in e- rms at the input, from the same run. The photodiode's charge counts twice because it is read again with the next frame, and the buffer twice because each row is read twice.
+
+| Term | Source | tt | ss_cold | ss_hot | ff_cold | ss_cold_lowcap |
+|---|---|---|---|---|---|---|
+| reset sample | estimate | 93.0 | 89.0 | 107.6 | 80.4 | 77.5 |
+| signal sample | estimate | 92.3 | 85.1 | 106.0 | 80.3 | 75.2 |
+| OTA and gates after CDS | estimate | 119.0 | 109.4 | 137.5 | 103.0 | 97.8 |
+| OTA and gates after CDS | model | 120.5 | 111.4 | 138.1 | 105.5 | 98.0 |
+| photodiode, transfer | estimate | 67.5 | 66.3 | 80.2 | 55.9 | 56.2 |
+| photodiode, transfer | model | 71.5 | 71.6 | 85.2 | 59.9 | 60.3 |
+| buffer, two reads | estimate | 15.1 | 16.5 | 21.2 | 11.3 | 12.2 |
+| buffer, two reads | model | 12.2 | 14.0 | 17.8 | 8.8 | 10.2 |
+| total after CDS | estimate | 137.7 | 128.9 | 160.6 | 117.7 | 113.4 |
+| total after CDS | model | 140.7 | 133.2 | 163.3 | 121.6 | 115.5 |
+| frozen at reset, cancelled | model | 591 | 542 | 659 | 502 | 514 |
+
+The reasons for the differences between the model and the estimate term by term are in doc/model.md. Against the amplifier's bandwidth the read noise after CDS rises from 73 e- for a slow amplifier to 141 e- at our 162 MHz (model, doc/runs/model_bandwidth.md, with the estimate at Cc x1, x2 and x4 within 4.1%). Without CDS the frozen charge keeps the read noise above 390 e- at any bandwidth, the bitline's kT(C_in + Cf) of 375 e- for a slow amplifier and more for a fast one, whose own noise is frozen too.
+
+## Memory, over-range and leakage
+
+From the `memory` bench of the same run, each figure the dark row's CDS output against the dark level, in mV at the buffer output:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ss_cold_lowcap |
+|---|---|---|---|---|---|
+| dark level (mV) | -0.059 | 0.113 | 0.099 | 0.112 | 0.271 |
+| dark row after a full-scale row | 0.018 | 0.006 | 0.031 | 0.023 | 0.012 |
+| dark row after an over-range row | 0.052 | 0.012 | 0.051 | 0.042 | 0.081 |
+
+At 85 C about 11 pA of junction leakage leaves bl (the reset switch and its dummy, and the access switch), so vo drifts by 0.46 to 0.65 mV/us while acc is on (doc/failures, hot leakage). This moves dark and signal rows alike. The hold capacitors droop by at most 0.035 mV over the 1.6 us read at 85 C, because the sampling NMOS is regular-Vt.
+
+## Power and area
+
+| Figure | Value | Source |
+|---|---|---|
+| power at tt, 1.8 V, 27 C | 1.52 mW | readout bench, extracted core |
+| power, worst over the five corners | 1.71 mW at ff_cold | readout bench |
+| OTA current | 0.77 to 0.81 mA at the crossing corners | core_dc bench, schematic (doc/runs/crossings.md) |
+| drawn core (bias, OTA, Cf, reset switch) | 41,167 um2 | layout/lepca_core.tcl |
+
+The sample-and-hold and the buffer are not drawn. Their MIM capacitors alone take about 1,500 um2.
+
+![Drawn core](lepca_core_layout.png)
+
+## Curves
+
+Each plot names its run in its title. The first four come from `make plots` (benches on the extracted core at the corners named), the last from `make records` (model at tt, with transistor points).
+
+![Transfer and INL](plots/transfer.png)
+
+![Settling of the 0.6 V step](plots/settling.png)
+
+![Loop gain in readout and reset](plots/loop_gain.png)
+
+![Read noise by term over corners](plots/noise_corners.png)
+
+![Read noise against the OTA's bandwidth](plots/noise_bandwidth.png)
