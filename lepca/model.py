@@ -4,7 +4,7 @@ Every figure is an estimate from small-signal equations. The parameters are meas
 on the blocks at one corner (lepca.modelbench), or set by hand for another design.
 """
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 import math
 
 import numpy as np
@@ -352,7 +352,3 @@ def noise(column, cds=True):
     return Noise(reset, reset_switch, reset_amplifier, reset_sample, signal_sample,
                  transfer, read, samples_cds, total)
 
-
-def with_amplifier(column, **changes):
-    """The same column around an amplifier with some of its parameters changed."""
-    return replace(column, amplifier=replace(column.amplifier, **changes))

@@ -18,7 +18,6 @@ from lepca.measure import ELECTRON, MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-LIBRARY = ROOT / "benches" / "lib"
 
 VREF = 0.55                      # the bench reference, as in bench_supplies
 CHECK_CHARGE_E = rows.BENCH_ROWS["noise_check"][1].charge_e
@@ -127,7 +126,7 @@ class Runner:
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
-        self.pixel = pixel or LIBRARY / "bench_pixel.spice"   # pixel and bitline
+        self.pixel = pixel or noise.LIB / "bench_pixel.spice"   # pixel and bitline
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(noise.SPICEINIT)
 
@@ -135,7 +134,7 @@ class Runner:
         lines = [f"LEPCA model block run: {name}", f".include {self.header}",
                  f".include {self.netlist}", f".include {self.pixel}"]
         if supplies:
-            lines.append(f".include {LIBRARY / 'bench_supplies.spice'}")
+            lines.append(f".include {noise.LIB / 'bench_supplies.spice'}")
         lines.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items()))
         lines.append(f".include {DECKS / block}")
         lines += [".control", "set wr_singlescale", "set wr_vecnames", control.strip(),
@@ -193,7 +192,9 @@ def levels_control(vdd, rst=0, shr=0, shs=0, acc=False):
     return "\n".join(f"alter v{name.split('_')[0]} dc = {value:.6f}" for name, value in values.items())
 
 
-def block_runs(runner, vdd):
+def block_runs(runner, temperature):
+    """The model's column at the runner's supply and the given temperature, with its figures."""
+    vdd = runner.vdd
     figures = {}
 
     # RESET LEVEL, CF AND THE RESET SWITCH
@@ -338,7 +339,7 @@ wrdata follower_noise.txt inoise_spectrum
         r_reset=r_reset, r_access=r_access, r_gate=r_gate, c_hold=c_hold,
         follower_gain=follower_gain, follower_hz=follower_hz,
         follower_white_v2_hz=follower_white, r_select=r_select, c_follower_gate=c_gate,
-        sample_delay_s=noise.SAMPLE_DELAY, temperature_c=0.0,
+        sample_delay_s=noise.SAMPLE_DELAY, temperature_c=temperature,
         reset_amplifier=amplifiers["reset"], signal_amplifier=amplifiers["signal"],
         transfer_amplifier=amplifiers["transfer"])
     figures.update(
@@ -359,8 +360,7 @@ wrdata follower_noise.txt inoise_spectrum
     return column, figures, (span_vo, span_gain)
 
 
-def evaluate(column, span, temperature):
-    column = model.replace(column, temperature_c=temperature)
+def evaluate(column, span):
     result = model.noise(column)
     span_vo, span_gain = span
     beta = column.beta()
@@ -410,8 +410,8 @@ def main(argv=None):
     try:
         vdd, temperature = float(env["VDD"]), float(env["TEMP"])
         runner = Runner(folder / "blocks", env["HEADER"], env["NETLIST"], vdd)
-        column, figures, span = block_runs(runner, vdd)
-        figures.update(evaluate(column, span, temperature))
+        column, figures, span = block_runs(runner, temperature)
+        figures.update(evaluate(column, span))
         estimate = noise.estimate(folder / "estimate", env["HEADER"], env["NETLIST"], vdd)
     except (MeasureError, ValueError) as error:
         print(f"error: model: {error}", file=sys.stderr)

@@ -154,11 +154,6 @@ def save(fig, out, name, source):
 
 
 # MEASUREMENTS
-def endpoint_deviation_pct(charge, output):
-    """Signed deviation of each point from the line through the end points, in % of the span."""
-    return measure.endpoint_deviation_pct(charge, output)
-
-
 def step_window(bench_rows):
     """(start, stop) in s of the output step: acc high in the one extended preset row,
     up to 1 ns before acc falls as the readout figure takes it."""
@@ -220,7 +215,7 @@ def transfer(runs, out):
     time, columns = wave(path, ["v(out)"])
     try:
         cds = post._reads(time, columns["v(out)"], bench_rows)[1:]
-        charge, output, deviation = endpoint_deviation_pct(
+        charge, output, deviation = measure.endpoint_deviation_pct(
             [row.charge_e for row in bench_rows[1:]], cds)
         inl = measure.endpoint_inl_pct(charge, output)
     except MeasureError as error:

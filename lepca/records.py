@@ -275,8 +275,7 @@ def transistor_case(folder, header, netlist_text, pixel_text=None):
         pixel = folder / "bench_pixel.spice"
         pixel.write_text(pixel_text)
     runner = modelbench.Runner(folder / "blocks", str(header), str(netlist), vdd, pixel)
-    column, figures, span = modelbench.block_runs(runner, vdd)
-    column = replace(column, temperature_c=temperature)
+    column, figures, span = modelbench.block_runs(runner, temperature)
     swing = probe_swing(runner, vdd)
     estimate = noise.estimate(folder / "estimate", str(header), str(netlist), vdd, pixel=pixel)
     return Case(column, figures, span, estimate, swing)
@@ -382,7 +381,7 @@ def transfer_table(column, span, charges_e):
     vo = model.transfer_curve(column, charges * ELECTRON, modelbench.VREF, span_vo, span_gain)
     gain = np.interp(vo, span_vo, span_gain)
     error = 1.0 / (column.beta() * gain)
-    _, _, deviation = plots.endpoint_deviation_pct(charges, vo)
+    _, _, deviation = measure.endpoint_deviation_pct(charges, vo)
     return vo, gain, error, deviation
 
 
@@ -739,8 +738,8 @@ def transfer_record(path, context, nominal, linearity):
         levels, cds, printed = linearity.value
         model_levels = model.transfer_curve(column, levels * ELECTRON, modelbench.VREF,
                                             span_vo, span_gain)
-        _, _, model_deviation = plots.endpoint_deviation_pct(levels, model_levels)
-        _, _, bench_deviation = plots.endpoint_deviation_pct(levels, cds)
+        _, _, model_deviation = measure.endpoint_deviation_pct(levels, model_levels)
+        _, _, bench_deviation = measure.endpoint_deviation_pct(levels, cds)
         model_inl = measure.endpoint_inl_pct(levels, model_levels)
         text += ["", "## Transistors", "",
                  "The linearity bench reads nine rows from 0 to full scale through CDS and the "
@@ -773,7 +772,7 @@ def table_summary(model_inl, bench_inl):
 # RUN
 def library_bitline():
     """Text of the library's pixel file, and the side and capacitance of its bitline MIM."""
-    text = (modelbench.LIBRARY / "bench_pixel.spice").read_text()
+    text = (noise.LIB / "bench_pixel.spice").read_text()
     side = bitline_line(text.splitlines()).w
     return text, side, mim_capacitance(side, side)
 

@@ -41,18 +41,18 @@ def draw(runs, out, name):
 
 # MEASUREMENTS
 def test_endpoint_deviation_keeps_size_and_sign():
-    charge, output, deviation = plots.endpoint_deviation_pct([0, 1, 2, 3, 4], [0, 1.1, 2.2, 3.1, 4.0])
+    charge, output, deviation = measure.endpoint_deviation_pct([0, 1, 2, 3, 4], [0, 1.1, 2.2, 3.1, 4.0])
     assert list(charge) == [0, 1, 2, 3, 4]
     assert deviation == pytest.approx([0, 2.5, 5.0, 2.5, 0])
 
-    _, _, falling = plots.endpoint_deviation_pct([0, 1, 2, 3, 4], [0, -1.1, -2.2, -3.1, -4.0])
+    _, _, falling = measure.endpoint_deviation_pct([0, 1, 2, 3, 4], [0, -1.1, -2.2, -3.1, -4.0])
     assert falling == pytest.approx([0, -2.5, -5.0, -2.5, 0])
 
 
 def test_endpoint_deviation_sorts_by_charge_and_matches_the_inl_figure():
     charge = [4, 0, 3, 1, 2]
     output = [4.0, 0, 3.1, 1.1, 2.2]
-    x, y, deviation = plots.endpoint_deviation_pct(charge, output)
+    x, y, deviation = measure.endpoint_deviation_pct(charge, output)
     assert list(x) == [0, 1, 2, 3, 4]
     assert list(y) == [0, 1.1, 2.2, 3.1, 4.0]
     assert np.max(np.abs(deviation)) == pytest.approx(measure.endpoint_inl_pct(charge, output))

@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from lepca import model, modelbench, plots, records, rows
+from lepca import measure, model, modelbench, plots, records, rows
 from lepca.measure import BOLTZMANN, ELECTRON, MeasureError
 from lepca.records import Outcome, RecordError
 
@@ -267,7 +267,7 @@ def test_transfer_table_bows_down_for_a_rising_gain_and_up_for_a_falling_one():
             else:
                 low = middle
         solved.append(low)
-    _, _, expected = plots.endpoint_deviation_pct(charges, solved)
+    _, _, expected = measure.endpoint_deviation_pct(charges, solved)
     assert rising == pytest.approx(expected, abs=1e-3)
 
 
