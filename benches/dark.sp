@@ -12,7 +12,7 @@ LEPCA dark: dark flush, then the dark row whose CDS output is the column offset
 * DUT
 xpixel pd bl acc pwell vss bench_pixel
 xbitline bl vss bench_bitline
-xcolumn vdd vss bl vref ibias rst shr shs rd pre selr sels out lepca_column
+xcolumn vdd vss bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
 
 .include benches/lib/column_tran.spice
 

@@ -12,7 +12,7 @@ LEPCA linearity: dark flush, nine charges from 0 to 75000 e- in a mixed order
 * DUT
 xpixel pd bl acc pwell vss bench_pixel
 xbitline bl vss bench_bitline
-xcolumn vdd vss bl vref ibias rst shr shs rd pre selr sels out lepca_column
+xcolumn vdd vss bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
 
 .include benches/lib/column_tran.spice
 

@@ -12,7 +12,7 @@ LEPCA memory: dark flush, then dark rows after a dark, a full-scale and an over-
 * DUT
 xpixel pd bl acc pwell vss bench_pixel
 xbitline bl vss bench_bitline
-xcolumn vdd vss bl vref ibias rst shr shs rd pre selr sels out lepca_column
+xcolumn vdd vss bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
 
 .include benches/lib/column_tran.spice
 

@@ -12,7 +12,7 @@ LEPCA readout: dark flush, full-scale row, dark row, then a preset step and a da
 * DUT
 xpixel pd bl acc pwell vss bench_pixel
 xbitline bl vss bench_bitline
-xcolumn vdd vss bl vref ibias rst shr shs rd pre selr sels out lepca_column
+xcolumn vdd vss bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
 
 * PHOTODIODE PRESET
 * A pixel-side reset transistor takes the photodiode to v_preset before the step row, so the

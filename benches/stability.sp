@@ -3,9 +3,13 @@ lepca_core stability bench
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
+* each reference is the per-column share of a 640-column row's source (2 Ohm, 10 nF)
 vrefsrc vrefsrc 0 0.55
-rrefsrc vrefsrc vref 10
-crefsrc vref 0 100p
+rrefsrc vrefsrc vref 1280
+crefsrc vref 0 15.6p
+vbotsrc vbotsrc 0 0.55
+rbotsrc vbotsrc vbot 1280
+cbotsrc vbot 0 15.6p
 iref ibias 0 10u
 rref ibias 0 1meg
 
@@ -19,13 +23,14 @@ xcb bl 0 sky130_fd_pr__cap_mim_m3_1 w=18.15 l=18.15
 xacc bl acc pd pwell sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcpd pd 0 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
 vpwell pwell 0 -0.5
-vaccsrc accsrc 0 {vdd}
+.param v_acc_high=1.3
+vaccsrc accsrc 0 {v_acc_high}
 raccsrc accsrc acc 1k
 
 * SAMPLE-AND-HOLD
 * The real lepca_cds loads vo, with its gates and hold capacitors. sfg is held at vss.
 .include circuits/lepca_cds.spice
-xcds vdd 0 vo vref shr shs rd pre selr sels sfg lepca_cds
+xcds vdd 0 vo vbot shr shs rd pre selr sels sfg lepca_cds
 cw_vo vo 0 15f
 
 * PHASE LEVELS
@@ -43,7 +48,9 @@ vsels sels 0 0
 * READOUT DC PATH
 * The off reset switch leaves bl floating, so 10 GOhm across it and a DC-only servo current
 * out of bl hold vo near mid-span for the operating point. Neither acts above a few Hz.
+* The held reference gets its own 10 GOhm to vref for the same reason.
 rdc bl vfb 10g noisy=0
+rdcref xcore.vrefh vref 10g noisy=0
 vservo servogain 0 1e-7
 vvotarget votarget 0 0.9
 evobuf vobuf 0 vo 0 1
@@ -57,8 +64,10 @@ set wr_singlescale
 set wr_vecnames
 op
 let supply = v(vdd)
+let acc_high = v(accsrc)
 setplot const
 let supply = op1.supply
+let acc_high = op1.acc_high
 let pm_all = vector(3)*0 - 999
 let fc_all = vector(3)*0
 let vo_all = vector(3)*0
@@ -69,7 +78,7 @@ let bl_dc_pa = 0
 foreach mode 0 1 2
   if $mode = 0
     alter vrstsrc dc = 0
-    alter vaccsrc dc = $&supply
+    alter vaccsrc dc = $&acc_high
     alter vservo dc = 1e-7
     alter vshrsrc dc = 0
     alter vshssrc dc = $&supply

@@ -1,4 +1,4 @@
-.subckt lepca_cds vdd vss vo vref shr shs rd pre selr sels sfg
+.subckt lepca_cds vdd vss vo vbot shr shs rd pre selr sels sfg
 
 * PHASE INVERTERS
 xshr_inv_n shr_inv shr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; with the PMOS below, lifts the 22 fF sampling PMOS gate in 0.25 ns
@@ -31,9 +31,9 @@ xcap_r top_r bottom_r sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 ; 1.50 pF at no
 xcap_s top_s bottom_s sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 ; 1.50 pF at nominal, top plate toward the switches
 
 * BOTTOM-PLATE SWITCHES
-xbottom_r_ref bottom_r rd_inv vref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; about 500 Ohm at ss_cold with only VDD - vref of drive
+xbottom_r_ref bottom_r rd_inv vbot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; about 500 Ohm at ss_cold with only VDD - vref of drive
 xbottom_r_vss bottom_r rd_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; full VDD drive, settles the bottom plate within a few ns
-xbottom_s_ref bottom_s rd_inv vref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; about 500 Ohm at ss_cold with only VDD - vref of drive
+xbottom_s_ref bottom_s rd_inv vbot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; about 500 Ohm at ss_cold with only VDD - vref of drive
 xbottom_s_vss bottom_s rd_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; full VDD drive, settles the bottom plate within a few ns
 
 * READ AND DISCHARGE

@@ -1,12 +1,17 @@
 * SUPPLIES AND REFERENCES
-* vref comes through 10 Ohm with 100 pF of decoupling, the bias current through
-* 1 MOhm of output resistance, and the buffer drives 2 pF.
+* vref and vbot are each the per-column share of one source for a 640-column row, 2 Ohm
+* with 10 nF of decoupling (1280 Ohm and 15.6 pF). The share resistors are noiseless,
+* because a row's reference noise is common to every column and is estimated on its own.
+* The bias current comes through 1 MOhm of output resistance, and the buffer drives 2 pF.
 vdd vdd 0 {vdd}
 vss vss 0 0
 vpwell pwell 0 -0.5
 vref_src vref_src 0 0.55
-rref vref_src vref 10
-cref vref 0 100p
+rref vref_src vref 1280 noisy=0
+cref vref 0 15.6p
+vbot_src vbot_src 0 0.55
+rbot vbot_src vbot 1280 noisy=0
+cbot vbot 0 15.6p
 iibias ibias 0 10u
 ribias ibias 0 1meg
 cload out 0 2p
