@@ -20,8 +20,8 @@ xcolumn vdd vss bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xcolumn.vo) v(bl) v(pd) i(vdd)
+save v(out) v(xcolumn.vo) v(bl) v(pd) v(acc) v(pwell) i(vdd)
 run
-wrdata memory.txt v(out) v(xcolumn.vo) v(bl) v(pd) i(vdd)
+wrdata memory.txt v(out) v(xcolumn.vo) v(bl) v(pd) v(acc) v(pwell) i(vdd)
 .endc
 .end

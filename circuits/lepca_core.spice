@@ -22,6 +22,6 @@ Xrst vfb rst bl vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=1
 * scaled with the capacitor, so the pedestal stays near +30 mV
 Xhold vrefh rst vref vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * 2 pF, so the pair's gate capacitance couples little of the tail onto the held input
-Xch vrefh vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+Xch vrefh vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=33.6
 
 .ends

@@ -32,16 +32,15 @@ set Xn1c    {w 4 l 0.5 nf 1}
 set Xn1     {w 2 l 4 nf 1}
 set Xcf     {w 2.85 l 2.85}
 set Xrst    {w 7 l 0.15 nf 1}
-set Xdummy  {w 2.0 l 0.15 nf 1}
-set Xinvn   {w 0.42 l 0.15 nf 1}
-set Xinvp   {w 1 l 0.15 nf 1}
+set Xhold   {w 20 l 0.15 nf 2}
+set Xch     {w 29.6 l 33.6}
 set Xpd     {w 80 l 0.35 nf 8}  ;# four input-pair end dummies of two fingers
 
 # DEVICE KINDS AND NETS (drain gate source body, or top bottom)
 array set device {
     Xtail  {pfet_01v8 tail vbp vdd vdd}
     Xinn   {pfet_01v8_lvt foldl bl tail tail}
-    Xinp   {pfet_01v8_lvt foldr vref tail tail}
+    Xinp   {pfet_01v8_lvt foldr vrefh tail tail}
     Xpd    {pfet_01v8_lvt tail tail tail tail}
     Xsinkl {nfet_01v8 foldl vbn vss vss}
     Xsinkr {nfet_01v8 foldr vbn vss vss}
@@ -73,9 +72,8 @@ array set device {
     Xn1    {nfet_01v8 n1 vbn vss vss}
     Xcf    {cap_mim_m3_1 bl vfb}
     Xrst   {nfet_01v8 vfb rst bl vss}
-    Xdummy {nfet_01v8 bl rstb bl vss}
-    Xinvn  {nfet_01v8 rstb rst vss vss}
-    Xinvp  {pfet_01v8 rstb rst vdd vdd}
+    Xhold  {nfet_01v8 vrefh rst vref vss}
+    Xch    {cap_mim_m3_1 vrefh vss}
 }
 
 # FLOORPLAN
@@ -87,7 +85,7 @@ array set device {
 set rows {
     {Xsinkl Xsinkr Xn1 Xlsrc Xcdio Xn2}
     {Xsinkr Xsinkl Xn1c Xpass Xn3}
-    {Xpd Xinn Xinp Xinp Xinn Xpd Xcf Xrst Xdummy Xinvn Xinvp}
+    {Xpd Xinn Xinp Xinp Xinn Xpd Xcf Xrst Xhold Xch Xch}
     {Xpd Xinp Xinn Xinn Xinp Xpd Xncasl Xncasr Xdrvc Xdrv Xrz Xpcasr Xpcasl Xmirl Xmirr Xcc Xcc}
     {Xtail Xtail Xtail Xtail}
     {Xtail Xtail Xtail Xtail}
@@ -96,8 +94,9 @@ set rows {
 }
 set ports {vdd vss bl vref vo vfb rst ibias vbp vbpc}
 # bl is drawn next to the row and vfb, rst and vo away from it, to keep Cf's strays small
-set order {bl vref vbn vbnc vbp vbpc vbpo vbno refs r1 n1 ibias rstb vss vdd vo rst vfb}
+set order {bl vrefh vref vbn vbnc vbp vbpc vbpo vbno refs r1 n1 ibias vss vdd vo rst vfb}
 set wide {vdd vss}
+set named {vrefh}
 set local {out1 drvd mirror foldl foldr topl topr comp tail}  ;# most sensitive first, for the lowest tracks
 # Source and drain contacts cover half of each finger, for less wiring capacitance, except on the
 # pair and the driver, whose source resistance would cut their gm.
@@ -476,6 +475,15 @@ foreach net $order {
         lassign [lindex $mine 0] _ yl lw xa xb
         rect m3 [expr {$xa - 0.25}] [expr {$yl - $lw / 2.0}] [expr {max($xb, $xa + 1.0)}] [expr {$yl + $lw / 2.0}]
     }
+}
+
+# LABELS
+# the held reference is named in the extracted netlist, so the benches can give it a DC path
+foreach net $named {
+    if {![info exists trunk($net)]} {fail "net $net has no trunk to label"}
+    lassign $trunk($net) xt ya yb w
+    box [g [expr {$xt - 0.2}]]um [g [expr {$yb - 1.0}]]um [g [expr {$xt + 0.2}]]um [g [expr {$yb - 0.6}]]um
+    label $net center m4
 }
 
 # PORTS

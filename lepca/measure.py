@@ -255,5 +255,16 @@ def electrons(variance_v2, volts_per_electron):
     return math.sqrt(variance_v2) / volts_per_electron
 
 
+def largest_spread(waves):
+    """Largest difference between any two waveforms at one instant, such as the worst
+    voltage across a device's terminals. The waveforms share one time scale."""
+    if len(waves) < 2:
+        raise MeasureError("a spread needs at least two waveforms")
+    stack = np.vstack([np.asarray(w, dtype=float) for w in waves])
+    if stack.shape[1] == 0 or not np.all(np.isfinite(stack)):
+        raise MeasureError("a waveform is empty or holds a value that is not a number")
+    return float(np.max(stack.max(axis=0) - stack.min(axis=0)))
+
+
 def root_sum_square(values):
     return math.sqrt(sum(v * v for v in values))

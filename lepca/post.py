@@ -138,14 +138,20 @@ def dark(folder, vdd):
             ("flush_cds_mv", cds[0] * 1e3)]
 
 
+# gate, photodiode side, bitline side and body of the pixel's access switch
+ACCESS_TERMINALS = ["v(acc)", "v(pd)", "v(bl)", "v(pwell)"]
+
+
 def memory(folder, vdd):
     bench_rows = rows.BENCH_ROWS["memory"]
-    time, wave = measure.read_wrdata(folder / "memory.txt", ["v(out)"])
+    time, wave = measure.read_wrdata(folder / "memory.txt", ["v(out)"] + ACCESS_TERMINALS)
     cds = _reads(time, wave["v(out)"], bench_rows)
     settled = dark_after(bench_rows, cds, 0)
+    stress = measure.largest_spread([wave[name] for name in ACCESS_TERMINALS])
     return [("dark_mv", settled * 1e3),
             ("memory_mv", (dark_after(bench_rows, cds, rows.FULL_SCALE_E) - settled) * 1e3),
             ("recovery_mv", (dark_after(bench_rows, cds, rows.OVERRANGE_E) - settled) * 1e3),
+            ("access_stress_v", stress),
             ("flush_cds_mv", cds[0] * 1e3)]
 
 

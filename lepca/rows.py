@@ -15,15 +15,17 @@ ROW_NS = 3000.0
 # before the row starts and stays high past the end of rst, because the OTA in
 # unity-gain reset is stable only with C_R on vo (the stability bench prints the margin
 # without it, which is short at slow devices and low MIM capacitance).  The signal
-# sample is taken 200 ns after acc falls, so the access switch's channel charge has
-# left Cf and its threshold mismatch stays out of the difference.  pre holds sfg at vss
+# sample is taken 250 ns after acc falls, so the access switch's channel charge has
+# left Cf and its threshold mismatch stays out of the difference; acc falls 350 ns after
+# it rises, once the charge has moved and the step has nearly settled, which leaves the
+# kick of its falling edge 250 ns at the hot, low-supply corners.  pre holds sfg at vss
 # from the start of the row until just before the reset read, because the follower
 # takes longer than a short pulse to settle from the previous row's signal level and
 # its gate charge would carry that level into the reset read.
 PHASES = {
     "rst": [(0, 400)],
     "shr": [(-10, 700)],
-    "acc": [(750, 1150)],
+    "acc": [(750, 1100)],
     "shs": [(750, 1350)],
     "rd": [(1400, 2950)],
     "pre": [(0, 1500), (2150, 2200)],

@@ -301,3 +301,17 @@ def test_electrons_from_kt_over_cf():
         math.sqrt(BOLTZMANN * 300 * capacitance) / measure.ELECTRON)
     with pytest.raises(MeasureError):
         measure.electrons(variance, 0.0)
+
+
+def test_largest_spread_of_two_waves_in_either_order():
+    low = np.array([0.0, -0.2, 0.1])
+    high = np.array([1.0, 1.5, 0.2])
+    assert measure.largest_spread([low, high]) == pytest.approx(1.7)
+    assert measure.largest_spread([high, low]) == pytest.approx(1.7)
+
+
+def test_largest_spread_needs_two_finite_waves():
+    with pytest.raises(MeasureError):
+        measure.largest_spread([np.array([1.0, 2.0])])
+    with pytest.raises(MeasureError):
+        measure.largest_spread([np.array([1.0, np.nan]), np.array([0.0, 0.0])])

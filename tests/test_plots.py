@@ -60,9 +60,9 @@ def test_endpoint_deviation_sorts_by_charge_and_matches_the_inl_figure():
 
 def test_step_window_is_acc_high_in_the_extended_preset_row():
     start, stop = plots.step_window(rows.BENCH_ROWS["readout"])
-    # three rows of 3000 ns before it, acc from 750 ns to 1150 + 1000 ns
+    # three rows of 3000 ns before it, acc from 750 ns to 1100 + 1000 ns
     assert start == pytest.approx(9750e-9)
-    assert stop == pytest.approx(11149e-9)
+    assert stop == pytest.approx(11099e-9)
 
 
 @pytest.mark.parametrize("bench_rows", [

@@ -24,11 +24,15 @@ def synthetic_out(bench_rows, levels, time):
     return out
 
 
-def bench_figures(tmp_path, name, levels):
+def bench_figures(tmp_path, name, levels, extra=None):
     bench_rows = rows.BENCH_ROWS[name]
     _, total = rows.row_starts(bench_rows)
     time = np.linspace(0, total * 1e-9, 60001)
-    write_wave(tmp_path / f"{name}.txt", time, {"v(out)": synthetic_out(bench_rows, levels, time)})
+    columns = {"v(out)": synthetic_out(bench_rows, levels, time)}
+    if name == "memory":
+        columns.update({terminal: np.zeros_like(time) for terminal in post.ACCESS_TERMINALS})
+    columns.update({key: value(time) for key, value in (extra or {}).items()})
+    write_wave(tmp_path / f"{name}.txt", time, columns)
     return dict(post.BENCHES[name](tmp_path, 1.8))
 
 
@@ -71,6 +75,39 @@ def test_memory_and_recovery_keep_their_sign(tmp_path, memory, recovery):
     assert figures["recovery_mv"] == pytest.approx(recovery * 1e3, abs=1e-6)
 
 
+def pulse(start_us, stop_us, low, high):
+    return lambda time: np.where((time > start_us * 1e-6) & (time < stop_us * 1e-6), high, low)
+
+
+def test_access_stress_is_the_widest_terminal_pair_at_one_instant(tmp_path):
+    # gate high while the photodiode is low: 1.3 V against -0.6 V is the worst pair, not the
+    # 1.3 V against -0.7 V that never occur together
+    extra = {"v(acc)": pulse(4.0, 4.4, -0.5, 1.3), "v(pd)": pulse(3.9, 4.2, 0.55, -0.6),
+             "v(bl)": pulse(5.0, 5.1, 0.55, -0.7), "v(pwell)": lambda time: np.full_like(time, -0.5)}
+    figures = bench_figures(tmp_path, "memory", [0.02, 0.0, 0.5, 0.0, 0.75, 0.0], extra)
+    assert figures["access_stress_v"] == pytest.approx(1.9, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 2.1), (2.1, 1.2)])
+def test_access_stress_takes_the_worse_of_two_events(tmp_path, first, second):
+    def acc(time):
+        return (np.where((time > 4e-6) & (time < 4.4e-6), first, 0.0)
+                + np.where((time > 10e-6) & (time < 10.4e-6), second, 0.0))
+    figures = bench_figures(tmp_path, "memory", [0.02, 0.0, 0.5, 0.0, 0.75, 0.0], {"v(acc)": acc})
+    assert figures["access_stress_v"] == pytest.approx(max(first, second), abs=1e-9)
+
+
+def test_memory_without_the_access_gate_fails(tmp_path):
+    bench_rows = rows.BENCH_ROWS["memory"]
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 6001)
+    columns = {"v(out)": synthetic_out(bench_rows, [0.0] * 6, time)}
+    columns.update({t: np.zeros_like(time) for t in post.ACCESS_TERMINALS if t != "v(acc)"})
+    write_wave(tmp_path / "memory.txt", time, columns)
+    with pytest.raises(MeasureError):
+        post.memory(tmp_path, 1.8)
+
+
 def test_dark_after_picks_the_row_by_its_predecessor():
     bench_rows = [rows.Row(0), rows.Row(75000), rows.Row(0), rows.Row(0), rows.Row(75000), rows.Row(0)]
     cds = [9.0, 1.0, 2.0, 3.0, 4.0, 5.0]
@@ -83,7 +120,9 @@ def test_memory_without_a_full_scale_row_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(rows.BENCH_ROWS, "memory", bench_rows)
     _, total = rows.row_starts(bench_rows)
     time = np.linspace(0, total * 1e-9, 60001)
-    write_wave(tmp_path / "memory.txt", time, {"v(out)": synthetic_out(bench_rows, [0.0] * 4, time)})
+    columns = {"v(out)": synthetic_out(bench_rows, [0.0] * 4, time)}
+    columns.update({terminal: np.zeros_like(time) for terminal in post.ACCESS_TERMINALS})
+    write_wave(tmp_path / "memory.txt", time, columns)
     with pytest.raises(MeasureError, match="75000"):
         post.memory(tmp_path, 1.8)
     with pytest.raises(MeasureError):

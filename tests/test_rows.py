@@ -47,7 +47,7 @@ def test_acc_swings_from_minus_half_volt():
 def test_samples_bracket_the_transfer():
     row = Row(0)
     assert row.intervals("shr")[0][1] < row.intervals("acc")[0][0]
-    assert row.intervals("shs")[0][1] - row.intervals("acc")[0][1] == 200.0
+    assert row.intervals("shs")[0][1] - row.intervals("acc")[0][1] == 250.0
     assert row.intervals("rd")[0][0] > row.intervals("shs")[0][1]
 
 
