@@ -10,7 +10,6 @@ import numpy as np
 from lepca import measure, rows
 from lepca.measure import MeasureError
 
-IBIAS = 10e-6
 SETTLE_BAND_V = 0.6e-3
 DRIFT_FIT_S = 500e-9
 
@@ -88,7 +87,9 @@ def readout(folder, vdd):
     first, last = starts[1] * 1e-9, starts[2] * 1e-9
     inside = (time >= first) & (time <= last)
     supply = -np.trapezoid(wave["i(vdd)"][inside], time[inside]) / (last - first)
-    power = vdd * supply + vdd * IBIAS
+    # The testbench sinks the bias current from the ibias pin to ground, and it comes from
+    # vdd through the column, so i(vdd) carries it already.
+    power = vdd * supply
 
     # full-scale photodiode between the end of light and acc rising, where leakage shows
     light_end = (starts[1] + rows.PHOTO_NS[1] + 2 * rows.EDGE_NS) * 1e-9
@@ -163,7 +164,80 @@ def linearity(folder, vdd):
             ("cds_full_v", cds[charge.index(rows.FULL_SCALE_E)])]
 
 
-BENCHES = {"readout": readout, "dark": dark, "memory": memory, "linearity": linearity}
+def matched_pair(bench_rows, first, second):
+    """Indices of a row equal to `first` and a row equal to `second` that follow two equal
+    rows, so that neither column's memory enters their difference. The flushing row 0 is
+    never one of them, and exactly one such pair must exist."""
+    pairs = [(i, j) for i in range(1, len(bench_rows)) for j in range(1, len(bench_rows))
+             if i != j and bench_rows[i] == first and bench_rows[j] == second
+             and bench_rows[i - 1] == bench_rows[j - 1]]
+    if len(pairs) != 1:
+        raise MeasureError(f"{len(pairs)} pairs of rows {first} and {second} follow equal rows, "
+                           "not exactly one")
+    return pairs[0]
+
+
+def difference(bench_rows, cds, first, second):
+    """CDS output of the row `first` minus that of the row `second`, a matched pair."""
+    i, j = matched_pair(bench_rows, first, second)
+    return cds[i] - cds[j]
+
+
+# The rest of the row must show its light, or a missing photocurrent would pass as no crosstalk.
+OTHERS_LIGHT_V = 0.3
+
+
+def crosstalk(folder, vdd):
+    bench_rows = rows.BENCH_ROWS["crosstalk"]
+    time, wave = measure.read_wrdata(folder / "crosstalk.txt", ["v(out)", "v(out_others)"])
+    cds = _reads(time, wave["v(out)"], bench_rows)
+    others = _reads(time, wave["v(out_others)"], bench_rows)
+    full = rows.FULL_SCALE_E
+    dark, bright = rows.Row(0), rows.Row(0, others_e=full)
+    others_light = difference(bench_rows, others, bright, dark)
+    if others_light < OTHERS_LIGHT_V:
+        raise MeasureError(f"the rest of the row reads {others_light:.4g} V at full scale, "
+                           f"below {OTHERS_LIGHT_V:g} V")
+    return [("crosstalk_mv", difference(bench_rows, cds, bright, dark) * 1e3),
+            ("crosstalk_reverse_mv",
+             difference(bench_rows, cds, rows.Row(full), rows.Row(full, others_e=full)) * 1e3),
+            ("others_cds_fs_v", others_light)]
+
+
+# The step on the column's supply must be the one asked for, within this share.
+STEP_TOLERANCE = 0.02
+
+
+def supply(folder, vdd):
+    bench_rows = rows.BENCH_ROWS["supply"]
+    time, wave = measure.read_wrdata(folder / "supply.txt", ["v(out)", "v(vdd_column)"])
+    cds = _reads(time, wave["v(out)"], bench_rows)
+    starts, _ = rows.row_starts(bench_rows)
+    reads = rows.read_times(bench_rows)
+    reference = rows.Row(0)
+    figures = {}
+    for name, sign in (("up", 1), ("down", -1)):
+        stepped = [row for row in bench_rows if row.supply_step_v * sign > 0]
+        if len(stepped) != 1:
+            raise MeasureError(f"the supply rows need exactly one step {name}")
+        step = stepped[0].supply_step_v
+        i, j = matched_pair(bench_rows, stepped[0], reference)
+
+        # the step absent at the reset sample and there at both reads
+        checks = [(starts[i] + rows.RESET_SAMPLE_NS, 0.0)] + [(t, step) for t in reads[i]]
+        for instant, expected in checks:
+            seen = measure.value_at(time, wave["v(vdd_column)"], instant * 1e-9) - vdd
+            if abs(seen - expected) > STEP_TOLERANCE * abs(step):
+                raise MeasureError(f"vdd_column is {seen * 1e3:.4g} mV off vdd at {instant:g} ns, "
+                                   f"not {expected * 1e3:g} mV")
+        figures[name] = (cds[i] - cds[j]) / step
+    return [("supply_up_v_per_v", figures["up"]),
+            ("supply_down_v_per_v", figures["down"]),
+            ("supply_rejection_v_per_v", max(abs(figures["up"]), abs(figures["down"])))]
+
+
+BENCHES = {"readout": readout, "dark": dark, "memory": memory, "linearity": linearity,
+           "crosstalk": crosstalk, "supply": supply}
 
 
 def main(argv=None):

@@ -188,7 +188,7 @@ PRESET_STEP_V = 0.65
 SOURCE_GATE_V = 0.7
 
 
-def synthetic_readout(tmp_path, tau_rising, tau_falling, drift=0.0, supply=1e-3):
+def synthetic_readout(tmp_path, tau_rising, tau_falling, drift=0.0, supply=1e-3, current=None):
     """vo rises 0.6 V in the full-scale row and 0.65 V in the preset row, first order and
     with a drift in V/s during the preset row, and falls back in the next reset."""
     bench_rows = rows.BENCH_ROWS["readout"]
@@ -208,7 +208,8 @@ def synthetic_readout(tmp_path, tau_rising, tau_falling, drift=0.0, supply=1e-3)
     out = synthetic_out(bench_rows, [0.0, 0.5, 0.0, 0.5, 0.0], time)
     write_wave(tmp_path / "readout.txt", time,
                {"v(out)": out, "v(xcolumn.vo)": vo, "v(xcolumn.sfg)": out - SOURCE_GATE_V,
-                "v(pd)": np.full_like(time, 0.55), "i(vdd)": np.full_like(time, -supply)})
+                "v(pd)": np.full_like(time, 0.55),
+                "i(vdd)": np.full_like(time, -supply) if current is None else current(time)})
     return dict(post.readout(tmp_path, 1.8))
 
 
@@ -266,7 +267,7 @@ def test_readout_fall_unsettled_at_the_reset_sample_takes_the_whole_reset(tmp_pa
 def test_readout_power_and_signal(tmp_path):
     figures = synthetic_readout(tmp_path, 30e-9, 30e-9, supply=1e-3)
     assert figures["supply_ua"] == pytest.approx(1000.0, rel=1e-6)
-    assert figures["power_mw"] == pytest.approx(1.8 * (1e-3 + 10e-6) * 1e3, rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-6)
     assert figures["cds_fs_v"] == pytest.approx(0.5, abs=1e-9)
     assert figures["cds_dark_v"] == pytest.approx(0.0, abs=1e-9)
 
@@ -295,3 +296,189 @@ def test_readout_read_levels_of_the_full_scale_row(tmp_path):
     assert signal - reset == pytest.approx(figures["cds_fs_v"], abs=1e-9)
     assert figures["sfg_reset_v"] == pytest.approx(reset - SOURCE_GATE_V, abs=1e-9)
     assert figures["sfg_signal_v"] == pytest.approx(signal - SOURCE_GATE_V, abs=1e-9)
+
+
+def test_readout_power_is_the_mean_supply_current_of_the_full_scale_row(tmp_path):
+    # 1 mA, 1.5 mA over half of the full-scale row, and 5 mA in the rows around it
+    def current(time):
+        amps = np.full_like(time, 1e-3)
+        amps[(time >= 3.75e-6) & (time < 5.25e-6)] = 1.5e-3
+        amps[(time >= 1e-6) & (time < 2e-6)] = 5e-3
+        amps[(time >= 7e-6) & (time < 8e-6)] = 5e-3
+        return -amps
+    figures = synthetic_readout(tmp_path, 30e-9, 30e-9, current=current)
+    assert figures["supply_ua"] == pytest.approx(1250.0, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(1.8 * 1.25, rel=1e-3)
+
+
+# CROSSTALK
+def crosstalk_wave(tmp_path, judged, others):
+    bench_rows = rows.BENCH_ROWS["crosstalk"]
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 72001)
+    write_wave(tmp_path / "crosstalk.txt", time,
+               {"v(out)": synthetic_out(bench_rows, judged, time),
+                "v(out_others)": synthetic_out(bench_rows, others, time)})
+    return time
+
+
+def crosstalk_levels(dark, bright_others, bright, all_bright, flush=0.05):
+    """Judged column's CDS in the bench's rows from the cases it is compared in."""
+    levels = {rows.Row(0): dark, rows.Row(0, others_e=75000): bright_others,
+              rows.Row(75000): bright, rows.Row(75000, others_e=75000): all_bright}
+    return [flush] + [levels[row] for row in rows.BENCH_ROWS["crosstalk"][1:]]
+
+
+OTHERS = [0.05, 0.0, 0.6, 0.0, 0.6, 0.6]
+
+
+def test_crosstalk_rows_pair_after_equal_rows():
+    bench_rows = rows.BENCH_ROWS["crosstalk"]
+    first, second = post.matched_pair(bench_rows, rows.Row(0, others_e=75000), rows.Row(0))
+    assert bench_rows[first - 1] == bench_rows[second - 1]
+    first, second = post.matched_pair(bench_rows, rows.Row(75000), rows.Row(75000, others_e=75000))
+    assert bench_rows[first - 1] == bench_rows[second - 1]
+    assert [row.others_e for row in bench_rows] == [75000 * (v == 0.6) for v in OTHERS]
+
+
+@pytest.mark.parametrize("forward, reverse", [(0.4e-3, -0.25e-3), (-0.4e-3, 0.25e-3)])
+def test_crosstalk_is_the_judged_column_against_its_own_in_a_uniform_row(tmp_path, forward, reverse):
+    dark, full = -0.002, 0.58
+    crosstalk_wave(tmp_path, crosstalk_levels(dark, dark + forward, full + reverse, full), OTHERS)
+    figures = dict(post.crosstalk(tmp_path, 1.8))
+    assert figures["crosstalk_mv"] == pytest.approx(forward * 1e3, abs=1e-6)
+    assert figures["crosstalk_reverse_mv"] == pytest.approx(reverse * 1e3, abs=1e-6)
+    assert figures["others_cds_fs_v"] == pytest.approx(0.6, abs=1e-9)
+
+
+def test_crosstalk_ignores_the_flush_and_the_row_after_it_that_follows_a_bright_row(tmp_path):
+    judged = crosstalk_levels(0.0, 0.0, 0.6, 0.6, flush=0.3)
+    judged[4] = 0.1            # the rest alone after the judged column's full-scale row
+    crosstalk_wave(tmp_path, judged, OTHERS)
+    figures = dict(post.crosstalk(tmp_path, 1.8))
+    assert figures["crosstalk_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["crosstalk_reverse_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_crosstalk_without_light_on_the_rest_of_the_row_fails(tmp_path):
+    crosstalk_wave(tmp_path, crosstalk_levels(0.0, 0.0, 0.6, 0.6), [0.0] * 6)
+    with pytest.raises(MeasureError, match="rest of the row"):
+        post.crosstalk(tmp_path, 1.8)
+
+
+def test_crosstalk_without_the_second_column_fails(tmp_path):
+    bench_rows = rows.BENCH_ROWS["crosstalk"]
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 72001)
+    write_wave(tmp_path / "crosstalk.txt", time,
+               {"v(out)": synthetic_out(bench_rows, crosstalk_levels(0, 0, 0.6, 0.6), time)})
+    with pytest.raises(MeasureError, match="out_others"):
+        post.crosstalk(tmp_path, 1.8)
+
+
+def test_crosstalk_rows_whose_pairs_follow_unequal_rows_fail(monkeypatch):
+    full = 75000
+    unmatched = [rows.Row(0), rows.Row(0), rows.Row(0, others_e=full), rows.Row(full),
+                 rows.Row(full, others_e=full)]
+    with pytest.raises(MeasureError, match="0 pairs"):
+        post.matched_pair(unmatched, rows.Row(full), rows.Row(full, others_e=full))
+    doubled = [rows.Row(0), rows.Row(0), rows.Row(0, others_e=full), rows.Row(0),
+               rows.Row(0), rows.Row(0, others_e=full)]
+    with pytest.raises(MeasureError, match="4 pairs"):
+        post.matched_pair(doubled, rows.Row(0, others_e=full), rows.Row(0))
+
+
+def test_crosstalk_cut_short_or_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.crosstalk(tmp_path, 1.8)
+    bench_rows = rows.BENCH_ROWS["crosstalk"]
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, 0.7 * total * 1e-9, 10001)
+    write_wave(tmp_path / "crosstalk.txt", time,
+               {"v(out)": np.full_like(time, 0.5), "v(out_others)": np.full_like(time, 0.5)})
+    with pytest.raises(MeasureError):
+        post.crosstalk(tmp_path, 1.8)
+
+
+def test_crosstalk_garbled_wave_fails(tmp_path):
+    (tmp_path / "crosstalk.txt").write_text("time v(out) v(out_others)\n0 0.5 0.5\n1e-9 0.5 x\n"
+                                            "2e-9 0.5 0.5\n")
+    with pytest.raises(MeasureError):
+        post.crosstalk(tmp_path, 1.8)
+    assert post.main(["crosstalk", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+# SUPPLY REJECTION
+def supply_wave(tmp_path, levels, vdd=1.8, steps=None, early=False):
+    """out from each row's CDS level, and vdd_column with each row's step between the
+    samples (20 ns after the reset sample, or before it when early)."""
+    bench_rows = rows.BENCH_ROWS["supply"]
+    starts, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 60001)
+    supply = np.full_like(time, vdd)
+    if steps is None:
+        steps = [row.supply_step_v for row in bench_rows]
+    for start, step in zip(starts, steps):
+        up = start + (600.0 if early else 730.0)
+        supply[(time >= up * 1e-9) & (time <= (start + 2900.0) * 1e-9)] += step
+    write_wave(tmp_path / "supply.txt", time,
+               {"v(out)": synthetic_out(bench_rows, levels, time), "v(vdd_column)": supply})
+
+
+def supply_levels(reference, up, down, flush=0.03):
+    return [flush, reference, reference + up, reference + 0.7e-3, reference + down]
+
+
+@pytest.mark.parametrize("up, down", [(-2.3e-3, 1.1e-3), (0.9e-3, -2.6e-3)])
+def test_supply_rejection_is_the_worse_step_in_either_order(tmp_path, up, down):
+    supply_wave(tmp_path, supply_levels(-0.002, up, down))
+    figures = dict(post.supply(tmp_path, 1.8))
+    assert figures["supply_up_v_per_v"] == pytest.approx(up / 0.01, abs=1e-6)
+    assert figures["supply_down_v_per_v"] == pytest.approx(down / -0.01, abs=1e-6)
+    worse = max(abs(up), abs(down)) / 0.01
+    assert figures["supply_rejection_v_per_v"] == pytest.approx(worse, abs=1e-6)
+
+
+def test_supply_rejection_of_a_steady_column_is_zero(tmp_path):
+    supply_wave(tmp_path, supply_levels(0.004, 0.0, 0.0, flush=0.2), vdd=1.62)
+    figures = dict(post.supply(tmp_path, 1.62))
+    assert figures["supply_rejection_v_per_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("steps", [[0, 0, 0, 0, 0], [0, 0, 0.005, 0, -0.01], [0, 0, 0.01, 0, 0.01]])
+def test_supply_step_not_on_the_column_fails(tmp_path, steps):
+    supply_wave(tmp_path, supply_levels(0.0, 1e-3, 1e-3), steps=steps)
+    with pytest.raises(MeasureError, match="vdd_column"):
+        post.supply(tmp_path, 1.8)
+
+
+def test_supply_step_before_the_reset_sample_fails(tmp_path):
+    supply_wave(tmp_path, supply_levels(0.0, 1e-3, 1e-3), early=True)
+    with pytest.raises(MeasureError, match="not 0 mV"):
+        post.supply(tmp_path, 1.8)
+
+
+def test_supply_judged_at_the_wrong_supply_fails(tmp_path):
+    supply_wave(tmp_path, supply_levels(0.0, 1e-3, 1e-3), vdd=1.8)
+    with pytest.raises(MeasureError):
+        post.supply(tmp_path, 1.62)
+
+
+def test_supply_rows_without_a_step_down_fail(tmp_path, monkeypatch):
+    supply_wave(tmp_path, supply_levels(0.0, 1e-3, 1e-3))
+    monkeypatch.setitem(rows.BENCH_ROWS, "supply",
+                        [rows.Row(0), rows.Row(0), rows.Row(0, supply_step_v=0.01), rows.Row(0)])
+    with pytest.raises(MeasureError, match="step down"):
+        post.supply(tmp_path, 1.8)
+
+
+def test_supply_missing_or_without_the_supply_column_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.supply(tmp_path, 1.8)
+    bench_rows = rows.BENCH_ROWS["supply"]
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 30001)
+    write_wave(tmp_path / "supply.txt", time,
+               {"v(out)": synthetic_out(bench_rows, [0.0] * 5, time)})
+    with pytest.raises(MeasureError, match="vdd_column"):
+        post.supply(tmp_path, 1.8)

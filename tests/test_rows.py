@@ -110,3 +110,71 @@ def test_pre_holds_sfg_until_the_reset_read_and_never_during_a_read():
 def test_dark_memory_and_linearity_rows_start_with_a_dark_flush():
     for name in ("dark", "memory", "linearity"):
         assert rows.BENCH_ROWS[name][0] == Row(0)
+
+
+# TWO-COLUMN AND SUPPLY ROWS
+def test_crosstalk_and_supply_rows_start_with_a_dark_flush():
+    for name in ("crosstalk", "supply"):
+        assert rows.BENCH_ROWS[name][0] == Row(0)
+
+
+def test_supply_step_lies_between_the_samples_with_10_ns_ramps():
+    bench_rows = [Row(0), Row(0, supply_step_v=0.01), Row(0, supply_step_v=-0.01)]
+    points = rows.supply_points(bench_rows)
+    for start, step in ((3000.0, 0.01), (6000.0, -0.01)):
+        assert level_at(points, start + rows.RESET_SAMPLE_NS) == 0.0
+        assert level_at(points, start + 719.0) == 0.0
+        assert level_at(points, start + 725.0) == pytest.approx(step / 2)
+        assert level_at(points, start + 730.0) == pytest.approx(step)
+        for read in (rows.READ_RESET_NS, rows.READ_SIGNAL_NS, 2900.0):
+            assert level_at(points, start + read) == pytest.approx(step)
+        assert level_at(points, start + 2905.0) == pytest.approx(step / 2)
+        assert level_at(points, start + 2910.0) == 0.0
+    assert all(float(v) == 0.0 for t, v in points if t < 3000.0)
+
+
+def test_supply_step_of_an_extended_row_goes_back_after_its_reads():
+    points = rows.supply_points([Row(0, True, supply_step_v=0.01)])
+    reset_read, signal_read = rows.read_times([Row(0, True)])[0]
+    assert level_at(points, 730.0) == pytest.approx(0.01)
+    assert level_at(points, signal_read) == pytest.approx(0.01)
+    assert level_at(points, 4910.0) == 0.0
+
+
+def test_photocurrent_of_the_rest_of_the_row_is_its_own():
+    bench_rows = [Row(0), Row(0, others_e=75000), Row(75000)]
+    others = rows.photo_points(bench_rows, [row.others_e for row in bench_rows])
+    times, values = zip(*[(t * 1e-9, float(v)) for t, v in others])
+    first = [(t, v) for t, v in zip(times, values) if t <= 6e-6]
+    charge = np.trapezoid([v for _, v in first], [t for t, _ in first]) / rows.ELECTRON
+    assert charge == pytest.approx(75000, rel=2e-3)
+    assert all(v == 0.0 for t, v in zip(times, values) if t > 6.01e-6)
+    assert level_at(rows.photo_points(bench_rows), 3400.0) == 0.0
+    assert level_at(rows.photo_points(bench_rows), 6400.0) > 0.0
+
+
+def test_photocurrent_needs_one_charge_for_each_row():
+    with pytest.raises(ValueError):
+        rows.photo_points([Row(0), Row(0)], [0.0])
+
+
+def test_second_photocurrent_and_supply_step_only_where_rows_ask():
+    plain = rows.deck_sources([Row(0), Row(75000)], "plain")
+    assert "iphoto_others" not in plain and "vsupply_step" not in plain
+    crosstalk = rows.deck_sources(rows.BENCH_ROWS["crosstalk"], "crosstalk")
+    assert "\niphoto_others pd_others vss pwl(" in crosstalk
+    assert "vsupply_step" not in crosstalk
+    supply = rows.deck_sources(rows.BENCH_ROWS["supply"], "supply")
+    assert "\nvsupply_step vdd_column vdd pwl(" in supply
+    assert "iphoto_others" not in supply
+
+
+def test_crosstalk_rows_hold_each_case_of_the_two_columns():
+    states = {(row.charge_e, row.others_e) for row in rows.BENCH_ROWS["crosstalk"][1:]}
+    assert states == {(0, 0), (0, 75000), (75000, 0), (75000, 75000)}
+
+
+def test_supply_rows_step_up_and_down_by_10_mv():
+    steps = sorted(row.supply_step_v for row in rows.BENCH_ROWS["supply"])
+    assert steps == [-0.01, 0.0, 0.0, 0.0, 0.01]
+    assert all(row.charge_e == 0 for row in rows.BENCH_ROWS["supply"])

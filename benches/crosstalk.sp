@@ -1,0 +1,47 @@
+LEPCA crosstalk: a judged column and a second column for the rest of the row, on whole-row references
+.include circuits/lepca_bias.spice
+.include circuits/lepca_ota.spice
+.include circuits/lepca_core.spice
+.include circuits/lepca_cds.spice
+.include circuits/lepca_buffer.spice
+.include circuits/lepca_column.spice
+.include benches/lib/bench_pixel.spice
+.include benches/lib/row_supplies.spice
+.include benches/lib/rows_crosstalk.spice
+
+* JUDGED COLUMN
+xpixel pd bl acc pwell vss bench_pixel
+xbitline bl vss bench_bitline
+xcolumn vdd vss bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
+iibias ibias 0 10u
+ribias ibias 0 1meg
+cload out 0 2p
+
+* REST OF THE ROW
+xpixel_others pd_others bl_others acc pwell vss bench_pixel
+xbitline_others bl_others vss bench_bitline
+xothers vdd vss bl_others vref_others vbot_others ibias_others rst shr shs rd pre selr sels out_others lepca_column
+iibias_others ibias_others 0 10u
+ribias_others ibias_others 0 1meg
+cload_others out_others 0 2p
+
+* 638 MORE COLUMNS
+* ngspice drops m on a project subcircuit for the kit's MOSFETs inside it, so the second
+* column's current at each reference is sensed and drawn 638 times more from the same line.
+vsense_ref vref vref_others 0
+vsense_bot vbot vbot_others 0
+fref vref 0 vsense_ref 638
+fbot vbot 0 vsense_bot 638
+
+.ic v(pd_others)=0.55
+.include benches/lib/column_tran.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(out_others) v(vref) v(vbot) v(xcolumn.vo)
+run
+wrdata crosstalk.txt v(out) v(out_others) v(vref) v(vbot) v(xcolumn.vo)
+.endc
+.end

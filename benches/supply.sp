@@ -1,0 +1,28 @@
+LEPCA supply rejection: dark rows, the column's vdd stepped by +10 mV and by -10 mV between the samples
+.include circuits/lepca_bias.spice
+.include circuits/lepca_ota.spice
+.include circuits/lepca_core.spice
+.include circuits/lepca_cds.spice
+.include circuits/lepca_buffer.spice
+.include circuits/lepca_column.spice
+.include benches/lib/bench_pixel.spice
+.include benches/lib/bench_supplies.spice
+.include benches/lib/rows_supply.spice
+
+* DUT
+* The rows file puts the step source between vdd and vdd_column.
+xpixel pd bl acc pwell vss bench_pixel
+xbitline bl vss bench_bitline
+xcolumn vdd_column vss bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
+
+.include benches/lib/column_tran.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vdd_column) v(xcolumn.vo)
+run
+wrdata supply.txt v(out) v(vdd_column) v(xcolumn.vo)
+.endc
+.end
