@@ -11,15 +11,15 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
  PD 15 fF --acc--+-- bl --+-[Cf 20 fF]--+ vfb          +--TG shr--C_R--+
                  |        +--[rst sw]---+  |            |               +--selr--+
              Cb 0.67 pF   +-(-) OTA --- vo +------------+--TG shs--C_S--+--sels--+-- sfg -- PMOS SF -- out
-                   vref --+-(+)   ^                       bottom plates: vref / vss      ^
+   vref --[hold]-- vrefh --+-(+)   ^                       bottom plates: vbot / vss      ^
                                   |                                                      |
                        ibias -- lepca_bias -- vbn vbnc vbp vbpc -------------------------+
 ```
 
 | Block | Contents |
 |---|---|
-| lepca_core (drawn) | cascode bias from the ibias pin, two-stage OTA (cascoded folded first stage, Miller Cc 1.77 pF), Cf, reset switch with a half-size dummy |
-| lepca_cds | two transmission-gate sampling gates, C_R and C_S (1.5 pF each), bottom-plate switches to vref and vss, read switches onto sfg, sfg discharge |
+| lepca_core (drawn) | cascode bias from the ibias pin, two-stage OTA (cascoded folded first stage, Miller Cc 1.77 pF), Cf, reset switch, and the reference hold: the OTA's non-inverting input (vrefh) on a 2 pF MIM capacitor, joined to vref while rst is high |
+| lepca_cds | two transmission-gate sampling gates, C_R and C_S (1.5 pF each), bottom-plate switches to vbot and vss, read switches onto sfg, sfg discharge |
 | lepca_buffer | PMOS source follower in its own n-well, 15 uA from a copy of the bias |
 
 ## Pins
@@ -29,9 +29,10 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
 | vdd | supply | 1.62 to 1.98 V | 1.52 mW at typical |
 | vss | supply | 0 V | |
 | bl | input | held at vref during readout | bitline of 0.67 pF with the pixels' access switches |
-| vref | input | 0.55 V | OTA input gate and the hold capacitors' bottom plates; drive it through at most 10 Ohm with 100 pF of decoupling |
+| vref | input | 0.55 V | the OTA's reference, sampled onto the column's 2 pF hold capacitor while rst is high; a 640-column row is driven from one source of 2 Ohm with 10 nF |
+| vbot | input | 0.55 V | the hold capacitors' bottom plates while they track vo; its own source for the row, also 2 Ohm with 10 nF, never joined to vref inside the array |
 | ibias | input | sinks 10 uA | current from a source of at least 1 MOhm output resistance |
-| rst | input | 0 / vdd | reset switch gate and the dummy's inverter |
+| rst | input | 0 / vdd | reset switch and reference hold switch gates |
 | shr, shs | input | 0 / vdd | one minimum inverter each, driving the sampling gates |
 | rd | input | 0 / vdd | bottom-plate switch inverters |
 | pre | input | 0 / vdd | sfg discharge gate |
@@ -44,19 +45,20 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
 |---|---|
 | supply vdd | 1.62 to 1.98 V |
 | temperature | -20 to 85 C |
-| vref | 0.55 V |
+| vref and vbot | 0.55 V, each from one source for the row, 2 Ohm with 10 nF (the testbenches use the per-column share, 1280 Ohm and 15.6 pF) |
 | ibias | 10 uA |
 | photodiode | 15 fF, behind an nfet access switch (W 1 um, L 0.15 um) |
 | acc low level and access switch p-well | -0.5 V |
+| acc high level | 1.3 V at every supply |
 | bitline | 0.67 pF |
 | full signal | 75,000 e- |
 
-The access switch's p-well and the low level of acc sit at -0.5 V so that the photodiode, which falls to about vref - 0.8 V at full signal, never forward-biases its junction.
+The access switch's p-well and the low level of acc sit at -0.5 V so that the photodiode, which falls to about vref - 0.8 V at full signal, never forward-biases its junction. acc rises to 1.3 V and not to vdd, so that no two terminals of the 1.8 V access switch are more than 1.98 V apart, even after an over-range row leaves the photodiode near -0.65 V (memory bench, access_stress_v).
 
 ## Row timing
 
 ```
- ns      0    400 700 750   1150 1350 1400  1550  2090 2150 2250  2840 2950 3000
+ ns      0    400 700 750   1100 1350 1400  1550  2090 2150 2250  2840 2950 3000
  rst    _/'''''\________________________________________________________________
  shr    '''''''''''\________________________________________________________/'''
  acc    _______________/''''''\_________________________________________________
@@ -70,11 +72,11 @@ The access switch's p-well and the low level of acc sit at -0.5 V so that the ph
 
 | Phase | High (ns) | Notes |
 |---|---|---|
-| rst | 0 to 400 | Cf discharged, the OTA in unity gain |
+| rst | 0 to 400 | Cf discharged, the OTA in unity gain, vrefh joined to vref; both switches open together at its fall, and vrefh then holds until the next row |
 | shr | -10 to 700 | must be high whenever rst is, because the unity-gain reset is stable only with C_R on vo; the reset sample is taken at its fall, 300 ns after rst falls |
-| acc | 750 to 1150 | 400 ns, against at most 350 ns of settling to 0.1% over every corner and crossing |
-| shs | 750 to 1350 | falls at least 200 ns after acc, so the access switch's channel charge has left Cf before the signal sample |
-| rd | 1400 to 2950 | both bottom plates move from vref to vss |
+| acc | 750 to 1100 | 350 ns, long enough to move the charge; vo is then within about a millivolt of its final value |
+| shs | 750 to 1350 | falls 250 ns after acc, so the kick of acc falling has settled before the signal sample |
+| rd | 1400 to 2950 | both bottom plates move from vbot to vss |
 | pre | 0 to 1500, 2150 to 2200 | sfg held at vss until 50 ns before each read, so no level is carried from the previous read |
 | selr | 1550 to 2100 | reset level read at 2090 ns |
 | sels | 2250 to 2850 | signal level read at 2840 ns |
