@@ -13,7 +13,7 @@ downstream. The column runs on the 1.8 V devices from 1.62 to 1.98 V and from -2
  PD 15 fF --acc--+-- bl --+-[Cf 20 fF]--+ vfb          +--TG shr--C_R--+
                  |        +--[rst sw]---+  |            |               +--selr--+
              Cb 0.67 pF   +-(-) OTA --- vo +------------+--TG shs--C_S--+--sels--+-- sfg -- PMOS SF -- out
-                   vref --+-(+)   ^                       bottom plates: vref / vss      ^
+   vref --[hold]-- vrefh --+-(+)   ^                       bottom plates: vbot / vss      ^
                                   |                                                      |
                        ibias -- lepca_bias -- vbn vbnc vbp vbpc -------------------------+
 ```
@@ -98,17 +98,18 @@ The row timing of the testbenches is:
 
 | Phase | High (ns) | Action |
 |---|---|---|
-| rst | 0 to 400 | reset switch shorts Cf, the OTA is in unity gain |
+| rst | 0 to 400 | reset switch shorts Cf, the OTA is in unity gain, and its reference input vrefh is joined to vref; both switches open at its fall and vrefh holds until the next row |
 | shr | -10 to 700 | C_R tracks vo, the reset sample is taken at 700 ns; shr must be high whenever rst is, because the unity-gain reset is stable only with C_R on vo |
-| acc | 750 to 1150 | the access switch moves the photodiode's charge onto Cf |
-| shs | 750 to 1350 | C_S tracks vo, the signal sample is taken 200 ns after acc falls |
-| rd | 1400 to 2950 | both hold-capacitor bottom plates move from vref to vss |
+| acc | 750 to 1100 | the access switch moves the photodiode's charge onto Cf |
+| shs | 750 to 1350 | C_S tracks vo, the signal sample is taken 250 ns after acc falls |
+| rd | 1400 to 2950 | both hold-capacitor bottom plates move from vbot to vss |
 | pre | 0 to 1500, 2150 to 2200 | sfg is held at vss until 50 ns before each read |
 | selr | 1550 to 2100 | C_R drives sfg, read at 2090 ns |
 | sels | 2250 to 2850 | C_S drives sfg, read at 2840 ns |
 
 The pixel side of the testbench holds the access switch's p-well and the low level of
-acc at -0.5 V, and vref is 0.55 V through 10 Ohm with 100 pF. The bias current is
+acc at -0.5 V, and acc rises to 1.3 V, so that no two terminals of the 1.8 V access
+switch are more than 1.98 V apart even after an over-range row. The bias current is
 10 uA sunk from the ibias pin, and out drives 2 pF.
 
 ## Use
