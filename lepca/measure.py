@@ -246,6 +246,68 @@ def cds_variance(frequency, density_first, density_second, delay):
     return integrate(frequency, cds_density(frequency, density_first, density_second, delay))
 
 
+# SOURCES SHARED BY BOTH SAMPLES
+RIPPLE_POINTS = 20               # sweep points per 1/delay, the period of the CDS ripple
+
+
+def cds_transfer(frequency, first, second, delay):
+    """Power transfer of one source to the difference of two samples `delay` apart.
+
+    first and second are the source's complex transfers to the first and the second
+    sample: |H2 exp(j 2 pi f delay) - H1|^2.
+    """
+    f = np.asarray(frequency, dtype=float)
+    h1 = np.asarray(first, dtype=complex)
+    h2 = np.asarray(second, dtype=complex)
+    if not (f.ndim == h1.ndim == h2.ndim == 1 and len(f) == len(h1) == len(h2)):
+        raise MeasureError("both transfers need the frequencies of the scale")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h1)) and np.all(np.isfinite(h2))):
+        raise MeasureError("the transfers and their frequencies must be finite")
+    if not delay >= 0:
+        raise MeasureError("the delay between samples must not be negative")
+    return np.abs(h2 * np.exp(2j * math.pi * f * delay) - h1) ** 2
+
+
+def shared_cds_variance(frequency, first, second, delay, density, band):
+    """Variance of the CDS difference from one source that reaches both samples.
+
+    The source is white at `density` (V^2/Hz, one-sided) from band[0] to band[1] and
+    absent outside. The sweep must run from one edge of the band to the other and
+    resolve the ripple of the delay.
+    """
+    f = np.asarray(frequency, dtype=float)
+    low, high = band
+    if not 0 <= low < high:
+        raise MeasureError(f"the band {low:g} to {high:g} Hz is empty")
+    if not (math.isfinite(density) and density >= 0):
+        raise MeasureError("the source density must be finite and not negative")
+    weight = cds_transfer(f, first, second, delay)
+    if len(f) < 2 or np.any(np.diff(f) <= 0):
+        raise MeasureError("the sweep needs at least two rising frequencies")
+    if not (math.isclose(f[0], low, rel_tol=1e-6) and math.isclose(f[-1], high, rel_tol=1e-6)):
+        raise MeasureError(f"the sweep {f[0]:g} to {f[-1]:g} Hz is not the band "
+                           f"{low:g} to {high:g} Hz")
+    if np.max(np.diff(f)) * delay * RIPPLE_POINTS > 1:
+        raise MeasureError(f"a sweep step of {np.max(np.diff(f)):g} Hz is too coarse for the ripple "
+                           f"of a {delay:g} s delay")
+    return integrate(f, weight) * density
+
+
+def transfer_db(frequency, transfer, at):
+    """20 log10 |H| at one frequency, which must be a point of the sweep."""
+    f = np.asarray(frequency, dtype=float)
+    h = np.asarray(transfer, dtype=complex)
+    if len(f) != len(h) or len(f) == 0:
+        raise MeasureError("the transfer needs the frequencies of the scale")
+    index = np.nonzero(np.isclose(f, at, rtol=1e-6, atol=0))[0]
+    if len(index) != 1:
+        raise MeasureError(f"{at:g} Hz is not a point of the sweep")
+    magnitude = abs(h[index[0]])
+    if not (math.isfinite(magnitude) and magnitude > 0):
+        raise MeasureError(f"the transfer at {at:g} Hz is {magnitude:g}")
+    return 20 * math.log10(magnitude)
+
+
 def electrons(variance_v2, volts_per_electron):
     """Rms electrons of a voltage variance at a node of the given conversion gain."""
     if volts_per_electron <= 0:

@@ -52,9 +52,9 @@ class Amplifier:
 
     gain(f) = A_dc / ((1 + j f/p1) (1 + j f/p2)), with p1 = f_unity / A_dc; the
     density is S_white + K / f^alpha. The input current noise is the density of the
-    current that the amplifier pushes into its held inverting input (the tail node's
-    noise through the pair's gate capacitance), given as a measured table of
-    frequencies and densities and taken as zero outside it.
+    current that the amplifier pushes into each of its inputs (the tail node's noise
+    through the pair's gate capacitance), given as a measured table of frequencies and
+    densities and taken as zero outside it. Both inputs receive the same current.
     """
     dc_gain: float
     unity_hz: float
@@ -96,10 +96,16 @@ class Amplifier:
         logs = np.interp(np.log(f), np.log(table_f), np.log(table_s))
         return np.where(inside, np.exp(logs), 0.0)
 
-    def input_density(self, frequency, capacitance):
-        """Voltage density at the input with the current noise on the input's capacitance."""
+    def input_density(self, frequency, capacitance, held=math.inf):
+        """Differential input density with the current noise on both inputs' capacitances.
+
+        The same current lifts the inverting input by i / (jw C) and the held
+        reference input by i / (jw C_held), so the two partly cancel. A reference on a
+        source has an infinite C_held.
+        """
         f = np.asarray(frequency, dtype=float)
-        return self.density(f) + self.current_density(f) / (2 * math.pi * f * capacitance) ** 2
+        weight = (1 / capacitance - 1 / held) / (2 * math.pi * f)
+        return self.density(f) + self.current_density(f) * weight ** 2
 
 
 # COLUMN
@@ -108,7 +114,8 @@ class Column:
     """Capacitances, switch resistances and the follower around the amplifier.
 
     c_input is everything on bl besides Cf with the access switch open: the bitline,
-    the OTA's input and the reset switch.
+    the OTA's input and the reset switch. c_held is the capacitance of the OTA's held
+    reference input while rst is open, its own 2 pF and the pair's gate.
     """
     amplifier: Amplifier
     cf: float
@@ -125,16 +132,18 @@ class Column:
     c_follower_gate: float = 0.0
     sample_delay_s: float = 0.0
     temperature_c: float = 27.0
+    c_held: float = math.inf
+    access_gamma: float = 1.0             # access switch's noise current against 4kT/R_acc
     reset_amplifier: Amplifier = None     # rst and shr closed
     signal_amplifier: Amplifier = None    # shs closed, vo at the signal level
     transfer_amplifier: Amplifier = None  # acc and shs closed
 
     def __post_init__(self):
-        for name in ("cf", "c_input", "c_photodiode", "c_hold"):
+        for name in ("cf", "c_input", "c_photodiode", "c_hold", "c_held"):
             if not getattr(self, name) > 0:
                 raise MeasureError(f"{name} must be positive")
         for name in ("r_reset", "r_access", "r_gate", "r_select", "c_follower_gate",
-                     "follower_white_v2_hz", "sample_delay_s"):
+                     "follower_white_v2_hz", "sample_delay_s", "access_gamma"):
             if getattr(self, name) < 0:
                 raise MeasureError(f"{name} must not be negative")
         if not self.follower_gain > 0 or not self.follower_hz > 0:
@@ -260,24 +269,26 @@ def sample_density(column, frequency, amplifier=None):
     """Density of the voltage held across a hold capacitor while it tracks vo.
 
     The amplifier's noise reaches vo with the noise gain up to the loop's bandwidth,
-    its input current noise as a voltage on the input's whole capacitance, and both are
-    filtered by the sampling gate and the hold capacitor, whose own thermal
-    noise adds kT/C_H.
+    its input current noise as the difference of the voltages it makes on bl's whole
+    capacitance and on the held reference input, and both are filtered by the
+    sampling gate and the hold capacitor, whose own thermal noise adds kT/C_H.
     """
     amplifier = amplifier or column.amplifier
     f = np.asarray(frequency, dtype=float)
     hold = 1.0 / (1 + 2j * math.pi * f * column.r_gate * column.c_hold)
     vo = closed_loop(amplifier, column.beta(), f)
     total = column.cf + column.c_input
-    return (amplifier.input_density(f, total) * np.abs(vo) ** 2 * np.abs(hold) ** 2
+    return (amplifier.input_density(f, total, column.c_held) * np.abs(vo) ** 2 * np.abs(hold) ** 2
             + 4 * column.kt * column.r_gate * np.abs(hold) ** 2)
 
 
 def photodiode_density(column, frequency):
     """Density of the photodiode voltage at the end of transfer.
 
-    bl follows the amplifier's input-referred noise inside the loop's bandwidth, and
-    the access switch adds its own noise on C_pd.
+    bl follows the amplifier's input-referred noise inside the loop's bandwidth, as it
+    follows the held reference input that the input current lifts. The same current
+    on bl itself is held down by the loop. The access switch adds its own noise on
+    C_pd, gamma times that of a resistor of R_acc.
     """
     f = np.asarray(frequency, dtype=float)
     amplifier = column.phase_amplifier("transfer")
@@ -285,10 +296,11 @@ def photodiode_density(column, frequency):
     a = amplifier.gain(f)
     total = column.cf + column.c_input + column.c_photodiode
     voltage = amplifier.density(f) * np.abs(beta * a / (1 + beta * a)) ** 2
-    current = (amplifier.current_density(f) / (2 * math.pi * f * total) ** 2
-               / np.abs(1 + beta * a) ** 2)
+    current = (amplifier.current_density(f) / (2 * math.pi * f) ** 2
+               * np.abs((beta * a / column.c_held + 1 / total) / (1 + beta * a)) ** 2)
     pole = 1.0 / (1 + 2j * math.pi * f * column.r_access * column.c_photodiode)
-    return (voltage + current + 4 * column.kt * column.r_access) * np.abs(pole) ** 2
+    switch = 4 * column.kt * column.access_gamma * column.r_access
+    return (voltage + current + switch) * np.abs(pole) ** 2
 
 
 def read_density(column, frequency):

@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 from lepca import measure, model, noise, rows
-from lepca.measure import ELECTRON, MeasureError
+from lepca.measure import BOLTZMANN, ELECTRON, MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -31,6 +31,7 @@ HELD_READ_V = 0.3                # C_R's top plate in the read, as in the noise 
 FLICKER_FIT_HZ = (10.0, 1e4)
 PROBE_HZ = 1e5                   # capacitance probes
 RESISTANCE_PROBE_HZ = 1e8        # switch resistance probes, well above each RC corner
+MISMATCH_HZ = 1e6                # where the currents into the two inputs are compared
 
 
 # MEASUREMENTS
@@ -102,6 +103,19 @@ def series_resistance(impedance):
     return resistance
 
 
+def channel_noise_factor(density, admittance, temperature_c):
+    """A switch's noise current density against 4kT G, from the voltage density at its node.
+
+    The node's only noisy element is the switch, so its current density is the voltage
+    density times |Y|^2, and G is the real part of the admittance Y.
+    """
+    conductance = series_resistance(admittance)
+    if not math.isfinite(density) or density < 0:
+        raise MeasureError(f"the noise density {density:g} V^2/Hz is not usable")
+    kt = BOLTZMANN * (temperature_c + 273.15)
+    return density * abs(admittance) ** 2 / (4 * kt * conductance)
+
+
 def slew_rate(time, values, start, edges=SLEW_EDGES_V):
     """Rate of rise between two levels above the value at `start`."""
     t = np.asarray(time, dtype=float)
@@ -170,6 +184,40 @@ wrdata {tag}_current.txt onoise_spectrum
 """
 
 
+def held_input_control(tag):
+    """Capacitance of the held reference input, and the input currents compared."""
+    return f"""
+alter vbl ac = 0
+alter vheld ac = 1
+ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
+let held_y_imag = imag(i(vheld))
+echo "{tag}_held_y_imag = $&held_y_imag"
+alter vheld ac = 0
+alter vbl ac = 1
+noise v(iprobeh) vbl dec 20 1 10g
+setplot previous
+wrdata {tag}_held_current.txt onoise_spectrum
+noise v(iprobe,iprobeh) vbl dec 20 1 10g
+setplot previous
+wrdata {tag}_current_difference.txt onoise_spectrum
+"""
+
+
+def current_mismatch_pct(frequency, first, second, difference, at=MISMATCH_HZ):
+    """Rms difference of two input currents against their mean, in %, at one frequency.
+
+    Densities are in A^2/Hz. A small figure means that the two currents are one.
+    """
+    f = np.asarray(frequency, dtype=float)
+    if not f[0] <= at <= f[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the current sweep")
+    values = [float(np.interp(math.log(at), np.log(f), np.asarray(s, dtype=float)))
+              for s in (first, second, difference)]
+    if not all(math.isfinite(v) and v >= 0 for v in values) or values[0] + values[1] <= 0:
+        raise MeasureError("the current densities must be finite, not negative and not both zero")
+    return 100 * math.sqrt(values[2] / ((values[0] + values[1]) / 2))
+
+
 def read_open_loop(runner, tag):
     f, ac = runner.table(f"{tag}_ac.txt", ["gain_re", "gain_im", "ybl_im"])
     fn, nz = runner.table(f"{tag}_noise.txt", ["inoise_spectrum"])
@@ -182,25 +230,43 @@ def read_open_loop(runner, tag):
             current["onoise_spectrum"] ** 2)
 
 
-def state(vdd, rst=0, shr=0, shs=0, acc=False):
+def access_high(pixel):
+    """The access gate's high level, the v_acc_high parameter of the pixel file."""
+    pixel = pathlib.Path(pixel)
+    if not pixel.is_file():
+        raise MeasureError(f"no pixel file {pixel}")
+    for line in pixel.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".param" and words[1].startswith("v_acc_high="):
+            try:
+                return float(words[1].partition("=")[2])
+            except ValueError:
+                break
+    raise MeasureError(f"{pixel.name}: no numeric .param v_acc_high")
+
+
+def state(vdd, rst=0, shr=0, shs=0, acc=False, acc_high=None):
+    if acc and acc_high is None:
+        raise MeasureError("acc is on, but its high level is not given")
     return {"rst_level": rst * vdd, "shr_level": shr * vdd, "shs_level": shs * vdd,
-            "acc_level": vdd if acc else rows.ACC_LOW}
+            "acc_level": acc_high if acc else rows.ACC_LOW}
 
 
-def levels_control(vdd, rst=0, shr=0, shs=0, acc=False):
-    values = state(vdd, rst, shr, shs, acc)
+def levels_control(vdd, rst=0, shr=0, shs=0, acc=False, acc_high=None):
+    values = state(vdd, rst, shr, shs, acc, acc_high)
     return "\n".join(f"alter v{name.split('_')[0]} dc = {value:.6f}" for name, value in values.items())
 
 
 def block_runs(runner, temperature):
     """The model's column at the runner's supply and the given temperature, with its figures."""
     vdd = runner.vdd
+    high = access_high(runner.pixel)
     figures = {}
 
     # RESET LEVEL, CF AND THE RESET SWITCH
     # the open loop at vref: reset sample, then rst closed, then Cf and R_rst from vfb
     params = dict(state(vdd, shr=1), vo_target=VREF, bl_ac=1, fb_ac=0, bl_step=0)
-    control = (open_loop_control("reset_sample", VREF)
+    control = (open_loop_control("reset_sample", VREF) + held_input_control("reset_sample")
                + levels_control(vdd, rst=1, shr=1) + open_loop_control("reset", VREF)
                + f"""
 alter vbl ac = 0
@@ -224,7 +290,16 @@ echo "open_cf = $&open_cf"
     reset_sample = read_open_loop(runner, "reset_sample")
     reset = read_open_loop(runner, "reset")
     c_input = reset_sample[3] - cf
-    figures.update(cf_ff=cf * 1e15, c_input_ff=c_input * 1e15, r_reset_ohm=r_reset)
+    c_held = abs(noise.read_value(log, "reset_sample_held_y_imag")) / (2 * math.pi * PROBE_HZ)
+    f_held, held = runner.table("reset_sample_held_current.txt", ["onoise_spectrum"])
+    f_difference, difference = runner.table("reset_sample_current_difference.txt",
+                                            ["onoise_spectrum"])
+    if not (np.allclose(f_held, reset_sample[0]) and np.allclose(f_difference, reset_sample[0])):
+        raise MeasureError("the input current sweeps have different frequencies")
+    mismatch = current_mismatch_pct(reset_sample[0], reset_sample[4],
+                                    held["onoise_spectrum"] ** 2, difference["onoise_spectrum"] ** 2)
+    figures.update(cf_ff=cf * 1e15, c_input_ff=c_input * 1e15, r_reset_ohm=r_reset,
+                   c_held_pf=c_held * 1e12, input_current_mismatch_pct=mismatch)
 
     # SIGNAL LEVEL, TRANSFER, A_DC(VO) AND SLEWING
     vo_signal = VREF + CHECK_CHARGE_E * ELECTRON / cf
@@ -235,8 +310,9 @@ echo "open_cf = $&open_cf"
         f'echo "span_{index} = $&span_gain"' for index, vo in enumerate(span))
     params = dict(state(vdd, shs=1), vo_target=vo_signal, bl_ac=1, fb_ac=0, bl_step=SLEW_STEP_V)
     control = (open_loop_control("signal", vo_signal)
-               + levels_control(vdd, shs=1, acc=True) + open_loop_control("transfer", vo_signal)
-               + levels_control(vdd, shs=1) + "\nalter vbl ac = 1\n" + sweep + f"""
+               + levels_control(vdd, shs=1, acc=True, acc_high=high)
+               + open_loop_control("transfer", vo_signal) + levels_control(vdd, shs=1)
+               + "\nalter vbl ac = 1\n" + sweep + f"""
 alter vvotarget dc = {VREF:.4f}
 alter vfb dc = {VREF:.4f}
 tran 0.05n 60n
@@ -259,19 +335,31 @@ ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
 let y = 1/v(pd)
 let pd_y_imag = imag(y)
 echo "pd_y_imag = $&pd_y_imag"
-alter vacc dc = {vdd:.6f}
+alter vacc dc = {high:.6f}
 op
 ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
 let y = 1/v(pd)
 let acc_y_real = real(y)
 echo "acc_y_real = $&acc_y_real"
+let acc_y_imag = imag(y)
+echo "acc_y_imag = $&acc_y_imag"
+noise v(pd) ipd dec 1 {PROBE_HZ:g} {10 * PROBE_HZ:g}
+setplot previous
+let acc_noise = onoise_spectrum[0]^2
+echo "acc_noise = $&acc_noise"
+let acc_noise_hz = real(frequency[0])
+echo "acc_noise_hz = $&acc_noise_hz"
 """
     log = runner.run("pixel", "pixel.spice", params, control, supplies=False)
     c_pd = capacitance(PROBE_HZ, 1j * noise.read_value(log, "pd_y_imag"))
-    r_access = 1.0 / series_resistance(noise.read_value(log, "acc_y_real"))
+    access = complex(noise.read_value(log, "acc_y_real"), noise.read_value(log, "acc_y_imag"))
+    r_access = 1.0 / series_resistance(access)
+    if not math.isclose(noise.read_value(log, "acc_noise_hz"), PROBE_HZ, rel_tol=1e-6):
+        raise MeasureError("the access switch's noise was not taken at the probe frequency")
+    access_gamma = channel_noise_factor(noise.read_value(log, "acc_noise"), access, temperature)
 
     # SAMPLING GATE AND HOLD CAPACITOR
-    params = dict(vo_level=VREF, vref_level=VREF, shr_level=vdd, shs_level=0, vdd=vdd)
+    params = dict(vo_level=VREF, vbot_level=VREF, shr_level=vdd, shs_level=0, vdd=vdd)
     control = f"""
 op
 ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}
@@ -336,15 +424,15 @@ wrdata follower_noise.txt inoise_spectrum
 
     column = model.Column(
         amplifier=amplifiers["reset_sample"], cf=cf, c_input=c_input, c_photodiode=c_pd,
-        r_reset=r_reset, r_access=r_access, r_gate=r_gate, c_hold=c_hold,
+        r_reset=r_reset, r_access=r_access, access_gamma=access_gamma, r_gate=r_gate, c_hold=c_hold,
         follower_gain=follower_gain, follower_hz=follower_hz,
         follower_white_v2_hz=follower_white, r_select=r_select, c_follower_gate=c_gate,
-        sample_delay_s=noise.SAMPLE_DELAY, temperature_c=temperature,
+        sample_delay_s=noise.SAMPLE_DELAY, temperature_c=temperature, c_held=c_held,
         reset_amplifier=amplifiers["reset"], signal_amplifier=amplifiers["signal"],
         transfer_amplifier=amplifiers["transfer"])
     figures.update(
         c_photodiode_ff=c_pd * 1e15, c_input_transfer_ff=(transfer[3] - cf) * 1e15,
-        r_access_ohm=r_access, r_gate_ohm=r_gate, c_hold_pf=c_hold * 1e12,
+        r_access_ohm=r_access, access_gamma=access_gamma, r_gate_ohm=r_gate, c_hold_pf=c_hold * 1e12,
         r_select_ohm=r_select, c_follower_gate_ff=c_gate * 1e15, follower_gain=follower_gain,
         follower_mhz=follower_hz * 1e-6, follower_white_nv=math.sqrt(follower_white) * 1e9,
         noise_gain=1 / beta)
@@ -412,7 +500,7 @@ def main(argv=None):
         runner = Runner(folder / "blocks", env["HEADER"], env["NETLIST"], vdd)
         column, figures, span = block_runs(runner, temperature)
         figures.update(evaluate(column, span))
-        estimate = noise.estimate(folder / "estimate", env["HEADER"], env["NETLIST"], vdd)
+        estimate = noise.estimate(folder / "estimate", env["HEADER"], env["NETLIST"], vdd, row=False)
     except (MeasureError, ValueError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1

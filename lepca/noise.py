@@ -2,7 +2,9 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so
 every figure here is an estimate: the spectrum at each phase's operating point,
-integrated over all frequencies and combined with the CDS weighting.
+integrated over all frequencies and combined with the CDS weighting. The row noise,
+from the sources that every column of a row shares, is estimated apart from it with
+.ac at the two samples' bias points.
 """
 
 import argparse
@@ -31,6 +33,18 @@ TIMEOUT_S = 1200
 # taken across it and the bottom-plate switch's own kT/C is left out.
 HOLD_RESET = "xcds.top_r,xcds.bottom_r"
 HOLD_SIGNAL = "xcds.top_s,xcds.bottom_s"
+
+# ROW SOURCES
+# Each is white over the band, taken against vss and placed at its whole-row source, so
+# the column sees it through its share of the row's resistance and decoupling.
+ROW_SOURCES = {"vref": ("vref_src", 20e-9), "vbot": ("vbot_src", 20e-9), "vdd": ("vdd", 100e-9)}
+GROUND_SOURCE = "vgnd"           # array's ground against the column's vss, in column.spice
+ROW_BAND_HZ = (1e3, 1e8)
+ROW_POINTS = 10001               # linear, 10 kHz apart, 154 points per period of the CDS ripple
+SUPPLY_HZ = {"10khz": 1e4, "1mhz": 1e6}
+# AC inputs that the sample decks carry for their capacitance probes
+PROBE_SOURCES = {"reset_sample": "ipd", "signal_sample": "ibl"}
+QUIET_V = 1e-15
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -168,6 +182,45 @@ def servo(source, target, resistance, start):
     ])
 
 
+def read_transfer(path):
+    frequency, columns = measure.read_wrdata(path, ["transfer_re", "transfer_im"])
+    return frequency, columns["transfer_re"] + 1j * columns["transfer_im"]
+
+
+def row_control(phase, hold):
+    """AC lines for the row sources' transfers to one sample and vo's supply transfer.
+
+    The deck's probe input is turned off first, and a run with every source off must
+    give nothing at the sample, so no other AC value can reach it.
+    """
+    if phase not in PROBE_SOURCES:
+        raise MeasureError(f"no row run for the phase {phase}")
+    top, bottom = hold.split(",")
+    sample = f"v({top}) - v({bottom})"
+    lines = [f"alter {PROBE_SOURCES[phase]} ac = 0",
+             f"ac dec 1 {ROW_BAND_HZ[0]:g} {ROW_BAND_HZ[1]:g}",
+             f"let quiet = vecmax(mag({sample}))",
+             'echo "quiet = $&quiet"',
+             "destroy"]
+    sources = {name: source for name, (source, _) in ROW_SOURCES.items()}
+    sources["ground"] = GROUND_SOURCE
+    for name, source in sources.items():
+        lines += [f"alter {source} ac = 1",
+                  f"ac lin {ROW_POINTS} {ROW_BAND_HZ[0]:g} {ROW_BAND_HZ[1]:g}",
+                  f"let transfer_re = real({sample})",
+                  f"let transfer_im = imag({sample})",
+                  f"wrdata {phase}_{name}.txt transfer_re transfer_im",
+                  "destroy"]
+        if name == "vdd":
+            lines += [f"ac dec 1 {min(SUPPLY_HZ.values()):g} {max(SUPPLY_HZ.values()):g}",
+                      "let transfer_re = real(v(vo))",
+                      "let transfer_im = imag(v(vo))",
+                      f"wrdata {phase}_supply.txt transfer_re transfer_im",
+                      "destroy"]
+        lines.append(f"alter {source} ac = 0")
+    return "\n".join(lines) + "\n"
+
+
 def check_bias(name, vo_op, vo_tran):
     if not abs(vo_op - vo_tran) <= SERVO_BAND_V:
         raise MeasureError(f"{name}: .op vo {vo_op:.4f} V against {vo_tran:.4f} V in the transient, "
@@ -208,7 +261,7 @@ quit
 """
 
 
-def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE, pixel=None):
+def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE, pixel=None, row=True):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     figures = {}
@@ -241,12 +294,15 @@ def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE, pixel=No
     def dc_path(start):
         return {"rdc": f"{dc_resistance:g}", "ibl_start": f"{start:g}"}
 
+    def phase_run(phase, name, params, head, body):
+        control = CONTROL.format(head=head, body=body)
+        deck = write_deck(folder, name, wrapper(name, header, netlist, includes(phase, pixel),
+                                                params, control))
+        return run_ngspice(folder, deck)
+
     def deck_run(phase, params, head, probes, node, tag, top):
-        control = CONTROL.format(head=head, body=probes + noise_block(node, tag, top))
-        deck = write_deck(folder, phase, wrapper(phase, header, netlist, includes(phase, pixel),
-                                                 params, control))
         (folder / f"{tag}.txt").unlink(missing_ok=True)
-        log = run_ngspice(folder, deck)
+        log = phase_run(phase, phase, params, head, probes + noise_block(node, tag, top))
         return log, read_spectrum(folder / f"{tag}.txt")
 
     # RESET SAMPLE AND SIGNAL SAMPLE
@@ -306,6 +362,10 @@ def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE, pixel=No
 
     # TERMS
     gain = ELECTRON / cf
+    if row:
+        figures.update(row_noise(folder, phase_run, dc_resistance, gain,
+                                 {"reset_sample": (vo_reset, reset_log),
+                                  "signal_sample": (vo_signal, signal_log)}))
     ota = measure.electrons(measure.converged_integral(frequency, s_cds), gain)
     # The charge frozen on the photodiode when acc opens has its opposite on the bitline
     # side, which is in this row's signal sample, while the photodiode's own share is
@@ -334,12 +394,57 @@ def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE, pixel=No
     return figures
 
 
+def row_noise(folder, phase_run, dc_resistance, gain, samples):
+    """Row noise at the input and the datasheet's ground and supply figures.
+
+    samples maps each sample deck to its transient vo and the log of its noise run, whose
+    servoed current sets the same bias point here.
+    """
+    transfers = {}
+    figures = {}
+    for phase, hold, tag in (("reset_sample", HOLD_RESET, "reset"),
+                             ("signal_sample", HOLD_SIGNAL, "signal")):
+        vo_tran, noise_log = samples[phase]
+        current = read_value(noise_log, "servo_current")
+        for name in [*ROW_SOURCES, "ground", "supply"]:
+            (folder / f"{phase}_{name}.txt").unlink(missing_ok=True)
+        log = phase_run(phase, f"{phase}_row", {"rdc": f"{dc_resistance:g}",
+                                                "ibl_start": f"{current:.9g}"},
+                        "op", row_control(phase, hold))
+        check_bias(f"{tag} sample, row run", read_value(log, "vo_op"), vo_tran)
+        if not read_value(log, "quiet") <= QUIET_V:
+            raise MeasureError(f"{phase}: an AC input other than the row sources reaches the sample")
+        transfers[phase] = {name: read_transfer(folder / f"{phase}_{name}.txt")
+                            for name in [*ROW_SOURCES, "ground"]}
+        f_supply, supply = read_transfer(folder / f"{phase}_supply.txt")
+        for label, at in SUPPLY_HZ.items():
+            figures[f"vo_per_vdd_{tag}_{label}_db"] = measure.transfer_db(f_supply, supply, at)
+
+    def electrons(name, density):
+        f_reset, first = transfers["reset_sample"][name]
+        f_signal, second = transfers["signal_sample"][name]
+        if not np.array_equal(f_reset, f_signal):
+            raise MeasureError(f"{name}: the two row sweeps have different frequency points")
+        return measure.electrons(measure.shared_cds_variance(
+            f_reset, first, second, SAMPLE_DELAY, density, ROW_BAND_HZ), gain)
+
+    parts = {f"row_noise_{name}_e": electrons(name, volts ** 2)
+             for name, (_, volts) in ROW_SOURCES.items()}
+    figures["row_noise_e"] = measure.root_sum_square(parts.values())
+    figures.update(parts)
+    figures["ground_e_per_nv"] = electrons("ground", 1e-18)
+    return figures
+
+
 ORDER = ["read_noise_e", "noise_ota_cds_e", "noise_photodiode_e", "noise_buffer_e",
          "noise_frozen_e", "noise_reset_sample_e", "noise_signal_sample_e", "cf_ff", "cpd_ff",
          "uv_per_e", "chain_gain", "vo_op_reset_v", "vo_tran_reset_v", "vo_op_signal_v",
          "vo_tran_signal_v", "vo_op_transfer_v", "vo_tran_transfer_v", "servo_reset_pa",
          "servo_signal_pa", "servo_transfer_pa", "sweep_top_samples_hz", "sweep_top_photodiode_hz",
          "sweep_top_read_hz", "sweep_top_reset_release_hz"]
+ROW_ORDER = ["row_noise_e", "row_noise_vref_e", "row_noise_vbot_e", "row_noise_vdd_e",
+             "ground_e_per_nv", "vo_per_vdd_reset_10khz_db", "vo_per_vdd_reset_1mhz_db",
+             "vo_per_vdd_signal_10khz_db", "vo_per_vdd_signal_1mhz_db"]
 
 
 def main(argv=None):
@@ -362,7 +467,9 @@ def main(argv=None):
         print(f"error: noise: {error}", file=sys.stderr)
         return 1
     print("* estimates from .noise at each phase's bias point, CDS weighting applied")
-    for name in ORDER:
+    print("* row noise and ground sensitivity: estimates from .ac at the two samples' bias points, "
+          "with each source's two transfers combined; common to a row, so not in read_noise_e")
+    for name in ORDER + ROW_ORDER:
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

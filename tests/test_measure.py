@@ -301,3 +301,109 @@ def test_electrons_from_kt_over_cf():
         math.sqrt(BOLTZMANN * 300 * capacitance) / measure.ELECTRON)
     with pytest.raises(MeasureError):
         measure.electrons(variance, 0.0)
+
+
+# SOURCES SHARED BY BOTH SAMPLES
+BAND = (1e3, 1e8)
+DELAY = 650e-9
+
+
+def band_sweep(points=10001):
+    return np.linspace(*BAND, points)
+
+
+def ripple_integral(sign):
+    """Integral over the band of 1 + sign cos(2 pi f DELAY)."""
+    w = 2 * math.pi * DELAY
+    return (BAND[1] - BAND[0]) + sign * (math.sin(w * BAND[1]) - math.sin(w * BAND[0])) / w
+
+
+def test_a_common_source_gives_two_one_minus_cos():
+    f = band_sweep()
+    ones = np.ones_like(f)
+    assert measure.cds_transfer(f, ones, ones, DELAY) == pytest.approx(
+        2 * (1 - np.cos(2 * math.pi * f * DELAY)), abs=1e-12)
+    density = 4e-16
+    assert measure.shared_cds_variance(f, ones, ones, DELAY, density, BAND) == pytest.approx(
+        2 * density * ripple_integral(-1), rel=1e-4)
+
+
+def test_equal_real_transfers_match_the_magnitude_formula():
+    f = band_sweep()
+    h = 0.3 * np.ones_like(f)
+    density = 1e-16
+    magnitude = measure.integrate(f, measure.cds_density(f, h ** 2 * density, h ** 2 * density, DELAY))
+    assert measure.shared_cds_variance(f, h, h, DELAY, density, BAND) == pytest.approx(magnitude, rel=1e-9)
+
+
+def test_a_pure_delay_cancels_and_its_reverse_does_not():
+    f = band_sweep()
+    first = np.ones_like(f, dtype=complex)
+    late = np.exp(-2j * math.pi * f * DELAY)
+    # the second sample sees the source exactly DELAY later, so it holds the same value
+    assert measure.shared_cds_variance(f, first, late, DELAY, 1e-16, BAND) < 1e-12 * 1e-16 * BAND[1]
+    # the same transfers in the other order: |exp(jwd) - exp(-jwd)|^2 = 2 (1 - cos(2wd))
+    w = 4 * math.pi * DELAY
+    expected = 2e-16 * ((BAND[1] - BAND[0]) - (math.sin(w * BAND[1]) - math.sin(w * BAND[0])) / w)
+    assert measure.shared_cds_variance(f, late, first, DELAY, 1e-16, BAND) == pytest.approx(
+        expected, rel=1e-4)
+
+
+def test_opposite_signs_give_two_one_plus_cos():
+    f = band_sweep()
+    ones = np.ones_like(f)
+    assert measure.shared_cds_variance(f, ones, -ones, DELAY, 1e-16, BAND) == pytest.approx(
+        2e-16 * ripple_integral(1), rel=1e-4)
+
+
+def test_unequal_transfers_in_both_orders():
+    f = band_sweep()
+    ones = np.ones_like(f)
+    # |0.5 e - 1|^2 and |e - 0.5|^2 are both 1.25 - cos
+    expected = 1e-16 * (1.25 * (BAND[1] - BAND[0]) - (ripple_integral(1) - (BAND[1] - BAND[0])))
+    for first, second in ((ones, 0.5 * ones), (0.5 * ones, ones)):
+        assert measure.shared_cds_variance(f, first, second, DELAY, 1e-16, BAND) == pytest.approx(
+            expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("change", ["short", "wide", "coarse", "nan", "length", "delay", "density"])
+def test_shared_cds_rejects_bad_input(change):
+    f = band_sweep()
+    first = second = np.ones_like(f)
+    delay, density, band = DELAY, 1e-16, BAND
+    if change == "short":
+        f = np.linspace(BAND[0], 1e7, len(f))
+    elif change == "wide":
+        band = (1e2, 1e8)
+    elif change == "coarse":
+        f = band_sweep(1001)
+        first = second = np.ones_like(f)
+    elif change == "nan":
+        second = np.where(f > 1e6, math.nan, 1.0)
+    elif change == "length":
+        second = second[:-1]
+    elif change == "delay":
+        delay = -DELAY
+    elif change == "density":
+        density = -1e-16
+    with pytest.raises(MeasureError):
+        measure.shared_cds_variance(f, first, second, delay, density, band)
+
+
+def test_transfer_db_at_a_sweep_point():
+    f = np.array([1e4, 1e5, 1e6])
+    h = np.array([0.5, 1.0, -0.3j])
+    assert measure.transfer_db(f, h, 1e4) == pytest.approx(-6.0206, abs=1e-4)
+    assert measure.transfer_db(f, h, 1e6) == pytest.approx(20 * math.log10(0.3))
+
+
+def test_transfer_db_rejects_bad_input():
+    f = np.array([1e4, 1e5, 1e6])
+    with pytest.raises(MeasureError, match="not a point"):
+        measure.transfer_db(f, np.ones(3), 2e4)
+    with pytest.raises(MeasureError):
+        measure.transfer_db(f, np.array([0.0, 1.0, 1.0]), 1e4)
+    with pytest.raises(MeasureError):
+        measure.transfer_db(f, np.array([math.nan, 1.0, 1.0]), 1e4)
+    with pytest.raises(MeasureError):
+        measure.transfer_db(f, np.ones(2), 1e4)

@@ -105,6 +105,43 @@ def test_input_current_noise_reads_as_charge_on_cf():
     assert held == pytest.approx(current / (2 * math.pi * f * CF) ** 2, rel=0.01)
 
 
+def test_input_current_on_a_held_reference_partly_cancels():
+    # the same current lifts bl and the held input, so vo sees (1/C_tot - 1/C_held)
+    f_table = (1.0, 1e12)
+    current = 1e-28
+    amplifier = model.Amplifier(dc_gain=1e6, unity_hz=1e8, current_table=(f_table, (current, current)))
+    total = CF + CB
+    f = np.array([1e3, 1e4])
+    for held, share in ((2 * total, 0.25), (4 * total, 0.5625), (total, 0.0)):
+        quiet = column(amplifier, r_gate=1e-9, c_hold=1e-6, c_held=held)
+        density = model.sample_density(quiet, f) - 4 * KT * 1e-9
+        assert density == pytest.approx(share * current / (2 * math.pi * f * CF) ** 2, rel=0.01, abs=1e-30)
+
+
+def test_photodiode_follows_the_held_reference():
+    # inside the loop's bandwidth bl follows the held input, which the current lifts by
+    # i / (jw C_held), while the same current on bl itself is held down by the loop
+    f_table = (1.0, 1e12)
+    current = 1e-28
+    amplifier = model.Amplifier(dc_gain=1e6, unity_hz=1e8, current_table=(f_table, (current, current)))
+    f = np.array([1e3, 1e4])
+    switch = 4 * KT * 2e3
+    held = column(amplifier, c_held=2e-12)
+    assert model.photodiode_density(held, f) - switch == pytest.approx(
+        current / (2 * math.pi * f * 2e-12) ** 2, rel=0.01)
+    source = column(amplifier)
+    assert np.all(model.photodiode_density(source, f) - switch
+                  < 1e-3 * current / (2 * math.pi * f * 2e-12) ** 2)
+
+
+@pytest.mark.parametrize("gamma", [0.5, 0.77, 1.0])
+def test_access_switch_noise_scales_with_gamma(gamma):
+    amplifier = model.Amplifier(dc_gain=1e6, unity_hz=1e8)
+    f = model.sweep()
+    variance = model.integrate(f, model.photodiode_density(column(amplifier, access_gamma=gamma), f))
+    assert variance == pytest.approx(gamma * KT / 15e-15, rel=0.01)
+
+
 def test_photodiode_switch_noise_is_kt_over_cpd():
     amplifier = model.Amplifier(dc_gain=1e6, unity_hz=1e8)
     quiet = column(amplifier)
@@ -272,3 +309,64 @@ def test_bench_needs_signoff_environment(tmp_path):
                             text=True, env=env, cwd=modelbench.ROOT)
     assert result.returncode == 2
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_channel_noise_factor_of_a_resistor():
+    # a resistor on a capacitor: the node density 4kTR / (1 + (wRC)^2) is all its own
+    f, r, c = 1e5, 255e3, 15.8e-15
+    admittance = 1 / r + 2j * math.pi * f * c
+    density = 4 * KT * r / (1 + (2 * math.pi * f * r * c) ** 2)
+    assert modelbench.channel_noise_factor(density, admittance, 27.0) == pytest.approx(1.0, rel=1e-6)
+    assert modelbench.channel_noise_factor(0.5 * density, admittance, 27.0) == pytest.approx(0.5, rel=1e-6)
+    assert modelbench.channel_noise_factor(density, admittance, 85.0) == pytest.approx(
+        300.15 / 358.15, rel=1e-6)
+
+
+def test_channel_noise_factor_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        modelbench.channel_noise_factor(1e-15, -1e-6 + 1e-8j, 27.0)
+    with pytest.raises(MeasureError):
+        modelbench.channel_noise_factor(math.nan, 1e-6 + 1e-8j, 27.0)
+    with pytest.raises(MeasureError):
+        modelbench.channel_noise_factor(-1e-15, 1e-6 + 1e-8j, 27.0)
+
+
+def test_current_mismatch_of_equal_and_unequal_currents():
+    f = np.logspace(0, 10, 201)
+    s = np.full_like(f, 4e-28)
+    assert modelbench.current_mismatch_pct(f, s, s, np.zeros_like(f)) == 0
+    assert modelbench.current_mismatch_pct(f, s, s, 0.01 * s) == pytest.approx(10.0)
+    # the difference is taken against the mean of the two, in either order
+    assert modelbench.current_mismatch_pct(f, s, 3 * s, 0.02 * s) == pytest.approx(10.0)
+    assert modelbench.current_mismatch_pct(f, 3 * s, s, 0.02 * s) == pytest.approx(10.0)
+
+
+def test_current_mismatch_rejects_bad_input():
+    f = np.logspace(0, 5, 51)
+    s = np.full_like(f, 4e-28)
+    with pytest.raises(MeasureError, match="outside"):
+        modelbench.current_mismatch_pct(f, s, s, s)
+    with pytest.raises(MeasureError):
+        modelbench.current_mismatch_pct(np.logspace(0, 10, 51), s, -s, s)
+    with pytest.raises(MeasureError):
+        modelbench.current_mismatch_pct(np.logspace(0, 10, 51), s, s, np.full_like(f, math.nan))
+
+
+def test_access_high_from_the_pixel_file(tmp_path):
+    assert modelbench.access_high(modelbench.noise.LIB / "bench_pixel.spice") == pytest.approx(1.3)
+    with pytest.raises(MeasureError, match="no pixel file"):
+        modelbench.access_high(tmp_path / "absent.spice")
+    garbled = tmp_path / "pixel.spice"
+    garbled.write_text(".param v_acc_high=high\n")
+    with pytest.raises(MeasureError, match="v_acc_high"):
+        modelbench.access_high(garbled)
+    garbled.write_text(".param v_acc_low=-0.5\n")
+    with pytest.raises(MeasureError, match="v_acc_high"):
+        modelbench.access_high(garbled)
+
+
+def test_state_needs_the_access_high_level():
+    assert modelbench.state(1.8, shs=1, acc=True, acc_high=1.3)["acc_level"] == 1.3
+    assert modelbench.state(1.8, shs=1)["acc_level"] == -0.5
+    with pytest.raises(MeasureError, match="high level"):
+        modelbench.state(1.8, shs=1, acc=True)

@@ -45,8 +45,8 @@ def test_read_spectrum_of_a_failed_run_fails(tmp_path):
 
 
 # PHASE DECKS
-# Each phase's bias point as static levels (1 = VDD, 0 = 0 V; acc low is -0.5 V), as the
-# decks under benches/noise must write them.
+# Each phase's bias point as static levels (1 = VDD, 0 = 0 V; acc is -0.5 V low and
+# v_acc_high high), as the decks under benches/noise must write them.
 STATES = {
     "reset": dict(rst=1, shr=1, shs=0, rd=0, pre=1, selr=0, sels=0, acc=0),
     "reset_sample": dict(rst=0, shr=1, shs=0, rd=0, pre=1, selr=0, sels=0, acc=0),
@@ -69,14 +69,15 @@ def deck_levels(phase):
 
 @pytest.mark.parametrize("phase", list(STATES))
 def test_phase_deck_writes_each_level_once(phase):
-    expected = {name: ["{vdd}" if high else ("-0.5" if name == "acc" else "0")]
+    levels = {"acc": ("{v_acc_high}", "-0.5")}
+    expected = {name: [levels.get(name, ("{vdd}", "0"))[0 if high else 1]]
                 for name, high in STATES[phase].items()}
     assert deck_levels(phase) == expected
 
 
 def test_reset_sample_keeps_the_pixel_off():
     assert deck_levels("reset_sample")["acc"] == ["-0.5"]
-    assert deck_levels("transfer")["acc"] == ["{vdd}"]
+    assert deck_levels("transfer")["acc"] == ["{v_acc_high}"]
 
 
 def test_decks_hold_no_parameter_defaults():
@@ -113,8 +114,9 @@ def test_wrapper_order():
 def run_phase_deck(tmp_path, phase, params):
     """A servoed phase deck on a stand-in for the column: resistors from bl and vo to ground."""
     (tmp_path / ".spiceinit").write_text(noise.SPICEINIT)
-    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
-    (tmp_path / "stub.spice").write_text("vvss vss 0 0\nrbl bl 0 1k\nrvo vo 0 1k\nrpd pd 0 1k\n")
+    (tmp_path / "header.spice").write_text(".param vdd=1.8 v_acc_high=1.3\n")
+    (tmp_path / "stub.spice").write_text("vvss vss 0 0\nrbl bl 0 1k\nrvo vo 0 1k\nrpd pd 0 1k\n"
+                                         "vvref vref 0 0.55\n")
     deck = noise.write_deck(tmp_path, phase, noise.wrapper(
         phase, tmp_path / "header.spice", tmp_path / "stub.spice", [noise.deck_path(phase)],
         params, '.control\nop\necho "vo_op = $&v(vo)"\nquit\n.endc'))
@@ -304,3 +306,112 @@ def test_doubling_record(monkeypatch, tmp_path, doubled, status):
 def test_doubling_without_a_figure_fails(monkeypatch, tmp_path, figures, returncode):
     fake_signoff(monkeypatch, tmp_path, figures, returncode)
     assert doubling.main(["--corner", "tt", "--record", str(tmp_path / "record.md")]) == 1
+
+
+# ROW NOISE
+def test_read_transfer_is_complex(tmp_path):
+    path = tmp_path / "transfer.txt"
+    path.write_text("frequency transfer_re transfer_im\n1e3 0.5 -0.25\n2e3 1 0\n")
+    frequency, transfer = noise.read_transfer(path)
+    assert list(frequency) == [1e3, 2e3]
+    assert transfer[0] == pytest.approx(0.5 - 0.25j)
+
+
+def test_read_transfer_rejects_missing_or_garbled(tmp_path):
+    path = tmp_path / "transfer.txt"
+    path.write_text("frequency transfer_re\n1e3 0.5\n2e3 1\n")
+    with pytest.raises(MeasureError, match="no column transfer_im"):
+        noise.read_transfer(path)
+    with pytest.raises(MeasureError):
+        noise.read_transfer(CASES / "wave_garbled.txt")
+    with pytest.raises(MeasureError):
+        noise.read_transfer(tmp_path / "absent.txt")
+
+
+def test_row_control_turns_each_source_on_and_off():
+    lines = noise.row_control("signal_sample", noise.HOLD_SIGNAL).splitlines()
+    assert lines[0] == "alter ibl ac = 0"
+    for source in ["vref_src", "vbot_src", "vdd", "vgnd"]:
+        on, off = lines.index(f"alter {source} ac = 1"), lines.index(f"alter {source} ac = 0")
+        assert on < off
+        assert any(line.startswith("ac lin 10001 1000 1e+08") for line in lines[on:off])
+    assert "let transfer_re = real(v(xcds.top_s) - v(xcds.bottom_s))" in lines
+    with pytest.raises(MeasureError, match="no row run"):
+        noise.row_control("transfer", noise.HOLD_SIGNAL)
+
+
+ROW_STUB = """* ROW STUB
+* The bottom plates of both samples sit on vbot behind 1 kOhm and 1 nF, the top plates on
+* vss, and vo is half of vdd. Nothing else reaches a sample.
+vvss vss 0 0
+rbot vbot_src vbot 1k
+cbot vbot 0 1n
+vbot_src vbot_src 0 0.55
+vref_src vref 0 0.55
+rref vref 0 1k
+vdd vdd 0 1.8
+rtop vdd vo 1k
+rbottom vo 0 1k
+vgnd agnd 0 0
+rgnd agnd 0 1k
+vbottom_r xcds.bottom_r vbot 0
+vbottom_s xcds.bottom_s vbot 0
+vtop_r xcds.top_r 0 0
+vtop_s xcds.top_s 0 0
+rservo bl 0 1k
+ibl bl 0 dc {ibl_start} ac 1
+ipd pd 0 dc 0 ac 1
+rpd pd 0 1k
+"""
+
+
+def stub_phase_run(tmp_path, stray=""):
+    (tmp_path / ".spiceinit").write_text(noise.SPICEINIT)
+    (tmp_path / "header.spice").write_text("* no models\n")
+    (tmp_path / "stub.spice").write_text(ROW_STUB + stray)
+
+    def run(phase, name, params, head, body):
+        deck = noise.write_deck(tmp_path, name, noise.wrapper(
+            name, tmp_path / "header.spice", tmp_path / "stub.spice", [], params,
+            noise.CONTROL.format(head=head, body=body)))
+        return noise.run_ngspice(tmp_path, deck)
+    return run
+
+
+def stub_samples(tmp_path):
+    samples = {}
+    for phase in ("reset_sample", "signal_sample"):
+        log = tmp_path / f"{phase}_noise.log"
+        log.write_text("servo_current = 1e-12\n")
+        samples[phase] = (0.9, log)
+    return samples
+
+
+def test_row_noise_of_a_shared_rc(tmp_path):
+    gain = 10e-6
+    figures = noise.row_noise(tmp_path, stub_phase_run(tmp_path), 1e10, gain, stub_samples(tmp_path))
+
+    # vbot reaches both samples through the same pole, so their difference is
+    # 2 (1 - cos(2 pi f dt)) S over the pole
+    f = np.linspace(*noise.ROW_BAND_HZ, 2_000_001)
+    weight = 2 * (1 - np.cos(2 * math.pi * f * noise.SAMPLE_DELAY)) / (1 + (2 * math.pi * f * 1e-6) ** 2)
+    expected = math.sqrt(np.trapezoid(weight, f) * (20e-9) ** 2) / gain
+    assert figures["row_noise_vbot_e"] == pytest.approx(expected, rel=1e-3)
+    assert figures["row_noise_vref_e"] == 0 and figures["row_noise_vdd_e"] == 0
+    assert figures["ground_e_per_nv"] == 0
+    assert figures["row_noise_e"] == pytest.approx(expected, rel=1e-3)
+    for name in ("reset_10khz", "reset_1mhz", "signal_10khz", "signal_1mhz"):
+        assert figures[f"vo_per_vdd_{name}_db"] == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_row_noise_fails_on_a_stray_ac_input(tmp_path):
+    run = stub_phase_run(tmp_path, stray="istray 0 vbot dc 0 ac 1u\n")
+    with pytest.raises(MeasureError, match="other than the row sources"):
+        noise.row_noise(tmp_path, run, 1e10, 10e-6, stub_samples(tmp_path))
+
+
+def test_row_noise_checks_the_bias_point(tmp_path):
+    samples = stub_samples(tmp_path)
+    samples["signal_sample"] = (0.95, samples["signal_sample"][1])
+    with pytest.raises(MeasureError, match="mV apart"):
+        noise.row_noise(tmp_path, stub_phase_run(tmp_path), 1e10, 10e-6, samples)
