@@ -19,9 +19,12 @@ Xrst vfb rst bl vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=1
 * difference. The switch opens with the reset switch, and its channel charge on the held
 * input, times the noise gain, offsets the reset switch's charge on bl, which the dummy and its
 * vdd-driven gate used to do.
-* scaled with the capacitor, so the pedestal stays near +30 mV
-Xhold vrefh rst vref vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* 2 pF, so the pair's gate capacitance couples little of the tail onto the held input
-Xch vrefh vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* twice the former W=20 for the doubled capacitor, less 0.2 um, so the signal sample at 1.62 V
+* stays below its former level
+Xhold vrefh rst vref vss sky130_fd_pr__nfet_01v8 w=39.8 l=0.15 nf=2 ad=5.771 as=11.542 pd=40.38 ps=80.76
+* 4 pF, so the pair's gate capacitance couples little of the tail onto the held input. With
+* the bias current no longer rising with vdd, 2 pF left the readout settling at ff_cold slower
+* than before, and the 2% of loop gain won here was the cheapest way back.
+Xch vrefh vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 .ends
