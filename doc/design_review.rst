@@ -6,7 +6,9 @@ hand calculation. Each finding below changed the plan. A second set of cases (S1
 S3) was raised later against the same plan, again by reading only. The first
 transistor cut then changed the phase table (C1), and that change was then checked on
 its own by hand calculation and schematic runs, without a mismatch run or an
-extracted OTA (C1a to C1c). The last column names the
+extracted OTA (C1a to C1c). The signed-off column was then reviewed in its array, one
+of 640 columns sharing the references, the supplies and the bias line (A1 to A6). The
+last column names the
 bench, test or run that covers each finding, and says plainly where that run comes
 with later work.
 
@@ -209,3 +211,56 @@ with later work.
      - minor
      - Found: reset switch and dummy diffusions on bl (doc/failures core-hot-leakage).
      - readout prints leakage_pa and drift_mv_per_us.
+   * - A1
+     - The hold capacitors tracked vo with their bottom plates on vref, which vo
+       follows with the noise gain in readout, so each column loaded vref with about
+       -63 pF. With the per-column share of a 640-column row's reference (1280 Ohm,
+       15.6 pF) the readout at tt gave cds_dark_v -307 mV and never settled.
+     - serious
+     - The bottom plates have their own pin, vbot (lepca_cds and lepca_column), and
+       the OTA's reference input is held (A2), so no block loads vref with a negative
+       admittance (doc/failures array-shared-reference). Every bench now drives vref and
+       vbot as the per-column share of a row's source.
+     - every column bench (benches/lib/bench_supplies.spice); crosstalk bench and
+       project row ``crosstalk`` on whole-row references. The planted case
+       tests/faults/bottom_plates_vref.patch is not caught by any row, because with
+       the held input vref no longer reaches the loop (signoff/pending).
+   * - A2
+     - Reference noise between the two samples reached the output with a gain near 42
+       and the same in every column of a row, about 18 e- of row noise for each
+       nV/rtHz of white reference noise.
+     - serious
+     - The OTA's non-inverting input (vrefh) is held on a 2 pF MIM capacitor by a
+       switch on rst, from the end of reset until the next row, so vref's noise and
+       the switch's kT/C are the same in both samples (doc/failures
+       array-shared-reference).
+     - noise bench: ``row_noise_e`` with its vref, vbot and vdd parts; project row
+       ``row_noise`` (at most 25 e-).
+   * - A3
+     - A 10 mV vdd step between the samples moved the dark row by -0.51 V/V. About
+       half came through the reset dummy's gate on a local vdd inverter.
+     - serious
+     - SUPPLY_FIX
+     - supply bench and project row ``supply_rejection`` (at most 0.05 V/V).
+   * - A4
+     - acc from -0.5 V to vdd put about 2.2 V (2.5 V over range) across the access
+       switch at 1.98 V.
+     - moderate
+     - acc rises to 1.3 V at every supply, and the preset transistor of the readout
+       bench uses the same levels (doc/failures pixel-access-stress).
+     - memory bench ``access_stress_v``; project row ``access_stress`` (at most
+       1.98 V).
+   * - A5
+     - The kick of acc falling needed 207 to 233 ns at the hot crossings, against the
+       200 ns to the signal sample.
+     - moderate
+     - acc falls at 1100 ns, 250 ns before the signal sample, and swings 1.8 V instead
+       of 2.3 V at typical (doc/failures column-acc-fall-kick).
+     - readout ``settle_acc_fall_ns``; project row ``settling_acc_fall`` (at most
+       250 ns).
+   * - A6
+     - power_mw added vdd x ibias although i(vdd) already carries the bias current,
+       about 18 uW high.
+     - minor
+     - power_mw is vdd times the mean supply current alone.
+     - tests/test_post.py (a waveform with a known supply current).

@@ -8,32 +8,36 @@ set Xncasl  {w 40 l 0.3 nf 8}
 set Xncasr  {w 40 l 0.3 nf 8}
 set Xmirl   {w 10 l 0.7 nf 1}
 set Xmirr   {w 10 l 0.7 nf 1}
-set Xpcasl  {w 64 l 0.35 nf 8}
-set Xpcasr  {w 64 l 0.35 nf 8}
+set Xpcasl  {w 64 l 0.7 nf 8}
+set Xpcasr  {w 64 l 0.7 nf 8}
+set Xnc2l   {w 20 l 0.3 nf 4}
+set Xrbno   {w 0.35 l 18}
+set Xcbno   {w 10 l 5 nf 1}
 set Xlsrc   {w 2 l 4 nf 1}
 set Xldio   {w 32 l 2 nf 4}
-set Xload   {w 640 l 2 nf 80}
+set Xload   {w 624 l 2 nf 78}
 set Xdrvc   {w 100 l 0.15 nf 10}
 set Xcsrc   {w 32 l 2 nf 4}
 set Xcdio   {w 2 l 4 nf 1}
 set Xdrv    {w 30 l 0.15 nf 6}
 set Xcc     {w 29.6 l 29.6}
 set Xrz     {w 1 l 16}
-set Xref    {w 32 l 2 nf 4}
+set Xref    {w 30.15 l 2 nf 4}
 set Xrefc   {w 16 l 0.35 nf 2}
-set Xpass   {w 2 l 0.5 nf 1}
+set Xpass   {w 64 l 0.5 nf 8}
+set Xtr     {w 0.42 l 20 nf 1}
+set Xdio    {w 2 l 2 nf 1}
 set Xr2     {w 16 l 2 nf 2}
 set Xn2     {w 1.6 l 9 nf 1}
-set Xp3     {w 1 l 1 nf 1}
-set Xn3     {w 1.6 l 9 nf 1}
-set Xr1     {w 32 l 2 nf 4}
-set Xr1c    {w 16 l 0.35 nf 2}
+set Xp3     {w 1 l 5 nf 1}
+set Xn3     {w 0.8 l 9 nf 1}
+set Xr1     {w 31.9 l 2 nf 4}
 set Xn1c    {w 4 l 0.5 nf 1}
 set Xn1     {w 2 l 4 nf 1}
 set Xcf     {w 2.85 l 2.85}
 set Xrst    {w 7 l 0.15 nf 1}
-set Xhold   {w 20 l 0.15 nf 2}
-set Xch     {w 29.6 l 33.6}
+set Xhold   {w 39.8 l 0.15 nf 4}
+set Xch     {w 29.6 l 67.6}
 set Xpd     {w 80 l 0.35 nf 8}  ;# four input-pair end dummies of two fingers
 
 # DEVICE KINDS AND NETS (drain gate source body, or top bottom)
@@ -44,7 +48,8 @@ array set device {
     Xpd    {pfet_01v8_lvt tail tail tail tail}
     Xsinkl {nfet_01v8 foldl vbn vss vss}
     Xsinkr {nfet_01v8 foldr vbn vss vss}
-    Xncasl {nfet_01v8 mirror vbnc foldl vss}
+    Xncasl {nfet_01v8 nl2 vbnc foldl vss}
+    Xnc2l  {nfet_01v8_lvt mirror vbno2 nl2 vss}
     Xncasr {nfet_01v8 out1 vbnc foldr vss}
     Xmirl  {pfet_01v8_lvt topl mirror vdd vdd}
     Xmirr  {pfet_01v8_lvt topr mirror vdd vdd}
@@ -54,20 +59,23 @@ array set device {
     Xldio  {pfet_01v8 vbpo vbpo vdd vdd}
     Xload  {pfet_01v8 vo vbpo vdd vdd}
     Xdrvc  {nfet_01v8 vo vbno drvd vss}
-    Xcsrc  {pfet_01v8 vbno vbp vdd vdd}
+    Xcsrc  {pfet_01v8 vbno2 vbp vdd vdd}
+    Xrbno  {res_high_po_0p35 vbno2 vbno vss}
+    Xcbno  {nfet_01v8 vss vbno2 vss vss}
     Xcdio  {nfet_01v8 vbno vbno vss vss}
-    Xdrv   {nfet_01v8 drvd out1 vss vss}
+    Xdrv   {nfet_01v8_lvt drvd out1 vss vss}
     Xcc    {cap_mim_m3_1 comp vo}
     Xrz    {res_generic_po comp out1 vss}
     Xref   {pfet_01v8 refs vbp vdd vdd}
-    Xrefc  {pfet_01v8_lvt vbp vbpc refs vdd}
-    Xpass  {nfet_01v8 vbp vdd ibias vss}
+    Xrefc  {pfet_01v8_lvt vbp vbx refs vdd}
+    Xpass  {nfet_01v8_lvt vbp vbx ibias vss}
+    Xtr    {pfet_01v8_lvt vbx vss vdd vdd}
+    Xdio   {nfet_01v8 vbx vbx vss vss}
     Xr2    {pfet_01v8 vbnc vbp vdd vdd}
     Xn2    {nfet_01v8 vbnc vbnc vss vss}
     Xp3    {pfet_01v8_lvt vbpc vbpc vdd vdd}
     Xn3    {nfet_01v8 vbpc vbnc vss vss}
-    Xr1    {pfet_01v8 r1 vbp vdd vdd}
-    Xr1c   {pfet_01v8_lvt vbn vbpc r1 vdd}
+    Xr1    {pfet_01v8 vbn vbp vdd vdd}
     Xn1c   {nfet_01v8 vbn vbnc n1 vss}
     Xn1    {nfet_01v8 n1 vbn vss vss}
     Xcf    {cap_mim_m3_1 bl vfb}
@@ -84,20 +92,20 @@ array set device {
 # in two, so that it can grow past the 30 um side of one MIM.
 set rows {
     {Xsinkl Xsinkr Xn1 Xlsrc Xcdio Xn2}
-    {Xsinkr Xsinkl Xn1c Xpass Xn3}
+    {Xsinkr Xsinkl Xn1c Xpass Xn3 Xdio}
     {Xpd Xinn Xinp Xinp Xinn Xpd Xcf Xrst Xhold Xch Xch}
-    {Xpd Xinp Xinn Xinn Xinp Xpd Xncasl Xncasr Xdrvc Xdrv Xrz Xpcasr Xpcasl Xmirl Xmirr Xcc Xcc}
+    {Xpd Xinp Xinn Xinn Xinp Xpd Xncasl Xnc2l Xncasr Xdrvc Xdrv Xrz Xpcasr Xpcasl Xmirl Xmirr Xcc Xcc}
     {Xtail Xtail Xtail Xtail}
     {Xtail Xtail Xtail Xtail}
-    {Xldio Xcsrc Xref Xrefc Xr2 Xr1 Xr1c Xp3}
-    {Xload Xload Xload Xload}
+    {Xldio Xcsrc Xrbno Xcbno Xref Xrefc Xr2 Xr1 Xp3 Xtr Xch Xch}
+    {Xload Xload Xload}
 }
 set ports {vdd vss bl vref vo vfb rst ibias vbp vbpc}
 # bl is drawn next to the row and vfb, rst and vo away from it, to keep Cf's strays small
-set order {bl vrefh vref vbn vbnc vbp vbpc vbpo vbno refs r1 n1 ibias vss vdd vo rst vfb}
+set order {bl vrefh vref vbn vbnc vbp vbpc vbpo vbno vbno2 vbx refs n1 ibias vss vdd vo rst vfb}
 set wide {vdd vss}
 set named {vrefh}
-set local {out1 drvd mirror foldl foldr topl topr comp tail}  ;# most sensitive first, for the lowest tracks
+set local {out1 drvd mirror nl2 foldl foldr topl topr comp tail}  ;# most sensitive first, for the lowest tracks
 # Source and drain contacts cover half of each finger, for less wiring capacitance, except on the
 # pair and the driver, whose source resistance would cut their gm.
 set contacted {Xinn Xinp Xpd Xdrv}
@@ -296,10 +304,10 @@ proc place_mim {name size nets x y} {
     return [list [expr {$cx0 + $dx}] [expr {$cy0 + $dy}] [expr {$cx1 + $dx}] [expr {$cy1 + $dy}]]
 }
 
-proc place_res {name size nets x y} {
+proc place_res {name kind size nets x y} {
     lassign $nets na nb nbody
     set params [list w [dict get $size w] l [dict get $size l] m 1 nx 1 guard 1 viagt 100 viagb 0 viagl 0 viagr 0]
-    lassign [generate $name res_generic_po [expr {$x + 1.3}] $y $params] child top dx dy bbox
+    lassign [generate $name $kind [expr {$x + 1.3}] $y $params] child top dx dy bbox
     lassign $bbox cx0 cy0 cx1 cy1
     set ym [mid $cy0 $cy1]
     set ring [probe m1 $cx0 [expr {$cy1 - 0.3}] $cx1 $cy1]
@@ -352,7 +360,7 @@ foreach row $rows {
         set size [unit_size $inst $count($inst)]
         switch -glob $kind {
             cap_mim* {set b [place_mim $name $size $nets $x $y]}
-            res_*    {set b [place_res $name $size $nets $x $y]}
+            res_*    {set b [place_res $name $kind $size $nets $x $y]}
             default  {set b [place_mos $name $kind $size $nets $x $y]}
         }
         set x [expr {[lindex $b 2] + $gap}]
