@@ -240,7 +240,14 @@ with later work.
      - A 10 mV vdd step between the samples moved the dark row by -0.51 V/V. About
        half came through the reset dummy's gate on a local vdd inverter.
      - serious
-     - SUPPLY_FIX
+     - The dummy and its inverter are gone; the reference hold's switch offsets the
+       reset pedestal from the other input (doc/failures core-dummy-supply). The rest
+       was the OTA's own: the mirror's diode node follows vdd while out1 stays at the
+       driver's Vgs, so a step landed across the left NMOS branch, which had little
+       output resistance, and the bias pin followed vdd through the source's 1 MOhm.
+       A second cascode on the mirror side, longer PMOS cascodes with more headroom
+       for the mirror, an lvt driver, and the bias pin on a follower from a
+       vss-referenced gate (doc/failures core-supply-rejection, bias-pin-supply).
      - supply bench and project row ``supply_rejection`` (at most 0.05 V/V).
    * - A4
      - acc from -0.5 V to vdd put about 2.2 V (2.5 V over range) across the access

@@ -10,7 +10,7 @@ CONFIG = "benches/crossings/sim.toml"
 # BLOCKS AND COLUMN
 # The shortest bench of each block, then the column's own benches.
 BENCHES = ["core_dc", "stability", "cds_ron", "cds_droop", "buffer_dc", "readout", "linearity",
-           "dark", "memory", "noise"]
+           "dark", "memory", "noise", "supply", "crosstalk"]
 
 # Block benches that instantiate a sub-block of the drawn core (lepca_bias, lepca_ota), which
 # the extracted netlist does not hold apart, so they run on the schematic.
