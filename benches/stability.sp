@@ -139,7 +139,10 @@ foreach mode 0 1 2
         let frac = ln(m0)/(ln(m0) - ln(m1))
         let phx = loopph[k] + frac*(loopph[k+1] - loopph[k])
         let fx = exp(ln(freq[k]) + frac*(ln(freq[k+1]) - ln(freq[k])))
+        * The phase is unwrapped from 10 Hz, where the DC paths can leave it a turn away,
+        * so the margin is taken back into -180 to 180 deg.
         let pmx = 180 + phx
+        let pmx = pmx - 360*floor((pmx + 180)/360)
         if const.fc_all[$mode] = 0
           let const.pm_all[$mode] = pmx
           let const.fc_all[$mode] = fx
