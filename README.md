@@ -32,56 +32,84 @@ transistors are described in doc/model.md.
 lepca_core is drawn (layout/lepca_core.tcl, doc/lepca_core_layout.png), and every bench
 of signoff/lepca.toml simulates its extracted netlist (capacitance only); lepca_cds and
 lepca_buffer are simulated from their schematics, with estimated wire loads on vo, sfg
-and vbp. The figures below are from `signoff run` of both configurations as `.ci/run`
-runs them on a clean clone, at the four locked corners and the project corner
-ss_cold_lowcap (slow devices, -20 C, 1.62 V, high resistance, low capacitance). signoff
-marks the rows "met on the schematic" because the sample-and-hold and the buffer have no
-layout. The noise figures are estimates from `.noise` at each phase's bias point.
+and vbp. Every bench takes vref and vbot as the per-column share of a 640-column row's
+references (see The column in its array). The figures below are from a local
+`signoff run` of both configurations on the final circuits, at the four locked corners
+and the project corner ss_cold_lowcap (slow devices, -20 C, 1.62 V, high resistance,
+low capacitance); both ended SIGNOFF PASS. signoff marks the rows "met on the
+schematic" because the sample-and-hold and the buffer have no layout. The noise
+figures are estimates from `.noise` and `.ac` at each phase's bias point.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | CDS output for 75,000 e-, typical | 0.42 to 0.78 V | 0.579 V | tt | met |
 | CDS output for 75,000 e- | 0.42 to 0.78 V | 0.496 V | ss_cold | met |
-| read noise after CDS (estimate) | at most 250 e- | 160.6 e- | ss_hot | met |
-| read noise after CDS, stretch (estimate) | at most 150 e- | 160.6 e- | ss_hot | missed at ss_hot |
-| settling of the 0.6 V step to 0.1% | at most 400 ns | 313.6 ns | ss_hot | met |
-| phase margin, readout | at least 55 deg | 88.5 deg | ff_cold | met |
-| phase margin, unity-gain reset | at least 45 deg | 51.0 deg | ff_cold | met |
-| nonlinearity, endpoint fit | at most 0.2% | 0.112% | tt | met |
-| column offset sigma, 30 samples | at most 1 mV | 0.026 mV | tt | met |
-| power | at most 1.6 mW | 1.52 mW | tt | met |
-| model and transistor read noise agree | at most 20% | 3.3% | ff_cold | met |
+| read noise after CDS (estimate) | at most 250 e- | 156.5 e- | ss_hot | met |
+| read noise after CDS, stretch (estimate) | at most 150 e- | 156.5 e- | ss_hot | missed at ss_hot |
+| settling of the 0.6 V step to 0.1% | at most 400 ns | 324.6 ns | ss_hot | met |
+| phase margin, readout | at least 55 deg | 88.9 deg | ff_cold | met |
+| phase margin, unity-gain reset | at least 45 deg | 46.0 deg | ss_cold_lowcap | met |
+| nonlinearity, endpoint fit | at most 0.2% | 0.089% | tt | met |
+| column offset sigma, 30 samples | at most 1 mV | 0.018 mV | tt | met |
+| power | at most 1.6 mW | 1.50 mW | tt | met |
+| model and transistor read noise agree | at most 20% | 2.4% | ss_cold | met |
 | sampling-gate on-resistance (project row) | at most 5 kOhm | 4.75 kOhm | ss_cold | met |
 | hold droop over 1.6 us (project row) | at most 0.1 mV | 0.035 mV | ff, 85 C, 1.62 V | met |
-| nonlinearity at ff and 85 C (project row) | at most 0.2% | 0.152% | ff, 85 C, 1.98 V | met |
-| settling at ff, 85 C, 1.62 V (project row) | at most 400 ns | 293.0 ns | ff, 85 C, 1.62 V | met |
-| reset phase margin at ff, 85 C, 1.62 V (project row) | at least 45 deg | 45.1 deg | ff, 85 C, 1.62 V | met |
-| dark row after a full-scale row (project row) | within 0.3 mV | 0.031 mV | ss_hot | met |
+| nonlinearity at ff and 85 C (project row) | at most 0.2% | 0.121% | ff, 85 C, 1.98 V | met |
+| settling at ff, 85 C, 1.62 V (project row) | at most 400 ns | 313.9 ns | ff, 85 C, 1.62 V | met |
+| reset phase margin at ff, 85 C, 1.62 V (project row) | at least 45 deg | 46.8 deg | ff, 85 C, 1.62 V | met |
+| dark row after a full-scale row (project row) | within 0.3 mV | -0.045 mV | ss_cold_lowcap | met |
+| row noise after CDS (project row, estimate) | at most 25 e- | 20.9 e- | ss_hot | met |
+| crosstalk, dark column in a full-scale row (project row) | within 0.6 mV | -0.041 mV | ff_cold | met |
+| supply rejection between the samples (project row) | at most 0.05 V/V | 0.019 V/V | ss_hot | met |
+| settling after acc falls (project row) | at most 250 ns | 174.9 ns | ss_hot | met |
+| access switch, largest terminal-pair voltage (project row) | at most 1.98 V | 1.80 V | every corner | met |
 
 The drawn core's own configuration, signoff/lepca_core.toml, passed DRC (the kit's
-KLayout deck and Magic's rules), LVS and extraction in the same run, with pair_offset
+KLayout deck and Magic's rules), LVS and extraction in the same way, with pair_offset
 (input-referred offset of the extracted core in unity-gain reset, sigma of 30 samples at
-typical) at 1.66 mV against at most 2 mV; the layout is 41,167 um2. The planted faults
+typical) at 1.56 mV against at most 2 mV; the layout is 51,210 um2. The planted faults
 were caught: cf_tenfold (Cf drawn ten times too large on each side) by function_tt,
 cc_halved (the Miller capacitor drawn at half its area, which doubles the GBW that the
-model's block runs measure) by pm_reset, and layout_sink_gate by LVS.
+model's block runs measure) by pm_reset, and layout_sink_gate by LVS. A fourth planted
+case, the hold capacitors' bottom plates wired to vref (tests/faults/bottom_plates_vref.patch),
+is caught by no row and stays open in signoff/pending: with the OTA's reference input
+held between the samples, vref no longer reaches the loop.
 
-At ss_hot the noise estimate splits into the OTA and sampling gates after CDS (137.5 e-),
-the charge left on the photodiode, read twice (80.2 e-), and the follower with its read
-path (21.2 e-).
-Noise frozen on vo when reset opens (38.8 e-) cancels in CDS and is not counted. Doubling
-the DC path that the readout-phase decks put across Cf moved the estimate by at most
-0.14% on the schematic (doc/runs/noise_doubling.md).
+At ss_hot the noise estimate splits into the OTA and sampling gates after CDS (133.9 e-),
+the charge left on the photodiode, read twice (78.2 e-), and the follower with its read
+path (21.4 e-). Noise frozen on vo when reset opens (40.7 e-) cancels in CDS and is not
+counted. The thinnest margins are the reset phase margin at ss_cold_lowcap (46.0 deg)
+and at ff, 85 C, 1.62 V (46.8 deg).
 
-The crossing corners that the specification's ranges allow beyond these (slow devices at
--20 C and 1.98 V, fast devices at 85 C and 1.62 V, and the passives against the
-transistors) are run outside CI by `make crossings`, recorded in doc/runs/crossings.md
-(extracted core; the block bench core_dc on the schematic). There every row is met
-except power, which the specification sets at typical only (1.72 mW at fast devices,
-85 C, 1.98 V), and the stretch noise row (169.1 e- there). The thinnest margin is the
-reset phase margin at fast devices, 85 C and 1.62 V, 45.1 deg, which is kept as the
-project row pm_reset_fast_hot; settling reads at most 350.3 ns (fast devices, 85 C,
-1.62 V with high-resistance, high-capacitance passives).
+## The column in its array
+
+A sensor reads a row with 640 columns at once, and they share vref, vbot, vdd, vss and
+the bias line. The column is designed and judged for that:
+
+- The OTA's non-inverting input is not vref itself. It is held on a 4 pF MIM capacitor
+  (vrefh) that follows vref while rst is high and holds from the fall of rst until the
+  next row, so whatever the shared vref does between the two samples is the same in
+  both and cancels.
+- The hold capacitors' bottom plates have their own pin, vbot, so no block loads the
+  OTA's reference with the negative admittance that vo's noise gain would give it.
+- Every bench drives vref and vbot as the per-column share of one source for the row,
+  2 Ohm with 10 nF of decoupling, that is 1280 Ohm and 15.6 pF. The share resistors
+  are noiseless in the noise decks.
+- The crosstalk bench reads a dark column while a second column, whose current at each
+  reference is drawn 639 times from whole-row sources (2 Ohm, 10 nF) by a controlled
+  source in the bench, stands for a full-scale row: -0.024 mV at tt and -0.041 mV at
+  worst (ff_cold). One full-scale column among dark ones moves by 0.011 mV at most.
+- A 10 mV step of vdd between the two samples moves the dark row's CDS output by 0.002
+  V/V at tt and 0.019 V/V at worst (ss_hot). The supply rejection of vo at the sample
+  instants is -45 dB at 10 kHz and -13 dB at 1 MHz at tt.
+- The row noise (estimate) assumes 20 nV/rtHz on each of vref and vbot and 100 nV/rtHz
+  on vdd, white from 1 kHz to 100 MHz against vss. It is 19.5 e- at tt and 20.9 e- at
+  ss_hot, mostly from vbot (11.6 e- at tt) and vdd (15.6 e-); vref adds 0.4 e-. Noise
+  between the array's ground (the bitline's far plate and the pixel's p-well) and the
+  column's vss gives about 13.4 e- of row noise per nV/rtHz.
+
+These figures come from the same local `signoff run` (extracted core).
 
 The levels of the read path at full scale (75,000 e-), from the readout bench on the
 extracted core (the `signoff run` above for the five corners of signoff/lepca.toml, and

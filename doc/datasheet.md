@@ -1,6 +1,6 @@
 # LEPCA column charge amplifier, SKY130
 
-LEPCA reads one passive pixel per row time onto a column output. An OTA holds the bitline at a virtual ground and integrates the pixel's charge on a 20 fF MIM feedback capacitor. A correlated-double-sampling sample-and-hold stores a reset level and a signal level on two 1.5 pF MIM capacitors, and a PMOS source follower passes both in turn to the column output, where their difference is the signal. A full signal of 75,000 e- gives 0.6 V at the output. The column runs on the 1.8 V devices of SKY130 from 1.62 to 1.98 V and from -20 to 85 C, and draws 1.52 mW at typical.
+LEPCA reads one passive pixel per row time onto a column output. An OTA holds the bitline at a virtual ground and integrates the pixel's charge on a 20 fF MIM feedback capacitor. A correlated-double-sampling sample-and-hold stores a reset level and a signal level on two 1.5 pF MIM capacitors, and a PMOS source follower passes both in turn to the column output, where their difference is the signal. A full signal of 75,000 e- gives 0.6 V at the output. The column runs on the 1.8 V devices of SKY130 from 1.62 to 1.98 V and from -20 to 85 C, and draws 1.50 mW at typical.
 
 The reset sample is taken after the reset switch has opened and vo has settled, and before the access switch turns on. The noise frozen on the bitline and on Cf when reset opens is then in both samples and cancels. What remains is the amplifier's noise during the two samples, raised by a noise gain near 43, and the charge left on the photodiode when its access switch opens. Without CDS the frozen charge alone would be about 600 e- (model, doc/model.md).
 
@@ -26,7 +26,7 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
 
 | Pin | Direction | Level | Load or drive |
 |---|---|---|---|
-| vdd | supply | 1.62 to 1.98 V | 1.52 mW at typical |
+| vdd | supply | 1.62 to 1.98 V | 1.50 mW at typical |
 | vss | supply | 0 V | |
 | bl | input | held at vref during readout | bitline of 0.67 pF with the pixels' access switches |
 | vref | input | 0.55 V | the OTA's reference, sampled onto the column's 2 pF hold capacitor while rst is high; a 640-column row is driven from one source of 2 Ohm with 10 nF |
@@ -85,22 +85,22 @@ Every edge in the testbenches rises and falls in 1 ns.
 
 ## Performance
 
-Figures from `signoff run signoff/lepca.toml` (build/signoff/lepca), which ended SIGNOFF PASS. The core is simulated from its extracted layout (capacitance only), the sample-and-hold and the buffer from their schematics. The noise figures are estimates from `.noise` at each phase's bias point with the CDS correlation applied. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C), ff_cold (1.98 V, -20 C, low R and C), ss_cold_lowcap (slow devices, 1.62 V, -20 C, high R, low C).
+Figures from a local `signoff run signoff/lepca.toml` on the final circuits, which ended SIGNOFF PASS. The core is simulated from its extracted layout (capacitance only), the sample-and-hold and the buffer from their schematics. Every bench drives vref and vbot as the per-column share of a 640-column row's references (1280 Ohm, 15.6 pF). The noise figures are estimates from `.noise` and `.ac` at each phase's bias point with the CDS correlation applied. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C), ff_cold (1.98 V, -20 C, low R and C), ss_cold_lowcap (slow devices, 1.62 V, -20 C, high R, low C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_cold_lowcap |
 |---|---|---|---|---|---|---|
-| CDS output for 75,000 e- (V) | 0.42 to 0.78 | 0.579 | 0.496 | 0.497 | 0.679 | 0.677 |
-| read noise after CDS (e-) | at most 250 | 137.7 | 128.9 | 160.6 | 117.7 | 113.4 |
+| CDS output for 75,000 e- (V) | 0.42 to 0.78 | 0.579 | 0.496 | 0.497 | 0.678 | 0.675 |
+| read noise after CDS (e-) | at most 250 | 132.6 | 123.5 | 156.5 | 114.7 | 108.6 |
 | read noise, stretch (e-) | at most 150 | met | met | missed | met | met |
-| settling of the 0.6 V step to 0.1% (ns) | at most 400 | 257.3 | 244.1 | 313.6 | 210.5 | 205.4 |
-| phase margin, readout (deg) | at least 55 | 88.9 | 89.4 | 89.2 | 88.5 | 89.1 |
-| phase margin, unity-gain reset (deg) | at least 45 | 59.0 | 61.9 | 63.6 | 51.0 | 52.6 |
-| nonlinearity, endpoint fit (%) | at most 0.2 | 0.112 | 0.084 | 0.095 | 0.112 | 0.086 |
-| offset sigma after CDS, 30 samples (mV) | at most 1 | 0.026 | | | | |
-| power (mW) | at most 1.6 at tt | 1.52 | 1.33 | 1.35 | 1.71 | 1.33 |
-| model and transistor read noise (%) | at most 20 | 2.2 | 3.3 | 1.7 | 3.3 | 1.8 |
+| settling of the 0.6 V step to 0.1% (ns) | at most 400 | 274.0 | 270.9 | 324.6 | 230.4 | 220.5 |
+| phase margin, readout (deg) | at least 55 | 89.2 | 90.3 | 89.5 | 88.9 | 89.8 |
+| phase margin, unity-gain reset (deg) | at least 45 | 58.0 | 56.3 | 60.2 | 53.0 | 46.0 |
+| nonlinearity, endpoint fit (%) | at most 0.2 | 0.089 | 0.073 | 0.077 | 0.074 | 0.067 |
+| offset sigma after CDS, 30 samples (mV) | at most 1 | 0.018 | | | | |
+| power (mW) | at most 1.6 at tt | 1.50 | 1.34 | 1.34 | 1.67 | 1.34 |
+| model and transistor read noise (%) | at most 20 | 0.1 | 2.4 | 1.3 | 0.7 | 0.6 |
 
-The power limit is set at typical only. The offset is judged at typical with fixed-seed mismatch. The stretch noise row gates nothing and misses at ss_hot by 10.6 e-.
+The power limit is set at typical only. The offset is judged at typical with fixed-seed mismatch. The stretch noise row gates nothing and misses at ss_hot by 6.5 e-.
 
 Rows of the project, from the same run:
 
@@ -108,12 +108,44 @@ Rows of the project, from the same run:
 |---|---|---|---|
 | sampling-gate on-resistance over vo 0.52 to 1.35 V | at most 5 kOhm | 4.75 kOhm | ss_cold |
 | hold droop over 1.6 us | at most 0.1 mV | 0.035 mV | ff and ss at 85 C, 1.62 and 1.98 V |
-| nonlinearity at fast devices, 85 C | at most 0.2% | 0.152% | 1.62 and 1.98 V |
-| settling at fast devices, 85 C, 1.62 V | at most 400 ns | 293.0 ns | |
-| reset phase margin at fast devices, 85 C, 1.62 V | at least 45 deg | 45.1 deg | |
-| dark row after a full-scale row | within 0.3 mV | 0.031 mV | ss_hot |
+| nonlinearity at fast devices, 85 C | at most 0.2% | 0.121% | 1.62 and 1.98 V |
+| settling at fast devices, 85 C, 1.62 V | at most 400 ns | 313.9 ns | |
+| reset phase margin at fast devices, 85 C, 1.62 V | at least 45 deg | 46.8 deg | |
+| dark row after a full-scale row | within 0.3 mV | -0.045 mV | ss_cold_lowcap |
+| row noise after CDS (estimate) | at most 25 e- | 20.9 e- | ss_hot |
+| crosstalk, dark column in a full-scale row | within 0.6 mV | -0.041 mV | ff_cold |
+| supply rejection between the samples | at most 0.05 V/V | 0.019 V/V | ss_hot |
+| settling after acc falls | at most 250 ns | 174.9 ns | ss_hot |
+| access switch, largest voltage between two terminals | at most 1.98 V | 1.80 V | every corner |
 
-The drawn core's own configuration (signoff/lepca_core.toml) checks DRC, LVS and extraction, and the input pair's offset in unity-gain reset, 1.66 mV sigma against at most 2 mV (30 samples at typical).
+The drawn core's own configuration (signoff/lepca_core.toml) checks DRC, LVS and extraction, and the input pair's offset in unity-gain reset, 1.56 mV sigma against at most 2 mV (30 samples at typical).
+
+## In the array
+
+The column is meant for a row of 640 columns that share vref, vbot, vdd, vss and the bias line and are read at once. A fault that is the same in every column of a row is a streak, so the row's common figures are held far below the random ones.
+
+| Condition | Value |
+|---|---|
+| vref source for the row | 0.55 V, 2 Ohm with 10 nF of decoupling |
+| vbot source for the row | 0.55 V, 2 Ohm with 10 nF, separate from vref |
+| per-column share in the testbenches | 1280 Ohm and 15.6 pF on each |
+| reference noise assumed for row noise | 20 nV/rtHz on each of vref and vbot, white from 1 kHz to 100 MHz |
+| supply noise assumed for row noise | 100 nV/rtHz on vdd, white from 1 kHz to 100 MHz |
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ss_cold_lowcap | Source |
+|---|---|---|---|---|---|---|
+| crosstalk, dark column among 639 full-scale ones (mV) | -0.024 | 0.001 | -0.011 | -0.041 | -0.016 | crosstalk bench |
+| crosstalk, full-scale column among dark ones (mV) | 0.004 | 0.000 | -0.000 | 0.011 | 0.003 | crosstalk bench |
+| CDS change per volt of a vdd step between the samples (V/V) | 0.002 | 0.002 | 0.019 | 0.006 | 0.006 | supply bench, worse sign |
+| vo per vdd at the sample instants, 10 kHz (dB) | -45.1 | -42.9 | -39.6 | -37.7 | -37.6 | noise bench, .ac |
+| vo per vdd at the sample instants, 1 MHz (dB) | -13.5 | -16.2 | -12.7 | -13.5 | -13.6 | noise bench, .ac |
+| row noise after CDS (e-, estimate) | 19.5 | 18.7 | 20.9 | 18.3 | 18.1 | noise bench |
+| of which vbot (e-) | 11.6 | 12.7 | 13.0 | 10.1 | 9.7 | noise bench |
+| of which vdd (e-) | 15.6 | 13.7 | 16.4 | 15.3 | 15.3 | noise bench |
+| of which vref (e-) | 0.4 | 0.4 | 0.4 | 0.4 | 0.5 | noise bench |
+| ground noise, e- of row noise per nV/rtHz | 13.4 | 15.4 | 13.7 | 12.8 | 13.1 | noise bench |
+
+vref reaches the output only through the held input's switch and the layout's coupling, because the held value is the same in both samples. vbot and vdd are not held. The ground figure is the sensitivity to noise between the array's ground (the bitline's far plate, the photodiode's bottom plate and the pixel's p-well) and the column's vss, which no row judges.
 
 ### Crossing corners
 
@@ -140,19 +172,19 @@ The estimate (`noise` bench) and the model (`model` bench, doc/model.md) at each
 
 | Term | Source | tt | ss_cold | ss_hot | ff_cold | ss_cold_lowcap |
 |---|---|---|---|---|---|---|
-| reset sample | estimate | 93.0 | 89.0 | 107.6 | 80.4 | 77.5 |
-| signal sample | estimate | 92.3 | 85.1 | 106.0 | 80.3 | 75.2 |
-| OTA and gates after CDS | estimate | 119.0 | 109.4 | 137.5 | 103.0 | 97.8 |
-| OTA and gates after CDS | model | 120.5 | 111.4 | 138.1 | 105.5 | 98.0 |
-| photodiode, transfer | estimate | 67.5 | 66.3 | 80.2 | 55.9 | 56.2 |
-| photodiode, transfer | model | 71.5 | 71.6 | 85.2 | 59.9 | 60.3 |
-| buffer, two reads | estimate | 15.1 | 16.5 | 21.2 | 11.3 | 12.2 |
-| buffer, two reads | model | 12.2 | 14.0 | 17.8 | 8.8 | 10.2 |
-| total after CDS | estimate | 137.7 | 128.9 | 160.6 | 117.7 | 113.4 |
-| total after CDS | model | 140.7 | 133.2 | 163.3 | 121.6 | 115.5 |
-| frozen at reset, cancelled | model | 591 | 542 | 659 | 502 | 514 |
+| reset sample | estimate | 91.3 | 86.4 | 105.9 | 80.2 | 75.0 |
+| signal sample | estimate | 90.6 | 83.0 | 104.3 | 79.9 | 73.4 |
+| OTA and gates after CDS | estimate | 115.6 | 105.4 | 133.9 | 101.6 | 94.3 |
+| OTA and gates after CDS | model | 116.0 | 109.2 | 133.3 | 101.1 | 95.3 |
+| photodiode, transfer | estimate | 63.1 | 62.1 | 78.2 | 52.0 | 52.6 |
+| photodiode, transfer | model | 62.8 | 62.2 | 76.0 | 51.6 | 52.4 |
+| buffer, two reads | estimate | 15.2 | 16.6 | 21.4 | 11.3 | 12.3 |
+| buffer, two reads | model | 12.3 | 14.2 | 18.0 | 8.8 | 10.4 |
+| total after CDS | estimate | 132.6 | 123.5 | 156.5 | 114.7 | 108.6 |
+| total after CDS | model | 132.5 | 126.5 | 154.5 | 113.9 | 109.2 |
+| frozen at reset, cancelled | model | 598 | 576 | 687 | 506 | 540 |
 
-The reasons for the differences between the model and the estimate term by term are in doc/model.md. Against the amplifier's bandwidth the read noise after CDS rises from 73 e- for a slow amplifier to 141 e- at our 162 MHz (model, doc/runs/model_bandwidth.md, with the estimate at Cc x1, x2 and x4 within 4.1%). Without CDS the frozen charge keeps the read noise above 390 e- at any bandwidth, the bitline's kT(C_in + Cf) of 375 e- for a slow amplifier and more for a fast one, whose own noise is frozen too.
+The reasons for the differences between the model and the estimate term by term are in doc/model.md. The long records below were made by `make records` on the column before the reference hold and the supply-rejection changes, and were not run again: against the amplifier's bandwidth the read noise after CDS rises from 73 e- for a slow amplifier to 141 e- at our 162 MHz (model, doc/runs/model_bandwidth.md, with the estimate at Cc x1, x2 and x4 within 4.1%). Without CDS the frozen charge keeps the read noise above 390 e- at any bandwidth, the bitline's kT(C_in + Cf) of 375 e- for a slow amplifier and more for a fast one, whose own noise is frozen too.
 
 ## Memory, over-range and leakage
 
@@ -160,20 +192,22 @@ From the `memory` bench of the same run, each figure the dark row's CDS output a
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ss_cold_lowcap |
 |---|---|---|---|---|---|
-| dark level (mV) | -0.059 | 0.113 | 0.099 | 0.112 | 0.271 |
-| dark row after a full-scale row | 0.018 | 0.006 | 0.031 | 0.023 | 0.012 |
-| dark row after an over-range row | 0.052 | 0.012 | 0.051 | 0.042 | 0.081 |
+| dark level (mV) | 0.231 | 0.194 | 0.321 | 0.224 | 0.307 |
+| dark row after a full-scale row | -0.021 | 0.002 | 0.002 | -0.040 | -0.045 |
+| dark row after an over-range row | -0.027 | -0.003 | 0.010 | -0.058 | 0.090 |
+| access switch, largest terminal-pair voltage (V) | 1.80 | 1.80 | 1.80 | 1.80 | 1.80 |
 
-At 85 C about 11 pA of junction leakage leaves bl (the reset switch and its dummy, and the access switch), so vo drifts by 0.46 to 0.65 mV/us while acc is on (doc/failures, hot leakage). This moves dark and signal rows alike. The hold capacitors droop by at most 0.035 mV over the 1.6 us read at 85 C, because the sampling NMOS is regular-Vt.
+At 85 C about 5.6 pA of junction leakage leaves bl (the reset switch and the access switch), so vo drifts by 0.24 to 0.33 mV/us while acc is on (readout bench at ss_hot and at ff, 85 C, 1.62 V; doc/failures, hot leakage). This moves dark and signal rows alike. The hold capacitors droop by at most 0.035 mV over the 1.6 us read at 85 C, because the sampling NMOS is regular-Vt.
 
 ## Power and area
 
 | Figure | Value | Source |
 |---|---|---|
-| power at tt, 1.8 V, 27 C | 1.52 mW | readout bench, extracted core |
-| power, worst over the five corners | 1.71 mW at ff_cold | readout bench |
+| power at tt, 1.8 V, 27 C | 1.50 mW | readout bench, extracted core |
+| power, worst over the five corners | 1.67 mW at ff_cold | readout bench |
+| power of a 640-column row at tt | 0.96 W | 640 times the column |
 | OTA current | 0.77 to 0.81 mA at the crossing corners | core_dc bench, schematic (doc/runs/crossings.md) |
-| drawn core (bias, OTA, Cf, reset switch) | 41,167 um2 | layout/lepca_core.tcl |
+| drawn core (bias, OTA, Cf, reset switch, reference hold) | 51,210 um2 | layout/lepca_core.tcl |
 
 The sample-and-hold and the buffer are not drawn. Their MIM capacitors alone take about 1,500 um2.
 
