@@ -181,6 +181,18 @@ def loop_curve(path):
     return frequency, 20 * np.log10(columns["loopmag"]), columns["loopph"]
 
 
+def phase_near_crossing(frequency, phase, crossing_hz):
+    """The phase moved by whole turns so that it lies in [-360, 0) deg at the unity crossing.
+
+    The bench unwraps the phase from its lowest frequency, where the testbench's DC paths can
+    leave it a turn away from the usual picture, and the margin is the same either way.
+    """
+    if not frequency[0] <= crossing_hz <= frequency[-1]:
+        raise PlotError(f"the crossing at {crossing_hz:g} Hz lies outside the sweep")
+    at_crossing = np.interp(math.log(crossing_hz), np.log(frequency), phase)
+    return phase - 360.0 * math.floor((at_crossing + 360.0) / 360.0)
+
+
 def noise_table(runs):
     """Noise terms (rows CORNERS, columns NOISE_TERMS) and the netlists of the noise runs."""
     table = np.zeros((len(CORNERS), len(NOISE_TERMS)))
@@ -290,6 +302,7 @@ def loop_gain(runs, out):
     fig, (upper, lower) = plt.subplots(2, 1, figsize=SIZE_IN, sharex=True)
     for name, label, margin, crossing in modes:
         frequency, gain, phase = loop_curve(folder / name)
+        phase = phase_near_crossing(frequency, phase, figure(printed, crossing, log) * 1e6)
         text = (f"{label}: PM {figure(printed, margin, log):.1f} deg"
                 f" at {figure(printed, crossing, log):.3g} MHz")
         upper.semilogx(frequency, gain, label=text)

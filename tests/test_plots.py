@@ -326,3 +326,17 @@ def test_missing_bandwidth_record_fails(tmp_path):
     with pytest.raises(PlotError, match="no such file"):
         plots.noise_bandwidth(tmp_path / "model_bandwidth.md", tmp_path / "out")
     assert not (tmp_path / "out" / "noise_bandwidth.png").exists()
+
+
+@pytest.mark.parametrize("turns", [0, 1, -1, 2])
+def test_phase_near_crossing_takes_whole_turns_off(turns):
+    frequency = np.logspace(1, 10, 91)
+    phase = -90.0 - 90.0 * (np.log10(frequency) - 1) / 9 + 360.0 * turns
+    moved = plots.phase_near_crossing(frequency, phase, 1e6)
+    assert moved == pytest.approx(phase - 360.0 * turns)
+
+
+def test_phase_near_crossing_needs_the_crossing_inside_the_sweep():
+    frequency = np.logspace(1, 10, 10)
+    with pytest.raises(plots.PlotError):
+        plots.phase_near_crossing(frequency, np.zeros(10), 1e11)
