@@ -71,7 +71,7 @@ Two terms moved when the reference input became held, and each was corrected whe
 
 The terms that differ by more than a few percent, and why:
 
-- Single samples (model 4 to 40% high, most at ss_hot). The estimate puts a noiseless 10 GOhm DC path across Cf, which sets the loop's noise gain to near 1 below about 800 Hz, where the OTA's 1/f noise is largest. The model has no DC path, as the switched circuit has none. After CDS the low frequencies cancel in both, and the two agree within 2.5%.
+- Single samples (model 4 to 40% high, most at ss_hot). The estimate puts a noiseless 10 GOhm DC path across Cf, which sets the loop's noise gain to near 1 below about 800 Hz, where the OTA's 1/f noise is largest. The model has no DC path, as the switched circuit has none. After CDS the low frequencies cancel in both, and the two agree within 4%.
 - Photodiode (formerly 6 to 8% high). The model then took the access switch's channel noise as 4kT/R_on, which gives kT/C_pd, while the kit gives less. It now takes gamma from the pixel block run, and the term agrees within 3% at every corner.
 - Buffer (model 14 to 22% low). The block runs hold C_R's top plate on a source, so the bottom-plate switch (about 6% of the output density at 10 MHz in the estimate's read phase) is left out, as are the follower's 1/f noise and any excess of the read switch's channel noise over 4kT/R_on. The buffer is about 1% of the total variance, so this moves the total by less than 0.5%.
 - Frozen at reset. The model gives the whole charge frozen on bl, C_in v_bl + Cf(v_bl - vo). The estimate's `noise_frozen_e` is only vo's noise in reset referred through Cf. The two are different quantities, and both cancel with CDS. The switch share is kT(C_in + Cf) scaled by how far the loop, at about 160 MHz, holds bl against the switch's corner with Cf, which lies at tens of GHz (R_rst 100 to 400 Ohm), so our amplifier is slow for the switch. The amplifier share is its own noise frozen on C_in at the unity-gain bandwidth. With the current probe on bl, the reset run also picks up the reset switch's channel noise, so the reset amplifier takes the input current measured with rst open, and the switch is counted once.
