@@ -111,16 +111,27 @@ the bias line. The column is designed and judged for that:
 
 These figures come from the same local `signoff run` (extracted core).
 
+The crossing corners that the specification's ranges allow beyond these (slow devices at
+-20 C and 1.98 V, fast devices at 85 C and 1.62 V, and the passives against the
+transistors) are run outside CI by `make crossings`, recorded in doc/runs/crossings.md
+(extracted core; the block bench core_dc on the schematic). There every row is met
+except power, which the specification sets at typical only (1.67 mW at fast devices,
+-20 C, 1.98 V with high R and C), and the stretch noise row (173.2 e- at fast devices,
+85 C, 1.98 V with high R and C). The thinnest margins there are the reset phase margin,
+45.8 deg at slow devices, 85 C, 1.62 V with low R and C, and settling, 368.5 ns at fast
+devices, 85 C, 1.62 V with high R and C; the supply rejection reads at most 0.025 V/V,
+the crosstalk at most 0.034 mV and the row noise at most 22.6 e-.
+
 The levels of the read path at full scale (75,000 e-), from the readout bench on the
 extracted core (the `signoff run` above for the five corners of signoff/lepca.toml, and
 doc/runs/crossings.md for the crossings), against the plan's limits:
 
 | Node | Measured | Where the ends fall | Limit |
 |---|---|---|---|
-| vo at the reset sample | 0.529 to 0.594 V | ss_cold_lowrc, ff_hot_highrc | the plan allows 15 mV of reset pedestal about vref (0.55 V); the pedestal is -21 to +44 mV |
-| vo at the signal sample | 1.047 to 1.283 V | ss_cold, ff_cold (1.98 V) | at 1.62 V at most 1.247 V (ff, 85 C), under the 1.35 V ceiling |
-| sfg, reset and signal reads | -0.017 to 0.723 V | ss_cold_lowcap, ff_cold | -0.02 to 0.75 V |
-| out, reset and signal reads | 0.29 to 1.31 V | ff, 85 C, 1.62 V; ss_cold_lowcap | follower source Vsd at least 0.15 V (0.23 V at ss_cold_lowcap, buffer_dc bench) |
+| vo at the reset sample | 0.568 to 0.664 V | ss_cold, ff_cold | the plan allows 15 mV of reset pedestal about vref (0.55 V); the pedestal is +18 to +114 mV, largest at 1.98 V |
+| vo at the signal sample | 1.077 to 1.361 V | ss_cold, ff_cold (1.98 V) | at 1.62 V at most 1.286 V (ff, 85 C), under the 1.35 V ceiling |
+| sfg, reset and signal reads | 0.019 to 0.799 V | ss_cold, ff_cold (1.98 V) | -0.02 to 0.75 V at 1.62 V, where it reaches 0.726 V (ff, 85 C) |
+| out, reset and signal reads | 0.32 to 1.35 V | ff, 85 C, 1.62 V; ss_cold_lowcap | follower source Vsd at least 0.15 V (0.27 V at ss_cold_lowcap) |
 
 The row timing of the testbenches is:
 

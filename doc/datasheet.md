@@ -153,16 +153,21 @@ The corners that the specification's ranges allow beyond the five above were run
 
 | Row | Worst | Where |
 |---|---|---|
-| CDS output (V) | 0.496 to 0.678 | fast, 85 C, 1.62 V; slow, 85 C, low R and C |
-| read noise (e-) | 169.1 | fast, 85 C, 1.98 V, high R and C |
-| settling (ns) | 350.3 | fast, 85 C, 1.62 V, high R and C |
-| phase margin, readout (deg) | 88.2 | fast, 85 C, 1.62 V |
-| phase margin, reset (deg) | 45.1 | fast, 85 C, 1.62 V |
-| nonlinearity (%) | 0.158 | fast, 85 C, 1.62 V, high R and C |
-| power (mW) | 1.72 | fast, 85 C, 1.98 V, high R and C |
+| CDS output (V) | 0.496 to 0.677 | slow, -20 C, 1.98 V; slow, 85 C, low R and C |
+| read noise (e-) | 173.2 | fast, 85 C, 1.98 V, high R and C |
+| settling (ns) | 368.5 | fast, 85 C, 1.62 V, high R and C |
+| phase margin, readout (deg) | 88.7 | slow, 85 C, low R and C |
+| phase margin, reset (deg) | 45.8 | slow, 85 C, 1.62 V, low R and C |
+| nonlinearity (%) | 0.139 | slow, -20 C, 1.98 V |
+| power (mW) | 1.67 | fast, -20 C, 1.98 V, high R and C |
 | sampling-gate on-resistance (kOhm) | 4.75 | slow, -20 C, low R and C |
 | hold droop (mV) | 0.035 | fast, 85 C, 1.62 V |
-| dark row after a full-scale row (mV) | 0.073 | fast, 85 C, 1.98 V, high R and C |
+| dark row after a full-scale row (mV) | -0.046 | slow, -20 C, low R and C |
+| settling after acc falls (ns) | 202.6 | fast, 85 C, 1.98 V, high R and C |
+| row noise (e-) | 22.6 | fast, 85 C, 1.98 V, high R and C |
+| supply rejection (V/V) | 0.025 | slow, 85 C, low R and C |
+| crosstalk (mV) | -0.034 | fast, -20 C, 1.98 V, high R and C |
+| access switch stress (V) | 1.80 | every crossing |
 
 Every row is met there except the stretch noise row and power, which the specification sets at typical only.
 
@@ -206,7 +211,7 @@ At 85 C about 5.6 pA of junction leakage leaves bl (the reset switch and the acc
 | power at tt, 1.8 V, 27 C | 1.50 mW | readout bench, extracted core |
 | power, worst over the five corners | 1.67 mW at ff_cold | readout bench |
 | power of a 640-column row at tt | 0.96 W | 640 times the column |
-| OTA current | 0.77 to 0.81 mA at the crossing corners | core_dc bench, schematic (doc/runs/crossings.md) |
+| OTA current | 0.78 to 0.80 mA at the crossing corners | core_dc bench, schematic (doc/runs/crossings.md) |
 | drawn core (bias, OTA, Cf, reset switch, reference hold) | 51,210 um2 | layout/lepca_core.tcl |
 
 The sample-and-hold and the buffer are not drawn. Their MIM capacitors alone take about 1,500 um2.

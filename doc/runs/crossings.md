@@ -20,35 +20,43 @@ extracted core does not hold, so it runs on the schematic (--schematic).
 | ff_hot_highrc | fast devices, 85 C, 1.98 V, high resistance and capacitance |
 
 ```
-$ signoff sim benches/crossings/sim.toml core_dc --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/core_dc -j 8 --schematic
-core_dc ss_cold_lowcap: ota_ua=768.81, bias_ua=31.101, unit_ua=5.1591, r_rst_ohm=355.16, vbp_v=0.39093, vbpc_v=0.62208, vbn_v=1.0165, vbnc_v=1.0658, tail_vsd_v=0.51348, pair_vsd_v=0.81339, fold_v=0.29313, mirror_v=0.66688, top_vsd_v=0.3547, out1_v=0.82382, gm1_ms=2.1964, fold_pole_mhz=824.03, gamma_n_1mhz=4.7222, gamma_n_10mhz=2.6047, a_dc_min_db=93.461, a_dc_min_vo=1.35, a_dc_045_db=97.316
-core_dc ss_cold_hv: ota_ua=803.8, bias_ua=32.27, unit_ua=5.334, r_rst_ohm=151.56, vbp_v=0.74846, vbpc_v=0.97305, vbn_v=1.0231, vbnc_v=1.0756, tail_vsd_v=0.87071, pair_vsd_v=0.80895, fold_v=0.30034, mirror_v=1.0251, top_vsd_v=0.382, out1_v=0.82743, gm1_ms=2.3114, fold_pole_mhz=846.97, gamma_n_1mhz=4.7642, gamma_n_10mhz=2.6535, a_dc_min_db=99.726, a_dc_min_vo=0.52, a_dc_045_db=98.989
-core_dc ff_hot_lv: ota_ua=776.68, bias_ua=31.59, unit_ua=5.225, r_rst_ohm=296.31, vbp_v=0.56569, vbpc_v=0.89054, vbn_v=1.0026, vbnc_v=1.0704, tail_vsd_v=0.86982, pair_vsd_v=0.37068, fold_v=0.3795, mirror_v=0.9579, top_vsd_v=0.46641, out1_v=0.71842, gm1_ms=1.5848, fold_pole_mhz=743.61, gamma_n_1mhz=4.2671, gamma_n_10mhz=2.9105, a_dc_min_db=80.733, a_dc_min_vo=0.52, a_dc_045_db=79.49
-core_dc ss_cold_lowrc: ota_ua=768.81, bias_ua=31.101, unit_ua=5.1591, r_rst_ohm=355.16, vbp_v=0.39093, vbpc_v=0.62208, vbn_v=1.0165, vbnc_v=1.0658, tail_vsd_v=0.51348, pair_vsd_v=0.81339, fold_v=0.29313, mirror_v=0.66688, top_vsd_v=0.3547, out1_v=0.82382, gm1_ms=2.1964, fold_pole_mhz=824.14, gamma_n_1mhz=4.7221, gamma_n_10mhz=2.6037, a_dc_min_db=93.461, a_dc_min_vo=1.35, a_dc_045_db=97.316
-core_dc ss_hot_lowrc: ota_ua=777.05, bias_ua=31.465, unit_ua=5.2092, r_rst_ohm=397.28, vbp_v=0.54241, vbpc_v=0.72647, vbn_v=1.0496, vbnc_v=1.126, tail_vsd_v=0.68212, pair_vsd_v=0.54065, fold_v=0.39724, mirror_v=0.7886, top_vsd_v=0.42371, out1_v=0.77404, gm1_ms=1.751, fold_pole_mhz=764.75, gamma_n_1mhz=4.0617, gamma_n_10mhz=2.7555, a_dc_min_db=87.949, a_dc_min_vo=1.35, a_dc_045_db=94.408
-core_dc ff_cold_highrc: ota_ua=800.15, bias_ua=32.377, unit_ua=5.3496, r_rst_ohm=86.34, vbp_v=0.77124, vbpc_v=1.1356, vbn_v=0.9788, vbnc_v=1.0249, tail_vsd_v=1.064, pair_vsd_v=0.62972, fold_v=0.28625, mirror_v=1.197, top_vsd_v=0.42921, out1_v=0.74792, gm1_ms=2.1119, fold_pole_mhz=820.46, gamma_n_1mhz=4.986, gamma_n_10mhz=2.8327, a_dc_min_db=86.165, a_dc_min_vo=0.52, a_dc_045_db=85.041
-core_dc ff_hot_highrc: ota_ua=808.1, bias_ua=32.74, unit_ua=5.3972, r_rst_ohm=165.2, vbp_v=0.92267, vbpc_v=1.24, vbn_v=1.0108, vbnc_v=1.083, tail_vsd_v=1.2261, pair_vsd_v=0.36527, fold_v=0.38868, mirror_v=1.3147, top_vsd_v=0.49783, out1_v=0.72178, gm1_ms=1.6523, fold_pole_mhz=768.15, gamma_n_1mhz=4.3661, gamma_n_10mhz=2.9703, a_dc_min_db=81.569, a_dc_min_vo=0.52, a_dc_045_db=80.243
+$ signoff sim benches/crossings/sim.toml core_dc --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/core_dc -j 6 --schematic
+core_dc ss_cold_lowcap: ota_ua=788.59, bias_ua=29.169, unit_ua=5.3248, r_rst_ohm=355.16, vbp_v=0.38859, vbpc_v=0.40265, vbn_v=1.0241, vbnc_v=1.0736, tail_vsd_v=0.51111, pair_vsd_v=0.81189, fold_v=0.297, mirror_v=0.66326, top_vsd_v=0.39079, out1_v=0.74353, gm1_ms=2.2732, fold_pole_mhz=862.02, gamma_n_1mhz=4.798, gamma_n_10mhz=2.6257, a_dc_min_db=95.247, a_dc_min_vo=1.35, a_dc_045_db=98.415
+core_dc ss_cold_hv: ota_ua=798.15, bias_ua=29.746, unit_ua=5.2995, r_rst_ohm=151.56, vbp_v=0.74894, vbpc_v=0.75558, vbn_v=1.0243, vbnc_v=1.074, tail_vsd_v=0.871, pair_vsd_v=0.81167, fold_v=0.29733, mirror_v=1.0241, top_vsd_v=0.40483, out1_v=0.7456, gm1_ms=2.2848, fold_pole_mhz=867.37, gamma_n_1mhz=4.8054, gamma_n_10mhz=2.6418, a_dc_min_db=99.528, a_dc_min_vo=0.52, a_dc_045_db=98.791
+core_dc ff_hot_lv: ota_ua=780.98, bias_ua=29.77, unit_ua=5.3028, r_rst_ohm=296.31, vbp_v=0.56432, vbpc_v=0.58251, vbn_v=1.007, vbnc_v=1.0751, tail_vsd_v=0.86814, pair_vsd_v=0.37082, fold_v=0.38104, mirror_v=0.96278, top_vsd_v=0.53395, out1_v=0.60654, gm1_ms=1.5879, fold_pole_mhz=758.99, gamma_n_1mhz=4.2682, gamma_n_10mhz=2.8835, a_dc_min_db=82.835, a_dc_min_vo=1.35, a_dc_045_db=82.756
+core_dc ss_cold_lowrc: ota_ua=788.28, bias_ua=29.169, unit_ua=5.3248, r_rst_ohm=355.16, vbp_v=0.38859, vbpc_v=0.40265, vbn_v=1.0241, vbnc_v=1.0736, tail_vsd_v=0.51104, pair_vsd_v=0.81185, fold_v=0.29712, mirror_v=0.66378, top_vsd_v=0.39098, out1_v=0.7435, gm1_ms=2.2671, fold_pole_mhz=861.96, gamma_n_1mhz=4.7976, gamma_n_10mhz=2.6202, a_dc_min_db=95.232, a_dc_min_vo=1.35, a_dc_045_db=98.419
+core_dc ss_hot_lowrc: ota_ua=783.47, bias_ua=29.043, unit_ua=5.2976, r_rst_ohm=397.28, vbp_v=0.54083, vbpc_v=0.46155, vbn_v=1.0548, vbnc_v=1.1316, tail_vsd_v=0.68031, pair_vsd_v=0.53968, fold_v=0.40001, mirror_v=0.79197, top_vsd_v=0.48426, out1_v=0.6905, gm1_ms=1.7698, fold_pole_mhz=782.97, gamma_n_1mhz=4.1337, gamma_n_10mhz=2.7773, a_dc_min_db=88.268, a_dc_min_vo=1.35, a_dc_045_db=93.482
+core_dc ff_cold_highrc: ota_ua=792.47, bias_ua=30.882, unit_ua=5.3093, r_rst_ohm=86.34, vbp_v=0.7718, vbpc_v=0.88901, vbn_v=0.97963, vbnc_v=1.0231, tail_vsd_v=1.0643, pair_vsd_v=0.6324, fold_v=0.28328, mirror_v=1.1972, top_vsd_v=0.44511, out1_v=0.66042, gm1_ms=2.0753, fold_pole_mhz=839.58, gamma_n_1mhz=4.9627, gamma_n_10mhz=2.784, a_dc_min_db=90.886, a_dc_min_vo=0.52, a_dc_045_db=89.774
+core_dc ff_hot_highrc: ota_ua=791.05, bias_ua=30.623, unit_ua=5.3023, r_rst_ohm=165.2, vbp_v=0.92433, vbpc_v=0.93643, vbn_v=1.0084, vbnc_v=1.0772, tail_vsd_v=1.2278, pair_vsd_v=0.37012, fold_v=0.38211, mirror_v=1.3205, top_vsd_v=0.5467, out1_v=0.60844, gm1_ms=1.6049, fold_pole_mhz=769.11, gamma_n_1mhz=4.2918, gamma_n_10mhz=2.9107, a_dc_min_db=84.183, a_dc_min_vo=0.52, a_dc_045_db=82.921
 Not a sign-off. Schematic of lepca_core; runs in build/signoff/crossings/core_dc/spec
 (exit status 0)
 ```
 
 ```
-$ signoff sim benches/crossings/sim.toml stability --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/stability -j 8
-stability ss_cold_lowcap: pm_readout_deg=89.085, pm_reset_deg=52.63, fc_readout_mhz=4.4779, pm_reset_cr_deg=52.63, fc_reset_cr_mhz=205.49, pm_reset_nocr_deg=42.931, fc_reset_nocr_mhz=260.91, vo_op_readout_v=0.89969, vo_op_reset_v=0.55044, bl_dc_pa=31.173
-stability ss_cold_hv: pm_readout_deg=89.658, pm_reset_deg=63.292, fc_readout_mhz=4.2048, pm_reset_cr_deg=63.292, fc_reset_cr_mhz=196.07, pm_reset_nocr_deg=49.621, fc_reset_nocr_mhz=293.58, vo_op_readout_v=0.89969, vo_op_reset_v=0.54953, bl_dc_pa=31.268
-stability ff_hot_lv: pm_readout_deg=88.206, pm_reset_deg=45.111, fc_readout_mhz=3.0438, pm_reset_cr_deg=45.111, fc_reset_cr_mhz=109.69, pm_reset_nocr_deg=47.72, fc_reset_nocr_mhz=132.12, vo_op_readout_v=0.8998, vo_op_reset_v=0.54893, bl_dc_pa=19.601
-stability ss_cold_lowrc: pm_readout_deg=88.475, pm_reset_deg=48.805, fc_readout_mhz=4.4764, pm_reset_cr_deg=48.805, fc_reset_cr_mhz=166.84, pm_reset_nocr_deg=45.669, fc_reset_nocr_mhz=202.92, vo_op_readout_v=0.89969, vo_op_reset_v=0.55044, bl_dc_pa=31.173
-stability ss_hot_lowrc: pm_readout_deg=88.387, pm_reset_deg=48.075, fc_readout_mhz=3.4322, pm_reset_cr_deg=48.075, fc_reset_cr_mhz=130.01, pm_reset_nocr_deg=46.22, fc_reset_nocr_mhz=155.79, vo_op_readout_v=0.8998, vo_op_reset_v=0.54994, bl_dc_pa=19.493
-stability ff_cold_highrc: pm_readout_deg=89.34, pm_reset_deg=66.714, fc_readout_mhz=3.8073, pm_reset_cr_deg=66.714, fc_reset_cr_mhz=157.46, pm_reset_nocr_deg=64.325, fc_reset_nocr_mhz=234.72, vo_op_readout_v=0.89969, vo_op_reset_v=0.54871, bl_dc_pa=31.355
-stability ff_hot_highrc: pm_readout_deg=89.023, pm_reset_deg=63.112, fc_readout_mhz=2.8506, pm_reset_cr_deg=63.112, fc_reset_cr_mhz=108.75, pm_reset_nocr_deg=67.283, fc_reset_nocr_mhz=147.15, vo_op_readout_v=0.8998, vo_op_reset_v=0.54776, bl_dc_pa=19.724
-row pm_readout, met on the schematic: 88.2064 deg (at least 55) at ff_hot_lv; 7 values from 88.206 to 89.658
-row pm_reset, met on the schematic: 45.1105 deg (at least 45) at ff_hot_lv; 7 values from 45.111 to 66.714
+$ signoff sim benches/crossings/sim.toml stability --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/stability -j 6
+stability ss_cold_lowcap: pm_readout_deg=89.814, pm_reset_deg=45.97, fc_readout_mhz=4.5126, pm_reset_cr_deg=45.97, fc_reset_cr_mhz=235.49, pm_reset_nocr_deg=33.328, fc_reset_nocr_mhz=293.37, vo_op_readout_v=0.89966, vo_op_reset_v=0.55071, bl_dc_pa=34.421
+stability ss_cold_hv: pm_readout_deg=90.359, pm_reset_deg=58.985, fc_readout_mhz=4.0606, pm_reset_cr_deg=58.985, fc_reset_cr_mhz=216.33, pm_reset_nocr_deg=40.494, fc_reset_nocr_mhz=317.34, vo_op_readout_v=0.89966, vo_op_reset_v=0.5506, bl_dc_pa=34.432
+stability ff_hot_lv: pm_readout_deg=88.757, pm_reset_deg=46.763, fc_readout_mhz=2.7056, pm_reset_cr_deg=46.763, fc_reset_cr_mhz=120.1, pm_reset_nocr_deg=48.709, fc_reset_nocr_mhz=141.62, vo_op_readout_v=0.89958, vo_op_reset_v=0.55024, bl_dc_pa=41.927
+stability ss_cold_lowrc: pm_readout_deg=89.221, pm_reset_deg=46.881, fc_readout_mhz=4.4943, pm_reset_cr_deg=46.881, fc_reset_cr_mhz=184.46, pm_reset_nocr_deg=41.943, fc_reset_nocr_mhz=223.22, vo_op_readout_v=0.89966, vo_op_reset_v=0.55092, bl_dc_pa=34.4
+stability ss_hot_lowrc: pm_readout_deg=88.717, pm_reset_deg=45.819, fc_readout_mhz=3.2572, pm_reset_cr_deg=45.819, fc_reset_cr_mhz=136.53, pm_reset_nocr_deg=42.729, fc_reset_nocr_mhz=162.99, vo_op_readout_v=0.89958, vo_op_reset_v=0.55093, bl_dc_pa=41.856
+stability ff_cold_highrc: pm_readout_deg=89.769, pm_reset_deg=65.586, fc_readout_mhz=3.6486, pm_reset_cr_deg=65.586, fc_reset_cr_mhz=187.32, pm_reset_nocr_deg=54.074, fc_reset_nocr_mhz=282.47, vo_op_readout_v=0.89965, vo_op_reset_v=0.55035, bl_dc_pa=34.459
+stability ff_hot_highrc: pm_readout_deg=89.43, pm_reset_deg=63.933, fc_readout_mhz=2.4733, pm_reset_cr_deg=63.933, fc_reset_cr_mhz=120.86, pm_reset_nocr_deg=65.169, fc_reset_nocr_mhz=159.88, vo_op_readout_v=0.89958, vo_op_reset_v=0.54975, bl_dc_pa=41.987
+stability ss_cold_lowcap temp=85 vdd=1.62: pm_readout_deg=89.142, pm_reset_deg=49.638, fc_readout_mhz=3.2897, pm_reset_cr_deg=49.638, fc_reset_cr_mhz=165.77, pm_reset_nocr_deg=40.027, fc_reset_nocr_mhz=207.53, vo_op_readout_v=0.89958, vo_op_reset_v=0.55053, bl_dc_pa=41.9
+stability ss_cold_hv temp=85 vdd=1.62: pm_readout_deg=89.46, pm_reset_deg=60.214, fc_readout_mhz=2.9592, pm_reset_cr_deg=60.214, fc_reset_cr_mhz=139.34, pm_reset_nocr_deg=51.188, fc_reset_nocr_mhz=178.96, vo_op_readout_v=0.89958, vo_op_reset_v=0.55053, bl_dc_pa=41.9
+stability ff_hot_lv temp=85 vdd=1.62: pm_readout_deg=88.757, pm_reset_deg=46.763, fc_readout_mhz=2.7056, pm_reset_cr_deg=46.763, fc_reset_cr_mhz=120.1, pm_reset_nocr_deg=48.709, fc_reset_nocr_mhz=141.62, vo_op_readout_v=0.89958, vo_op_reset_v=0.55024, bl_dc_pa=41.927
+stability ss_cold_lowrc temp=85 vdd=1.62: pm_readout_deg=88.717, pm_reset_deg=45.819, fc_readout_mhz=3.2572, pm_reset_cr_deg=45.819, fc_reset_cr_mhz=136.53, pm_reset_nocr_deg=42.729, fc_reset_nocr_mhz=162.99, vo_op_readout_v=0.89958, vo_op_reset_v=0.55093, bl_dc_pa=41.856
+stability ss_hot_lowrc temp=85 vdd=1.62: pm_readout_deg=88.717, pm_reset_deg=45.819, fc_readout_mhz=3.2572, pm_reset_cr_deg=45.819, fc_reset_cr_mhz=136.53, pm_reset_nocr_deg=42.729, fc_reset_nocr_mhz=162.99, vo_op_readout_v=0.89958, vo_op_reset_v=0.55093, bl_dc_pa=41.856
+stability ff_cold_highrc temp=85 vdd=1.62: pm_readout_deg=89.391, pm_reset_deg=63.023, fc_readout_mhz=2.455, pm_reset_cr_deg=63.023, fc_reset_cr_mhz=114.71, pm_reset_nocr_deg=61.735, fc_reset_nocr_mhz=146.92, vo_op_readout_v=0.89958, vo_op_reset_v=0.54987, bl_dc_pa=41.972
+stability ff_hot_highrc temp=85 vdd=1.62: pm_readout_deg=89.391, pm_reset_deg=63.023, fc_readout_mhz=2.455, pm_reset_cr_deg=63.023, fc_reset_cr_mhz=114.71, pm_reset_nocr_deg=61.735, fc_reset_nocr_mhz=146.92, vo_op_readout_v=0.89958, vo_op_reset_v=0.54987, bl_dc_pa=41.972
+row pm_readout, met on the schematic: 88.7168 deg (at least 55) at ss_hot_lowrc; 7 values from 88.717 to 90.359
+row pm_reset, met on the schematic: 45.8189 deg (at least 45) at ss_hot_lowrc; 7 values from 45.819 to 65.586
+row pm_reset_fast_hot, met on the schematic: 45.8189 deg (at least 45) at ss_cold_lowrc temp=85 vdd=1.62; 7 values from 45.819 to 63.023
 Not a sign-off. Schematic of lepca_cds; runs in build/signoff/crossings/stability/spec
 (exit status 0)
 ```
 
 ```
-$ signoff sim benches/crossings/sim.toml cds_ron --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/cds_ron -j 8
+$ signoff sim benches/crossings/sim.toml cds_ron --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/cds_ron -j 6
 cds_ron ss_cold_lowcap: ron_r_ohm=4750, ron_s_ohm=4750, ron_max_ohm=4750, ron_worst_vo_v=0.8
 cds_ron ss_cold_hv: ron_r_ohm=1329.3, ron_s_ohm=1329.3, ron_max_ohm=1329.3, ron_worst_vo_v=1.105
 cds_ron ff_hot_lv: ron_r_ohm=1366.5, ron_s_ohm=1366.5, ron_max_ohm=1366.5, ron_worst_vo_v=0.925
@@ -62,7 +70,7 @@ Not a sign-off. Schematic of lepca_cds; runs in build/signoff/crossings/cds_ron/
 ```
 
 ```
-$ signoff sim benches/crossings/sim.toml cds_droop --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/cds_droop -j 8
+$ signoff sim benches/crossings/sim.toml cds_droop --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/cds_droop -j 6
 cds_droop ss_cold_lowcap temp=85 vdd=1.62: dark_r_start=-0.018619, dark_r_end=-0.01861, dark_s_start=-0.01862, dark_s_end=-0.018611, full_r_start=-0.018618, full_r_end=-0.018608, full_s_start=0.58727, full_s_end=0.58727, held_dark_v=-0.01862, held_fs_v=0.58727, droop_dark_mv=0.0083, droop_fs_mv=-0.0047, droop_reset_dark_mv=0.0083, droop_reset_fs_mv=0.01054, droop_worst_mv=0.01054
 cds_droop ss_cold_lowcap temp=85 vdd=1.98: dark_r_start=-0.021607, dark_r_end=-0.021597, dark_s_start=-0.021615, dark_s_end=-0.021605, full_r_start=-0.021607, full_r_end=-0.021595, full_s_start=0.58588, full_s_end=0.58587, held_dark_v=-0.021615, held_fs_v=0.58588, droop_dark_mv=0.00975, droop_fs_mv=-0.0042, droop_reset_dark_mv=0.00974, droop_reset_fs_mv=0.01217, droop_worst_mv=0.01217
 cds_droop ss_cold_hv temp=85 vdd=1.62: dark_r_start=-0.018906, dark_r_end=-0.018899, dark_s_start=-0.018906, dark_s_end=-0.0189, full_r_start=-0.018906, full_r_end=-0.018897, full_s_start=0.58575, full_s_end=0.58575, held_dark_v=-0.018906, held_fs_v=0.58575, droop_dark_mv=0.00662, droop_fs_mv=-0.0036, droop_reset_dark_mv=0.00662, droop_reset_fs_mv=0.0084, droop_worst_mv=0.0084
@@ -83,7 +91,7 @@ Not a sign-off. Schematic of lepca_cds; runs in build/signoff/crossings/cds_droo
 ```
 
 ```
-$ signoff sim benches/crossings/sim.toml buffer_dc --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/buffer_dc -j 8
+$ signoff sim benches/crossings/sim.toml buffer_dc --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/buffer_dc -j 6
 buffer_dc ss_cold_lowcap: out_low=0.64776, out_high=1.388, gain=0.98691, inl_pct=0.038956, source_vsd_top=0.23205, source_ua_top=15.207, source_ua_bottom=15.543, source_drop_pct=2.1669, buffer_ua=15.449, cin_ff_bottom=18.48, cin_ff_middle=18.066, cin_ff_top=22.358
 buffer_dc ss_cold_hv: out_low=0.64984, out_high=1.3907, gain=0.98781, inl_pct=0.010531, source_vsd_top=0.5893, source_ua_top=15.976, source_ua_bottom=16.147, source_drop_pct=1.0598, buffer_ua=16.075, cin_ff_bottom=18.343, cin_ff_middle=17.739, cin_ff_top=17.552
 buffer_dc ff_hot_lv: out_low=0.28853, out_high=1.0289, gain=0.98719, inl_pct=0.062937, source_vsd_top=0.59107, source_ua_top=15.728, source_ua_bottom=15.895, source_drop_pct=1.0523, buffer_ua=15.826, cin_ff_bottom=27.571, cin_ff_middle=19.956, cin_ff_top=19.689
@@ -96,97 +104,128 @@ Not a sign-off. Schematic of lepca_buffer; runs in build/signoff/crossings/buffe
 ```
 
 ```
-$ signoff sim benches/crossings/sim.toml readout --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/readout -j 8
-readout ss_cold_lowcap: cds_fs_v=0.67699, cds_dark_v=0.00045327, settle_ns=205.44, settle_rising_ns=205.44, settle_step_v=0.64912, settle_falling_ns=16.485, fall_error_mv=0.1389, settle_acc_fall_ns=136.64, drift_mv_per_us=0.27769, leakage_pa=4.7744, cf_ff=17.193, pd_droop_mv=-0.0010233, power_mw=1.3273, supply_ua=809.32, vo_reset_sample_v=0.52964, vo_signal_sample_v=1.2286, sfg_reset_v=-0.017136, sfg_signal_v=0.66861, out_reset_v=0.63171, out_signal_v=1.3087
-readout ss_cold_hv: cds_fs_v=0.49704, cds_dark_v=0.00019541, settle_ns=230.77, settle_rising_ns=230.77, settle_step_v=0.65052, settle_falling_ns=14.159, fall_error_mv=0.11808, settle_acc_fall_ns=154.6, drift_mv_per_us=0.20207, leakage_pa=4.7554, cf_ff=23.533, pd_droop_mv=-0.001907, power_mw=1.6968, supply_ua=847, vo_reset_sample_v=0.57704, vo_signal_sample_v=1.0877, sfg_reset_v=0.027735, sfg_signal_v=0.53092, out_reset_v=0.67806, out_signal_v=1.1751
-readout ff_hot_lv: cds_fs_v=0.67651, cds_dark_v=0.00045931, settle_ns=293, settle_rising_ns=293, settle_step_v=0.62127, settle_falling_ns=21.282, fall_error_mv=0.40509, settle_acc_fall_ns=207.27, drift_mv_per_us=0.98627, leakage_pa=16.998, cf_ff=17.235, pd_droop_mv=-0.0023193, power_mw=1.3535, supply_ua=825.49, vo_reset_sample_v=0.55015, vo_signal_sample_v=1.2474, sfg_reset_v=0.003055, sfg_signal_v=0.68837, out_reset_v=0.29181, out_signal_v=0.96832
-readout ss_cold_lowrc: cds_fs_v=0.67699, cds_dark_v=0.00046144, settle_ns=202.96, settle_rising_ns=202.96, settle_step_v=0.64912, settle_falling_ns=15.517, fall_error_mv=0.14265, settle_acc_fall_ns=135.42, drift_mv_per_us=0.27811, leakage_pa=4.7815, cf_ff=17.193, pd_droop_mv=-0.0010233, power_mw=1.3273, supply_ua=809.33, vo_reset_sample_v=0.52929, vo_signal_sample_v=1.2282, sfg_reset_v=-0.017484, sfg_signal_v=0.66827, out_reset_v=0.63137, out_signal_v=1.3084
-readout ss_hot_lowrc: cds_fs_v=0.67831, cds_dark_v=0.00077914, settle_ns=261.5, settle_rising_ns=261.5, settle_step_v=0.64716, settle_falling_ns=14.854, fall_error_mv=0.32939, settle_acc_fall_ns=178.42, drift_mv_per_us=0.98635, leakage_pa=16.952, cf_ff=17.187, pd_droop_mv=-0.004406, power_mw=1.3429, supply_ua=818.93, vo_reset_sample_v=0.53889, vo_signal_sample_v=1.2381, sfg_reset_v=-0.0079915, sfg_signal_v=0.67874, out_reset_v=0.4458, out_signal_v=1.1241
-readout ff_cold_highrc: cds_fs_v=0.49752, cds_dark_v=2.4822e-05, settle_ns=252.92, settle_rising_ns=252.92, settle_step_v=0.63101, settle_falling_ns=14.229, fall_error_mv=0.12796, settle_acc_fall_ns=175.47, drift_mv_per_us=0.20134, leakage_pa=4.7444, cf_ff=23.564, pd_droop_mv=-0.001889, power_mw=1.7074, supply_ua=852.32, vo_reset_sample_v=0.58795, vo_signal_sample_v=1.0979, sfg_reset_v=0.03794, sfg_signal_v=0.54157, out_reset_v=0.52326, out_signal_v=1.0208
-readout ff_hot_highrc: cds_fs_v=0.496, cds_dark_v=-0.00032118, settle_ns=333.91, settle_rising_ns=333.91, settle_step_v=0.62934, settle_falling_ns=19.575, fall_error_mv=0.29001, settle_acc_fall_ns=233.49, drift_mv_per_us=0.71717, leakage_pa=16.927, cf_ff=23.602, pd_droop_mv=-0.0045101, power_mw=1.7229, supply_ua=860.15, vo_reset_sample_v=0.59444, vo_signal_sample_v=1.1036, sfg_reset_v=0.044788, sfg_signal_v=0.54707, out_reset_v=0.33526, out_signal_v=0.83125
-readout ss_cold_lowcap temp=85 vdd=1.62: cds_fs_v=0.6783, cds_dark_v=0.0007738, settle_ns=264.23, settle_rising_ns=264.23, settle_step_v=0.64716, settle_falling_ns=16.676, fall_error_mv=0.32215, settle_acc_fall_ns=179.79, drift_mv_per_us=0.98637, leakage_pa=16.953, cf_ff=17.187, pd_droop_mv=-0.004406, power_mw=1.3429, supply_ua=818.93, vo_reset_sample_v=0.53939, vo_signal_sample_v=1.2386, sfg_reset_v=-0.0074922, sfg_signal_v=0.67923, out_reset_v=0.44629, out_signal_v=1.1246
-readout ss_cold_hv temp=85 vdd=1.62: cds_fs_v=0.49723, cds_dark_v=0.00032683, settle_ns=313.63, settle_rising_ns=313.63, settle_step_v=0.67152, settle_falling_ns=22.296, fall_error_mv=0.2463, settle_acc_fall_ns=188.92, drift_mv_per_us=0.71926, leakage_pa=16.926, cf_ff=23.532, pd_droop_mv=-0.0044586, power_mw=1.3448, supply_ua=820.11, vo_reset_sample_v=0.54332, vo_signal_sample_v=1.0539, sfg_reset_v=-0.0042806, sfg_signal_v=0.49915, out_reset_v=0.44946, out_signal_v=0.9467
-readout ff_hot_lv temp=85 vdd=1.62: cds_fs_v=0.67651, cds_dark_v=0.00045931, settle_ns=293, settle_rising_ns=293, settle_step_v=0.62127, settle_falling_ns=21.282, fall_error_mv=0.40509, settle_acc_fall_ns=207.27, drift_mv_per_us=0.98627, leakage_pa=16.998, cf_ff=17.235, pd_droop_mv=-0.0023193, power_mw=1.3535, supply_ua=825.49, vo_reset_sample_v=0.55015, vo_signal_sample_v=1.2474, sfg_reset_v=0.003055, sfg_signal_v=0.68837, out_reset_v=0.29181, out_signal_v=0.96832
-readout ss_cold_lowrc temp=85 vdd=1.62: cds_fs_v=0.67831, cds_dark_v=0.00077914, settle_ns=261.5, settle_rising_ns=261.5, settle_step_v=0.64716, settle_falling_ns=14.854, fall_error_mv=0.32939, settle_acc_fall_ns=178.42, drift_mv_per_us=0.98635, leakage_pa=16.952, cf_ff=17.187, pd_droop_mv=-0.004406, power_mw=1.3429, supply_ua=818.93, vo_reset_sample_v=0.53889, vo_signal_sample_v=1.2381, sfg_reset_v=-0.0079915, sfg_signal_v=0.67874, out_reset_v=0.4458, out_signal_v=1.1241
-readout ss_hot_lowrc temp=85 vdd=1.62: cds_fs_v=0.67831, cds_dark_v=0.00077914, settle_ns=261.5, settle_rising_ns=261.5, settle_step_v=0.64716, settle_falling_ns=14.854, fall_error_mv=0.32939, settle_acc_fall_ns=178.42, drift_mv_per_us=0.98635, leakage_pa=16.952, cf_ff=17.187, pd_droop_mv=-0.004406, power_mw=1.3429, supply_ua=818.93, vo_reset_sample_v=0.53889, vo_signal_sample_v=1.2381, sfg_reset_v=-0.0079915, sfg_signal_v=0.67874, out_reset_v=0.4458, out_signal_v=1.1241
-readout ff_cold_highrc temp=85 vdd=1.62: cds_fs_v=0.49566, cds_dark_v=1.8807e-06, settle_ns=350.33, settle_rising_ns=350.33, settle_step_v=0.65197, settle_falling_ns=21.607, fall_error_mv=0.28545, settle_acc_fall_ns=219.31, drift_mv_per_us=0.71789, leakage_pa=16.943, cf_ff=23.601, pd_droop_mv=-0.0045258, power_mw=1.3555, supply_ua=826.72, vo_reset_sample_v=0.55218, vo_signal_sample_v=1.0613, sfg_reset_v=0.0044148, sfg_signal_v=0.50669, out_reset_v=0.29315, out_signal_v=0.78881
-readout ff_hot_highrc temp=85 vdd=1.62: cds_fs_v=0.49566, cds_dark_v=1.8807e-06, settle_ns=350.33, settle_rising_ns=350.33, settle_step_v=0.65197, settle_falling_ns=21.607, fall_error_mv=0.28545, settle_acc_fall_ns=219.31, drift_mv_per_us=0.71789, leakage_pa=16.943, cf_ff=23.601, pd_droop_mv=-0.0045258, power_mw=1.3555, supply_ua=826.72, vo_reset_sample_v=0.55218, vo_signal_sample_v=1.0613, sfg_reset_v=0.0044148, sfg_signal_v=0.50669, out_reset_v=0.29315, out_signal_v=0.78881
-row function_tt, met on the schematic: 0.495996 V (at least 0.42, at most 0.78) at ff_hot_highrc; 7 values from 0.496 to 0.67831
-row function, met on the schematic: 0.495996 V (at least 0.42, at most 0.78) at ff_hot_highrc; 7 values from 0.496 to 0.67831
-row settling, met on the schematic: 333.906 ns (at most 400) at ff_hot_highrc; 7 values from 202.96 to 333.91
-row power, missed on the schematic: 1.7229 mW (at most 1.6) at ff_hot_highrc; 7 values from 1.3273 to 1.7229, 3 outside
-row settling_fast_hot, met on the schematic: 350.332 ns (at most 400) at ff_cold_highrc temp=85 vdd=1.62; 7 values from 261.5 to 350.33
+$ signoff sim benches/crossings/sim.toml readout --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/readout -j 6
+readout ss_cold_lowcap: cds_fs_v=0.67526, cds_dark_v=0.00042995, settle_ns=220.5, settle_rising_ns=220.5, settle_step_v=0.66273, settle_falling_ns=19.991, fall_error_mv=0.1532, settle_acc_fall_ns=125.93, drift_mv_per_us=0.18838, leakage_pa=3.2478, cf_ff=17.24, pd_droop_mv=-0.0010589, power_mw=1.3408, supply_ua=827.64, vo_reset_sample_v=0.57537, vo_signal_sample_v=1.2724, sfg_reset_v=0.027519, sfg_signal_v=0.71157, out_reset_v=0.6775, out_signal_v=1.3528
+readout ss_cold_hv: cds_fs_v=0.49645, cds_dark_v=0.00030667, settle_ns=267.96, settle_rising_ns=267.96, settle_step_v=0.68096, settle_falling_ns=26.532, fall_error_mv=0.10476, settle_acc_fall_ns=130.58, drift_mv_per_us=0.1371, leakage_pa=3.2324, cf_ff=23.577, pd_droop_mv=-0.0019399, power_mw=1.6613, supply_ua=839.03, vo_reset_sample_v=0.6206, vo_signal_sample_v=1.1303, sfg_reset_v=0.070497, sfg_signal_v=0.57307, out_reset_v=0.71992, out_signal_v=1.2164
+readout ff_hot_lv: cds_fs_v=0.67588, cds_dark_v=0.00069775, settle_ns=313.94, settle_rising_ns=313.94, settle_step_v=0.63892, settle_falling_ns=29.81, fall_error_mv=0.38466, settle_acc_fall_ns=196.89, drift_mv_per_us=0.32988, leakage_pa=5.6934, cf_ff=17.259, pd_droop_mv=-0.0025428, power_mw=1.3414, supply_ua=827.99, vo_reset_sample_v=0.5894, vo_signal_sample_v=1.2856, sfg_reset_v=0.041512, sfg_signal_v=0.72598, out_reset_v=0.33058, out_signal_v=1.0065
+readout ss_cold_lowrc: cds_fs_v=0.67525, cds_dark_v=0.00042803, settle_ns=219.38, settle_rising_ns=219.38, settle_step_v=0.6629, settle_falling_ns=19.391, fall_error_mv=0.15068, settle_acc_fall_ns=125.39, drift_mv_per_us=0.18872, leakage_pa=3.2536, cf_ff=17.24, pd_droop_mv=-0.0010603, power_mw=1.3403, supply_ua=827.34, vo_reset_sample_v=0.575, vo_signal_sample_v=1.272, sfg_reset_v=0.027162, sfg_signal_v=0.7112, out_reset_v=0.67715, out_signal_v=1.3524
+readout ss_hot_lowrc: cds_fs_v=0.67663, cds_dark_v=0.00076059, settle_ns=276.8, settle_rising_ns=276.8, settle_step_v=0.66195, settle_falling_ns=29.226, fall_error_mv=0.32384, settle_acc_fall_ns=169.58, drift_mv_per_us=0.33164, leakage_pa=5.7159, cf_ff=17.235, pd_droop_mv=-0.004452, power_mw=1.3336, supply_ua=823.21, vo_reset_sample_v=0.58005, vo_signal_sample_v=1.2772, sfg_reset_v=0.032203, sfg_signal_v=0.7172, out_reset_v=0.48656, out_signal_v=1.1632
+readout ff_cold_highrc: cds_fs_v=0.49739, cds_dark_v=0.00028371, settle_ns=273.42, settle_rising_ns=273.42, settle_step_v=0.66525, settle_falling_ns=25.825, fall_error_mv=0.12433, settle_acc_fall_ns=148.74, drift_mv_per_us=0.13618, leakage_pa=3.2117, cf_ff=23.584, pd_droop_mv=-0.001912, power_mw=1.669, supply_ua=842.91, vo_reset_sample_v=0.63787, vo_signal_sample_v=1.1474, sfg_reset_v=0.087031, sfg_signal_v=0.59049, out_reset_v=0.57129, out_signal_v=1.0687
+readout ff_hot_highrc: cds_fs_v=0.49664, cds_dark_v=0.00064004, settle_ns=366.25, settle_rising_ns=366.25, settle_step_v=0.6632, settle_falling_ns=34.643, fall_error_mv=0.26388, settle_acc_fall_ns=202.63, drift_mv_per_us=0.23517, leakage_pa=5.5471, cf_ff=23.587, pd_droop_mv=-0.0045308, power_mw=1.6645, supply_ua=840.67, vo_reset_sample_v=0.63254, vo_signal_sample_v=1.142, sfg_reset_v=0.082197, sfg_signal_v=0.58502, out_reset_v=0.37088, out_signal_v=0.86752
+readout ss_cold_lowcap temp=85 vdd=1.62: cds_fs_v=0.67665, cds_dark_v=0.00076692, settle_ns=275.86, settle_rising_ns=275.86, settle_step_v=0.66162, settle_falling_ns=27.621, fall_error_mv=0.32967, settle_acc_fall_ns=168.84, drift_mv_per_us=0.32953, leakage_pa=5.6794, cf_ff=17.235, pd_droop_mv=-0.0044485, power_mw=1.3342, supply_ua=823.61, vo_reset_sample_v=0.58041, vo_signal_sample_v=1.2776, sfg_reset_v=0.032558, sfg_signal_v=0.71757, out_reset_v=0.48691, out_signal_v=1.1636
+readout ss_cold_hv temp=85 vdd=1.62: cds_fs_v=0.4966, cds_dark_v=0.00051441, settle_ns=324.59, settle_rising_ns=324.59, settle_step_v=0.68166, settle_falling_ns=34.837, fall_error_mv=0.25365, settle_acc_fall_ns=174.87, drift_mv_per_us=0.23768, leakage_pa=5.6025, cf_ff=23.572, pd_droop_mv=-0.004476, power_mw=1.3365, supply_ua=825, vo_reset_sample_v=0.57151, vo_signal_sample_v=1.0813, sfg_reset_v=0.023373, sfg_signal_v=0.52611, out_reset_v=0.47784, out_signal_v=0.97444
+readout ff_hot_lv temp=85 vdd=1.62: cds_fs_v=0.67588, cds_dark_v=0.00069775, settle_ns=313.94, settle_rising_ns=313.94, settle_step_v=0.63892, settle_falling_ns=29.81, fall_error_mv=0.38466, settle_acc_fall_ns=196.89, drift_mv_per_us=0.32988, leakage_pa=5.6934, cf_ff=17.259, pd_droop_mv=-0.0025428, power_mw=1.3414, supply_ua=827.99, vo_reset_sample_v=0.5894, vo_signal_sample_v=1.2856, sfg_reset_v=0.041512, sfg_signal_v=0.72598, out_reset_v=0.33058, out_signal_v=1.0065
+readout ss_cold_lowrc temp=85 vdd=1.62: cds_fs_v=0.67663, cds_dark_v=0.00076059, settle_ns=276.8, settle_rising_ns=276.8, settle_step_v=0.66195, settle_falling_ns=29.226, fall_error_mv=0.32384, settle_acc_fall_ns=169.58, drift_mv_per_us=0.33164, leakage_pa=5.7159, cf_ff=17.235, pd_droop_mv=-0.004452, power_mw=1.3336, supply_ua=823.21, vo_reset_sample_v=0.58005, vo_signal_sample_v=1.2772, sfg_reset_v=0.032203, sfg_signal_v=0.7172, out_reset_v=0.48656, out_signal_v=1.1632
+readout ss_hot_lowrc temp=85 vdd=1.62: cds_fs_v=0.67663, cds_dark_v=0.00076059, settle_ns=276.8, settle_rising_ns=276.8, settle_step_v=0.66195, settle_falling_ns=29.226, fall_error_mv=0.32384, settle_acc_fall_ns=169.58, drift_mv_per_us=0.33164, leakage_pa=5.7159, cf_ff=17.235, pd_droop_mv=-0.004452, power_mw=1.3336, supply_ua=823.21, vo_reset_sample_v=0.58005, vo_signal_sample_v=1.2772, sfg_reset_v=0.032203, sfg_signal_v=0.7172, out_reset_v=0.48656, out_signal_v=1.1632
+readout ff_cold_highrc temp=85 vdd=1.62: cds_fs_v=0.49588, cds_dark_v=0.00048151, settle_ns=368.54, settle_rising_ns=368.54, settle_step_v=0.66439, settle_falling_ns=34.416, fall_error_mv=0.27664, settle_acc_fall_ns=203.96, drift_mv_per_us=0.23528, leakage_pa=5.5536, cf_ff=23.604, pd_droop_mv=-0.0045395, power_mw=1.3442, supply_ua=829.76, vo_reset_sample_v=0.57879, vo_signal_sample_v=1.0879, sfg_reset_v=0.030481, sfg_signal_v=0.53282, out_reset_v=0.31973, out_signal_v=0.81561
+readout ff_hot_highrc temp=85 vdd=1.62: cds_fs_v=0.49588, cds_dark_v=0.00048151, settle_ns=368.54, settle_rising_ns=368.54, settle_step_v=0.66439, settle_falling_ns=34.416, fall_error_mv=0.27664, settle_acc_fall_ns=203.96, drift_mv_per_us=0.23528, leakage_pa=5.5536, cf_ff=23.604, pd_droop_mv=-0.0045395, power_mw=1.3442, supply_ua=829.76, vo_reset_sample_v=0.57879, vo_signal_sample_v=1.0879, sfg_reset_v=0.030481, sfg_signal_v=0.53282, out_reset_v=0.31973, out_signal_v=0.81561
+row function_tt, met on the schematic: 0.496447 V (at least 0.42, at most 0.78) at ss_cold_hv; 7 values from 0.49645 to 0.67663
+row function, met on the schematic: 0.496447 V (at least 0.42, at most 0.78) at ss_cold_hv; 7 values from 0.49645 to 0.67663
+row settling, met on the schematic: 366.246 ns (at most 400) at ff_hot_highrc; 7 values from 219.38 to 366.25
+row power, missed on the schematic: 1.66897 mW (at most 1.6) at ff_cold_highrc; 7 values from 1.3336 to 1.669, 3 outside
+row settling_fast_hot, met on the schematic: 368.542 ns (at most 400) at ff_cold_highrc temp=85 vdd=1.62; 7 values from 275.86 to 368.54
+row settling_acc_fall, met on the schematic: 202.634 ns (at most 250) at ff_hot_highrc; 7 values from 125.39 to 202.63
 Not a sign-off. Schematic of lepca_cds, lepca_buffer; runs in build/signoff/crossings/readout/spec
 (exit status 1)
 ```
 
 ```
-$ signoff sim benches/crossings/sim.toml linearity --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/linearity -j 8
-linearity ss_cold_lowcap: inl_pct=0.085554, cds_zero_v=0.00027114, cds_full_v=0.67684
-linearity ss_cold_hv: inl_pct=0.13656, cds_zero_v=5.9531e-05, cds_full_v=0.49692
-linearity ff_hot_lv: inl_pct=0.14539, cds_zero_v=0.00010535, cds_full_v=0.67627
-linearity ss_cold_lowrc: inl_pct=0.085367, cds_zero_v=0.00027787, cds_full_v=0.67684
-linearity ss_hot_lowrc: inl_pct=0.088791, cds_zero_v=0.00046617, cds_full_v=0.67807
-linearity ff_cold_highrc: inl_pct=0.084922, cds_zero_v=-0.00012337, cds_full_v=0.4974
-linearity ff_hot_highrc: inl_pct=0.10562, cds_zero_v=-0.00060275, cds_full_v=0.49581
-linearity ss_cold_lowcap temp=85 vdd=1.62: inl_pct=0.088928, cds_zero_v=0.00045814, cds_full_v=0.67807
-linearity ss_cold_lowcap temp=85 vdd=1.98: inl_pct=0.1345, cds_zero_v=0.00030113, cds_full_v=0.67934
-linearity ss_cold_hv temp=85 vdd=1.62: inl_pct=0.094979, cds_zero_v=9.9132e-05, cds_full_v=0.49706
-linearity ss_cold_hv temp=85 vdd=1.98: inl_pct=0.10813, cds_zero_v=-3.9918e-05, cds_full_v=0.49735
-linearity ff_hot_lv temp=85 vdd=1.62: inl_pct=0.14539, cds_zero_v=0.00010535, cds_full_v=0.67627
-linearity ff_hot_lv temp=85 vdd=1.98: inl_pct=0.15182, cds_zero_v=-0.00026753, cds_full_v=0.67766
-linearity ss_cold_lowrc temp=85 vdd=1.62: inl_pct=0.088791, cds_zero_v=0.00046617, cds_full_v=0.67807
-linearity ss_cold_lowrc temp=85 vdd=1.98: inl_pct=0.13695, cds_zero_v=0.00033093, cds_full_v=0.67933
-linearity ss_hot_lowrc temp=85 vdd=1.62: inl_pct=0.088791, cds_zero_v=0.00046617, cds_full_v=0.67807
-linearity ss_hot_lowrc temp=85 vdd=1.98: inl_pct=0.13695, cds_zero_v=0.00033093, cds_full_v=0.67933
-linearity ff_cold_highrc temp=85 vdd=1.62: inl_pct=0.15838, cds_zero_v=-0.00027427, cds_full_v=0.49547
-linearity ff_cold_highrc temp=85 vdd=1.98: inl_pct=0.10562, cds_zero_v=-0.00060275, cds_full_v=0.49581
-linearity ff_hot_highrc temp=85 vdd=1.62: inl_pct=0.15838, cds_zero_v=-0.00027427, cds_full_v=0.49547
-linearity ff_hot_highrc temp=85 vdd=1.98: inl_pct=0.10562, cds_zero_v=-0.00060275, cds_full_v=0.49581
-row inl, met on the schematic: 0.145387 % (at most 0.2) at ff_hot_lv; 7 values from 0.084922 to 0.14539
-row inl_fast_hot, met on the schematic: 0.158382 % (at most 0.2) at ff_cold_highrc temp=85 vdd=1.62; 14 values from 0.088791 to 0.15838
+$ signoff sim benches/crossings/sim.toml linearity --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/linearity -j 6
+linearity ss_cold_lowcap: inl_pct=0.066737, cds_zero_v=0.0003066, cds_full_v=0.6751
+linearity ss_cold_hv: inl_pct=0.13868, cds_zero_v=0.00018491, cds_full_v=0.49634
+linearity ff_hot_lv: inl_pct=0.08591, cds_zero_v=0.00040567, cds_full_v=0.67563
+linearity ss_cold_lowrc: inl_pct=0.066582, cds_zero_v=0.00030506, cds_full_v=0.6751
+linearity ss_hot_lowrc: inl_pct=0.060917, cds_zero_v=0.00051638, cds_full_v=0.67639
+linearity ff_cold_highrc: inl_pct=0.076843, cds_zero_v=0.00017915, cds_full_v=0.49727
+linearity ff_hot_highrc: inl_pct=0.10125, cds_zero_v=0.00040664, cds_full_v=0.49645
+linearity ss_cold_lowcap temp=85 vdd=1.62: inl_pct=0.060213, cds_zero_v=0.00051904, cds_full_v=0.6764
+linearity ss_cold_lowcap temp=85 vdd=1.98: inl_pct=0.10885, cds_zero_v=0.00052008, cds_full_v=0.67799
+linearity ss_cold_hv temp=85 vdd=1.62: inl_pct=0.077492, cds_zero_v=0.00032113, cds_full_v=0.49641
+linearity ss_cold_hv temp=85 vdd=1.98: inl_pct=0.10374, cds_zero_v=0.00040325, cds_full_v=0.49704
+linearity ff_hot_lv temp=85 vdd=1.62: inl_pct=0.08591, cds_zero_v=0.00040567, cds_full_v=0.67563
+linearity ff_hot_lv temp=85 vdd=1.98: inl_pct=0.12145, cds_zero_v=0.00042346, cds_full_v=0.67734
+linearity ss_cold_lowrc temp=85 vdd=1.62: inl_pct=0.060917, cds_zero_v=0.00051638, cds_full_v=0.67639
+linearity ss_cold_lowrc temp=85 vdd=1.98: inl_pct=0.11253, cds_zero_v=0.00051759, cds_full_v=0.67796
+linearity ss_hot_lowrc temp=85 vdd=1.62: inl_pct=0.060917, cds_zero_v=0.00051638, cds_full_v=0.67639
+linearity ss_hot_lowrc temp=85 vdd=1.98: inl_pct=0.11253, cds_zero_v=0.00051759, cds_full_v=0.67796
+linearity ff_cold_highrc temp=85 vdd=1.62: inl_pct=0.11251, cds_zero_v=0.00024616, cds_full_v=0.49569
+linearity ff_cold_highrc temp=85 vdd=1.98: inl_pct=0.10125, cds_zero_v=0.00040664, cds_full_v=0.49645
+linearity ff_hot_highrc temp=85 vdd=1.62: inl_pct=0.11251, cds_zero_v=0.00024616, cds_full_v=0.49569
+linearity ff_hot_highrc temp=85 vdd=1.98: inl_pct=0.10125, cds_zero_v=0.00040664, cds_full_v=0.49645
+row inl, met on the schematic: 0.13868 % (at most 0.2) at ss_cold_hv; 7 values from 0.060917 to 0.13868
+row inl_fast_hot, met on the schematic: 0.121448 % (at most 0.2) at ff_hot_lv temp=85 vdd=1.98; 14 values from 0.060213 to 0.12145
 Not a sign-off. Schematic of lepca_cds, lepca_buffer; runs in build/signoff/crossings/linearity/spec
 (exit status 0)
 ```
 
 ```
-$ signoff sim benches/crossings/sim.toml dark --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/dark -j 8
-dark ss_cold_lowcap: offset_mv=0.27114, flush_cds_mv=-33.379
-dark ss_cold_hv: offset_mv=0.059531, flush_cds_mv=-28.533
-dark ff_hot_lv: offset_mv=0.10535, flush_cds_mv=-36.41
-dark ss_cold_lowrc: offset_mv=0.27787, flush_cds_mv=-33.372
-dark ss_hot_lowrc: offset_mv=0.46618, flush_cds_mv=-34.301
-dark ff_cold_highrc: offset_mv=-0.12337, flush_cds_mv=-29.273
-dark ff_hot_highrc: offset_mv=-0.60275, flush_cds_mv=-30.998
+$ signoff sim benches/crossings/sim.toml dark --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/dark -j 6
+dark ss_cold_lowcap: offset_mv=0.3066, flush_cds_mv=-28.739
+dark ss_cold_hv: offset_mv=0.18491, flush_cds_mv=-22.795
+dark ff_hot_lv: offset_mv=0.40567, flush_cds_mv=-33.655
+dark ss_cold_lowrc: offset_mv=0.30506, flush_cds_mv=-28.585
+dark ss_hot_lowrc: offset_mv=0.51638, flush_cds_mv=-29.921
+dark ff_cold_highrc: offset_mv=0.17915, flush_cds_mv=-25.218
+dark ff_hot_highrc: offset_mv=0.40664, flush_cds_mv=-26.835
 Not a sign-off. Schematic of lepca_cds, lepca_buffer; runs in build/signoff/crossings/dark/spec
 (exit status 0)
 ```
 
 ```
-$ signoff sim benches/crossings/sim.toml memory --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/memory -j 8
-memory ss_cold_lowcap: dark_mv=0.27114, memory_mv=0.012072, recovery_mv=0.081057, flush_cds_mv=-33.379
-memory ss_cold_hv: dark_mv=0.059531, memory_mv=0.0080458, recovery_mv=-0.0038293, flush_cds_mv=-28.533
-memory ff_hot_lv: dark_mv=0.10535, memory_mv=0.065102, recovery_mv=0.45425, flush_cds_mv=-36.41
-memory ss_cold_lowrc: dark_mv=0.27787, memory_mv=0.015275, recovery_mv=0.083941, flush_cds_mv=-33.372
-memory ss_hot_lowrc: dark_mv=0.46618, memory_mv=0.056784, recovery_mv=0.18247, flush_cds_mv=-34.301
-memory ff_cold_highrc: dark_mv=-0.12337, memory_mv=0.0316, recovery_mv=0.042655, flush_cds_mv=-29.273
-memory ff_hot_highrc: dark_mv=-0.60275, memory_mv=0.073118, recovery_mv=0.090677, flush_cds_mv=-30.998
-row memory, met on the schematic: 0.0731184 mV (at least -0.3, at most 0.3) at ff_hot_highrc; 7 values from 0.0080458 to 0.073118
+$ signoff sim benches/crossings/sim.toml memory --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/memory -j 6
+memory ss_cold_lowcap: dark_mv=0.3066, memory_mv=-0.044651, recovery_mv=0.089987, access_stress_v=1.8011, flush_cds_mv=-28.739
+memory ss_cold_hv: dark_mv=0.18491, memory_mv=-0.0062024, recovery_mv=-0.015199, access_stress_v=1.8012, flush_cds_mv=-22.795
+memory ff_hot_lv: dark_mv=0.40567, memory_mv=0.022784, recovery_mv=0.51016, access_stress_v=1.801, flush_cds_mv=-33.655
+memory ss_cold_lowrc: dark_mv=0.30506, memory_mv=-0.045648, recovery_mv=0.083826, access_stress_v=1.8011, flush_cds_mv=-28.585
+memory ss_hot_lowrc: dark_mv=0.51638, memory_mv=-0.012512, recovery_mv=0.32293, access_stress_v=1.8011, flush_cds_mv=-29.921
+memory ff_cold_highrc: dark_mv=0.17915, memory_mv=-0.021333, recovery_mv=-0.030654, access_stress_v=1.8011, flush_cds_mv=-25.218
+memory ff_hot_highrc: dark_mv=0.40664, memory_mv=0.032122, recovery_mv=0.050712, access_stress_v=1.801, flush_cds_mv=-26.835
+row memory, met on the schematic: -0.045648 mV (at least -0.3, at most 0.3) at ss_cold_lowrc; 7 values from -0.045648 to 0.032122
+row access_stress, met on the schematic: 1.80118 V (at most 1.98) at ss_cold_hv; 7 values from 1.801 to 1.8012
 Not a sign-off. Schematic of lepca_cds, lepca_buffer; runs in build/signoff/crossings/memory/spec
 (exit status 0)
 ```
 
 ```
-$ signoff sim benches/crossings/sim.toml noise --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/noise -j 8
-noise ss_cold_lowcap: read_noise_e=113.42, noise_ota_cds_e=97.76, noise_photodiode_e=56.199, noise_buffer_e=12.201, noise_frozen_e=25.854, noise_reset_sample_e=77.482, noise_signal_sample_e=75.16, cf_ff=17.203, cpd_ff=13.463, uv_per_e=9.3133, chain_gain=0.97449, vo_op_reset_v=0.52999, vo_tran_reset_v=0.52999, vo_op_signal_v=0.8795, vo_tran_signal_v=0.8795, vo_op_transfer_v=0.84195, vo_tran_transfer_v=0.84195, servo_reset_pa=-4.7468, servo_signal_pa=30.204, servo_transfer_pa=25.399, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+14, sweep_top_read_hz=1e+13, sweep_top_reset_release_hz=1e+15
-noise ss_cold_hv: read_noise_e=131.07, noise_ota_cds_e=111.48, noise_photodiode_e=67.155, noise_buffer_e=15.534, noise_frozen_e=30.263, noise_reset_sample_e=88.172, noise_signal_sample_e=87.841, cf_ff=23.543, cpd_ff=18.933, uv_per_e=6.8054, chain_gain=0.97655, vo_op_reset_v=0.57901, vo_tran_reset_v=0.57901, vo_op_signal_v=0.83429, vo_tran_signal_v=0.83429, vo_op_transfer_v=0.78677, vo_tran_transfer_v=0.78677, servo_reset_pa=0.24958, servo_signal_pa=25.778, servo_transfer_pa=19.976, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+14, sweep_top_read_hz=1e+13, sweep_top_reset_release_hz=1e+16
-noise ff_hot_lv: read_noise_e=150.28, noise_ota_cds_e=132.77, noise_photodiode_e=67.366, noise_buffer_e=20.424, noise_frozen_e=25.899, noise_reset_sample_e=102.5, noise_signal_sample_e=101.94, cf_ff=17.243, cpd_ff=13.261, uv_per_e=9.2919, chain_gain=0.97627, vo_op_reset_v=0.55148, vo_tran_reset_v=0.55148, vo_op_signal_v=0.89978, vo_tran_signal_v=0.89978, vo_op_transfer_v=0.85264, vo_tran_transfer_v=0.85264, servo_reset_pa=-14.29, servo_signal_pa=20.542, servo_transfer_pa=14.884, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+14, sweep_top_read_hz=1e+12, sweep_top_reset_release_hz=1e+16
-noise ss_cold_lowrc: read_noise_e=113.53, noise_ota_cds_e=97.885, noise_photodiode_e=56.198, noise_buffer_e=12.201, noise_frozen_e=23.732, noise_reset_sample_e=77.485, noise_signal_sample_e=75.289, cf_ff=17.203, cpd_ff=13.463, uv_per_e=9.3133, chain_gain=0.97449, vo_op_reset_v=0.52963, vo_tran_reset_v=0.52963, vo_op_signal_v=0.87912, vo_tran_signal_v=0.87912, vo_op_transfer_v=0.84159, vo_tran_transfer_v=0.84159, servo_reset_pa=-4.7837, servo_signal_pa=30.166, servo_transfer_pa=25.362, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+14, sweep_top_read_hz=1e+13, sweep_top_reset_release_hz=1e+16
-noise ss_hot_lowrc: read_noise_e=142.37, noise_ota_cds_e=124.06, noise_photodiode_e=68.057, noise_buffer_e=15.69, noise_frozen_e=27.885, noise_reset_sample_e=95.623, noise_signal_sample_e=94.246, cf_ff=17.205, cpd_ff=13.493, uv_per_e=9.3121, chain_gain=0.97655, vo_op_reset_v=0.53976, vo_tran_reset_v=0.53976, vo_op_signal_v=0.88957, vo_tran_signal_v=0.88957, vo_op_transfer_v=0.84928, vo_tran_transfer_v=0.84928, servo_reset_pa=-15.192, servo_signal_pa=19.79, servo_transfer_pa=14.441, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+14, sweep_top_read_hz=1e+12, sweep_top_reset_release_hz=1e+16
-noise ff_cold_highrc: read_noise_e=134.78, noise_ota_cds_e=116.6, noise_photodiode_e=65.886, noise_buffer_e=15.07, noise_frozen_e=27.493, noise_reset_sample_e=92.487, noise_signal_sample_e=92.432, cf_ff=23.565, cpd_ff=18.738, uv_per_e=6.799, chain_gain=0.97995, vo_op_reset_v=0.5903, vo_tran_reset_v=0.5903, vo_op_signal_v=0.84555, vo_tran_signal_v=0.84555, vo_op_transfer_v=0.79157, vo_tran_transfer_v=0.79157, servo_reset_pa=1.4491, servo_signal_pa=26.975, servo_transfer_pa=20.544, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+14, sweep_top_read_hz=1e+13, sweep_top_reset_release_hz=1e+16
-noise ff_hot_highrc: read_noise_e=169.08, noise_ota_cds_e=146.81, noise_photodiode_e=79.608, noise_buffer_e=26.426, noise_frozen_e=33.117, noise_reset_sample_e=114.48, noise_signal_sample_e=114.54, cf_ff=23.588, cpd_ff=18.731, uv_per_e=6.7923, chain_gain=0.97818, vo_op_reset_v=0.59797, vo_tran_reset_v=0.59797, vo_op_signal_v=0.85172, vo_tran_signal_v=0.85172, vo_op_transfer_v=0.7976, vo_tran_transfer_v=0.7976, servo_reset_pa=-9.5189, servo_signal_pa=15.858, servo_transfer_pa=9.5033, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+14, sweep_top_read_hz=1e+12, sweep_top_reset_release_hz=1e+16
-row read_noise, met on the schematic: 169.081 e- (at most 250) at ff_hot_highrc; 7 values from 113.42 to 169.08
-row read_noise_stretch, missed on the schematic: 169.081 e- (at most 150) at ff_hot_highrc; 7 values from 113.42 to 169.08, 2 outside
+$ signoff sim benches/crossings/sim.toml noise --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/noise -j 6
+noise ss_cold_lowcap: read_noise_e=108.63, noise_ota_cds_e=94.269, noise_photodiode_e=52.554, noise_buffer_e=12.308, noise_frozen_e=28.231, noise_reset_sample_e=75.023, noise_signal_sample_e=73.408, cf_ff=17.254, cpd_ff=13.463, uv_per_e=9.286, chain_gain=0.97534, vo_op_reset_v=0.5761, vo_tran_reset_v=0.5761, vo_op_signal_v=0.92463, vo_tran_signal_v=0.92463, vo_op_transfer_v=0.89895, vo_tran_transfer_v=0.89895, servo_reset_pa=3.0951, servo_signal_pa=37.948, servo_transfer_pa=34.351, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+12, sweep_top_read_hz=1e+13, sweep_top_reset_release_hz=1e+15, row_noise_e=18.111, row_noise_vref_e=0.4521, row_noise_vbot_e=9.7001, row_noise_vdd_e=15.288, ground_e_per_nv=13.1, vo_per_vdd_reset_10khz_db=-37.598 and 3 more
+noise ss_cold_hv: read_noise_e=126.33, noise_ota_cds_e=108.9, noise_photodiode_e=62.118, noise_buffer_e=15.56, noise_frozen_e=31.985, noise_reset_sample_e=87.137, noise_signal_sample_e=86.739, cf_ff=23.594, cpd_ff=18.933, uv_per_e=6.7906, chain_gain=0.97711, vo_op_reset_v=0.62265, vo_tran_reset_v=0.62265, vo_op_signal_v=0.8775, vo_tran_signal_v=0.8775, vo_op_transfer_v=0.85868, vo_tran_transfer_v=0.85868, servo_reset_pa=7.7602, servo_signal_pa=33.246, servo_transfer_pa=30.334, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+12, sweep_top_read_hz=1e+13, sweep_top_reset_release_hz=1e+16, row_noise_e=19.412, row_noise_vref_e=0.43907, row_noise_vbot_e=13.568, row_noise_vdd_e=13.876, ground_e_per_nv=16.153, vo_per_vdd_reset_10khz_db=-39.666 and 3 more
+noise ff_hot_lv: read_noise_e=152.62, noise_ota_cds_e=135.98, noise_photodiode_e=66.207, noise_buffer_e=20.486, noise_frozen_e=26.958, noise_reset_sample_e=106.82, noise_signal_sample_e=106.34, cf_ff=17.286, cpd_ff=13.263, uv_per_e=9.2688, chain_gain=0.97766, vo_op_reset_v=0.59056, vo_tran_reset_v=0.59056, vo_op_signal_v=0.93876, vo_tran_signal_v=0.93876, vo_op_transfer_v=0.90832, vo_tran_transfer_v=0.90832, servo_reset_pa=11.843, servo_signal_pa=46.666, servo_transfer_pa=42.8, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+14, sweep_top_read_hz=1e+12, sweep_top_reset_release_hz=1e+16, row_noise_e=21.541, row_noise_vref_e=0.3997, row_noise_vbot_e=9.8703, row_noise_vdd_e=19.142, ground_e_per_nv=10.502, vo_per_vdd_reset_10khz_db=-35.291 and 3 more
+noise ss_cold_lowrc: read_noise_e=108.84, noise_ota_cds_e=94.516, noise_photodiode_e=52.553, noise_buffer_e=12.308, noise_frozen_e=24.924, noise_reset_sample_e=75.114, noise_signal_sample_e=73.623, cf_ff=17.254, cpd_ff=13.463, uv_per_e=9.286, chain_gain=0.97534, vo_op_reset_v=0.5757, vo_tran_reset_v=0.5757, vo_op_signal_v=0.92423, vo_tran_signal_v=0.92423, vo_op_transfer_v=0.89855, vo_tran_transfer_v=0.89855, servo_reset_pa=3.0336, servo_signal_pa=37.887, servo_transfer_pa=34.289, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+12, sweep_top_read_hz=1e+13, sweep_top_reset_release_hz=1e+16, row_noise_e=18.267, row_noise_vref_e=0.45288, row_noise_vbot_e=9.6989, row_noise_vdd_e=15.473, ground_e_per_nv=13.112, vo_per_vdd_reset_10khz_db=-37.765 and 3 more
+noise ss_hot_lowrc: read_noise_e=138.31, noise_ota_cds_e=120.35, noise_photodiode_e=66.296, noise_buffer_e=15.79, noise_frozen_e=28.906, noise_reset_sample_e=93.513, noise_signal_sample_e=92.421, cf_ff=17.258, cpd_ff=13.494, uv_per_e=9.2839, chain_gain=0.97759, vo_op_reset_v=0.58103, vo_tran_reset_v=0.58103, vo_op_signal_v=0.92976, vo_tran_signal_v=0.92976, vo_op_transfer_v=0.90274, vo_tran_transfer_v=0.90274, servo_reset_pa=11.205, servo_signal_pa=46.079, servo_transfer_pa=42.172, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+14, sweep_top_read_hz=1e+12, sweep_top_reset_release_hz=1e+16, row_noise_e=20.248, row_noise_vref_e=0.41611, row_noise_vbot_e=9.7161, row_noise_vdd_e=17.76, ground_e_per_nv=11.384, vo_per_vdd_reset_10khz_db=-36.716 and 3 more
+noise ff_cold_highrc: read_noise_e=131.26, noise_ota_cds_e=114.93, noise_photodiode_e=61.584, noise_buffer_e=15.09, noise_frozen_e=29.43, noise_reset_sample_e=92.248, noise_signal_sample_e=92.058, cf_ff=23.603, cpd_ff=18.738, uv_per_e=6.788, chain_gain=0.98054, vo_op_reset_v=0.641, vo_tran_reset_v=0.641, vo_op_signal_v=0.89575, vo_tran_signal_v=0.89575, vo_op_transfer_v=0.87475, vo_tran_transfer_v=0.87475, servo_reset_pa=9.6069, servo_signal_pa=35.083, servo_transfer_pa=31.969, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+12, sweep_top_read_hz=1e+13, sweep_top_reset_release_hz=1e+16, row_noise_e=19.559, row_noise_vref_e=0.42747, row_noise_vbot_e=13.613, row_noise_vdd_e=14.038, ground_e_per_nv=15.43, vo_per_vdd_reset_10khz_db=-41.738 and 3 more
+noise ff_hot_highrc: read_noise_e=173.24, noise_ota_cds_e=152.24, noise_photodiode_e=78.347, noise_buffer_e=26.439, noise_frozen_e=34.819, noise_reset_sample_e=121.28, noise_signal_sample_e=121.27, cf_ff=23.633, cpd_ff=18.733, uv_per_e=6.7794, chain_gain=0.97859, vo_op_reset_v=0.63472, vo_tran_reset_v=0.63472, vo_op_signal_v=0.88963, vo_tran_signal_v=0.88963, vo_op_transfer_v=0.86718, vo_tran_transfer_v=0.86718, servo_reset_pa=16.32, servo_signal_pa=41.812, servo_transfer_pa=38.746, sweep_top_samples_hz=1e+12, sweep_top_photodiode_hz=1e+14, sweep_top_read_hz=1e+12, sweep_top_reset_release_hz=1e+16, row_noise_e=22.584, row_noise_vref_e=0.38451, row_noise_vbot_e=13.558, row_noise_vdd_e=18.058, ground_e_per_nv=12.86, vo_per_vdd_reset_10khz_db=-42.88 and 3 more
+row read_noise, met on the schematic: 173.244 e- (at most 250) at ff_hot_highrc; 7 values from 108.63 to 173.24
+row read_noise_stretch, missed on the schematic: 173.244 e- (at most 150) at ff_hot_highrc; 7 values from 108.63 to 173.24, 2 outside
+row row_noise, met on the schematic: 22.5844 e- (at most 25) at ff_hot_highrc; 7 values from 18.111 to 22.584
 Not a sign-off. Schematic of lepca_cds, lepca_buffer; runs in build/signoff/crossings/noise/spec
+(exit status 0)
+```
+
+```
+$ signoff sim benches/crossings/sim.toml supply --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/supply -j 6
+supply ss_cold_lowcap: supply_up_v_per_v=0.0054747, supply_down_v_per_v=0.0056635, supply_rejection_v_per_v=0.0056635
+supply ss_cold_hv: supply_up_v_per_v=0.0056263, supply_down_v_per_v=0.0041137, supply_rejection_v_per_v=0.0056263
+supply ff_hot_lv: supply_up_v_per_v=-0.022476, supply_down_v_per_v=-0.023086, supply_rejection_v_per_v=0.023086
+supply ss_cold_lowrc: supply_up_v_per_v=0.0052366, supply_down_v_per_v=0.005552, supply_rejection_v_per_v=0.005552
+supply ss_hot_lowrc: supply_up_v_per_v=-0.023886, supply_down_v_per_v=-0.024987, supply_rejection_v_per_v=0.024987
+supply ff_cold_highrc: supply_up_v_per_v=0.002112, supply_down_v_per_v=0.0023299, supply_rejection_v_per_v=0.0023299
+supply ff_hot_highrc: supply_up_v_per_v=-0.011918, supply_down_v_per_v=-0.012358, supply_rejection_v_per_v=0.012358
+row supply_rejection, met on the schematic: 0.0249871 V/V (at most 0.05) at ss_hot_lowrc; 7 values from 0.0023299 to 0.024987
+Not a sign-off. Schematic of lepca_cds, lepca_buffer; runs in build/signoff/crossings/supply/spec
+(exit status 0)
+```
+
+```
+$ signoff sim benches/crossings/sim.toml crosstalk --corner ss_cold_lowcap,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc --samples 0 --out build/signoff/crossings/crosstalk -j 6
+crosstalk ss_cold_lowcap: crosstalk_mv=-0.015832, crosstalk_reverse_mv=0.0032918, others_cds_fs_v=0.6748
+crosstalk ss_cold_hv: crosstalk_mv=-0.015258, crosstalk_reverse_mv=0.0014098, others_cds_fs_v=0.49614
+crosstalk ff_hot_lv: crosstalk_mv=-0.010666, crosstalk_reverse_mv=0.0064228, others_cds_fs_v=0.67524
+crosstalk ss_cold_lowrc: crosstalk_mv=-0.015924, crosstalk_reverse_mv=0.0032139, others_cds_fs_v=0.67479
+crosstalk ss_hot_lowrc: crosstalk_mv=-0.013022, crosstalk_reverse_mv=0.00078902, others_cds_fs_v=0.67588
+crosstalk ff_cold_highrc: crosstalk_mv=-0.034288, crosstalk_reverse_mv=0.0055433, others_cds_fs_v=0.49705
+crosstalk ff_hot_highrc: crosstalk_mv=-0.019226, crosstalk_reverse_mv=0.0056808, others_cds_fs_v=0.49601
+row crosstalk, met on the schematic: -0.0342876 mV (at least -0.6, at most 0.6) at ff_cold_highrc; 7 values from -0.034288 to -0.010666
+Not a sign-off. Schematic of lepca_cds, lepca_buffer; runs in build/signoff/crossings/crosstalk/spec
 (exit status 0)
 ```
