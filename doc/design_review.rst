@@ -230,7 +230,7 @@ with later work.
        and the same in every column of a row, about 18 e- of row noise for each
        nV/rtHz of white reference noise.
      - serious
-     - The OTA's non-inverting input (vrefh) is held on a 2 pF MIM capacitor by a
+     - The OTA's non-inverting input (vrefh) is held on a 4 pF MIM capacitor by a
        switch on rst, from the end of reset until the next row, so vref's noise and
        the switch's kT/C are the same in both samples (doc/failures
        array-shared-reference).

@@ -115,7 +115,7 @@ class Column:
 
     c_input is everything on bl besides Cf with the access switch open: the bitline,
     the OTA's input and the reset switch. c_held is the capacitance of the OTA's held
-    reference input while rst is open, its own 2 pF and the pair's gate.
+    reference input while rst is open, its own capacitor and the pair's gate.
     """
     amplifier: Amplifier
     cf: float

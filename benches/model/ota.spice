@@ -10,7 +10,7 @@ xbuffer vdd vss sfg out vbp lepca_buffer
 vfb vfb 0 dc {vo_target} ac {fb_ac}
 
 * HELD REFERENCE INPUT
-* The OTA's reference input, on its 2 pF in the column, is held here by a quiet source at
+* The OTA's reference input, on its 4 pF in the column, is held here by a quiet source at
 * the reference level, which is also its DC path. The measured voltage noise is then the
 * amplifier's own. The current that the tail pushes into this input is read at iprobeh,
 * and the model puts it on the held input's capacitance, which vheld's AC value measures.

@@ -18,7 +18,7 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
 
 | Block | Contents |
 |---|---|
-| lepca_core (drawn) | cascode bias from the ibias pin, two-stage OTA (cascoded folded first stage, Miller Cc 1.77 pF), Cf, reset switch, and the reference hold: the OTA's non-inverting input (vrefh) on a 2 pF MIM capacitor, joined to vref while rst is high |
+| lepca_core (drawn) | cascode bias from the ibias pin, two-stage OTA (cascoded folded first stage, Miller Cc 1.77 pF), Cf, reset switch, and the reference hold: the OTA's non-inverting input (vrefh) on a 4 pF MIM capacitor, joined to vref while rst is high |
 | lepca_cds | two transmission-gate sampling gates, C_R and C_S (1.5 pF each), bottom-plate switches to vbot and vss, read switches onto sfg, sfg discharge |
 | lepca_buffer | PMOS source follower in its own n-well, 15 uA from a copy of the bias |
 
@@ -29,7 +29,7 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
 | vdd | supply | 1.62 to 1.98 V | 1.50 mW at typical |
 | vss | supply | 0 V | |
 | bl | input | held at vref during readout | bitline of 0.67 pF with the pixels' access switches |
-| vref | input | 0.55 V | the OTA's reference, sampled onto the column's 2 pF hold capacitor while rst is high; a 640-column row is driven from one source of 2 Ohm with 10 nF |
+| vref | input | 0.55 V | the OTA's reference, sampled onto the column's 4 pF hold capacitor while rst is high; a 640-column row is driven from one source of 2 Ohm with 10 nF |
 | vbot | input | 0.55 V | the hold capacitors' bottom plates while they track vo; its own source for the row, also 2 Ohm with 10 nF, never joined to vref inside the array |
 | ibias | input | sinks 10 uA | current from a source of at least 1 MOhm output resistance |
 | rst | input | 0 / vdd | reset switch and reference hold switch gates |
@@ -37,7 +37,7 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
 | rd | input | 0 / vdd | bottom-plate switch inverters |
 | pre | input | 0 / vdd | sfg discharge gate |
 | selr, sels | input | 0 / vdd | read switch gates |
-| out | output | 0.29 to 1.31 V | 2 pF |
+| out | output | 0.32 to 1.35 V | 2 pF |
 
 ## Operating conditions
 
