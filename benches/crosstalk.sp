@@ -10,17 +10,17 @@ LEPCA crosstalk: a judged column and a second column for the rest of the row, on
 .include benches/lib/rows_crosstalk.spice
 
 * JUDGED COLUMN
-xpixel pd bl acc pwell vss bench_pixel
-xbitline bl vss bench_bitline
-xcolumn vdd vss bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
+xpixel pd bl acc pwell 0 bench_pixel
+xbitline bl 0 bench_bitline
+xcolumn vdd vss 0 bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
 iibias ibias 0 10u
 ribias ibias 0 1meg
 cload out 0 2p
 
 * REST OF THE ROW
-xpixel_others pd_others bl_others acc pwell vss bench_pixel
-xbitline_others bl_others vss bench_bitline
-xothers vdd vss bl_others vref_others vbot_others ibias_others rst shr shs rd pre selr sels out_others lepca_column
+xpixel_others pd_others bl_others acc pwell 0 bench_pixel
+xbitline_others bl_others 0 bench_bitline
+xothers vdd vss 0 bl_others vref_others vbot_others ibias_others rst shr shs rd pre selr sels out_others lepca_column
 iibias_others ibias_others 0 10u
 ribias_others ibias_others 0 1meg
 cload_others out_others 0 2p

@@ -10,9 +10,9 @@ LEPCA linearity: dark flush, nine charges from 0 to 75000 e- in a mixed order
 .include benches/lib/rows_linearity.spice
 
 * DUT
-xpixel pd bl acc pwell vss bench_pixel
-xbitline bl vss bench_bitline
-xcolumn vdd vss bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
+xpixel pd bl acc pwell 0 bench_pixel
+xbitline bl 0 bench_bitline
+xcolumn vdd vss 0 bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
 
 .include benches/lib/column_tran.spice
 

@@ -10,9 +10,9 @@ LEPCA readout: dark flush, full-scale row, dark row, then a preset step and a da
 .include benches/lib/rows_readout.spice
 
 * DUT
-xpixel pd bl acc pwell vss bench_pixel
-xbitline bl vss bench_bitline
-xcolumn vdd vss bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
+xpixel pd bl acc pwell 0 bench_pixel
+xbitline bl 0 bench_bitline
+xcolumn vdd vss 0 bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
 
 * PHOTODIODE PRESET
 * A pixel-side reset transistor takes the photodiode to v_preset before the step row, so the

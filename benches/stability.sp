@@ -14,7 +14,7 @@ iref ibias 0 10u
 rref ibias 0 1meg
 
 * CORE AND LOOP PROBE
-xcore vdd 0 bl vref vo vfb rst ibias vbp vbpc lepca_core
+xcore vdd 0 0 bl vref vo vfb rst ibias vbp vbpc lepca_core
 vprobe vo vfb dc 0 ac 0
 iprobe 0 vo dc 0 ac 0
 

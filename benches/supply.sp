@@ -11,9 +11,9 @@ LEPCA supply rejection: dark rows, the column's vdd stepped by +10 mV and by -10
 
 * DUT
 * The rows file puts the step source between vdd and vdd_column.
-xpixel pd bl acc pwell vss bench_pixel
-xbitline bl vss bench_bitline
-xcolumn vdd_column vss bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
+xpixel pd bl acc pwell 0 bench_pixel
+xbitline bl 0 bench_bitline
+xcolumn vdd_column vss 0 bl vref vbot ibias rst shr shs rd pre selr sels out lepca_column
 
 .include benches/lib/column_tran.spice
 

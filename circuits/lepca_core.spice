@@ -1,4 +1,4 @@
-.subckt lepca_core vdd vss bl vref vo vfb rst ibias vbp vbpc
+.subckt lepca_core vdd vss agnd bl vref vo vfb rst ibias vbp vbpc
 
 * BIAS AND AMPLIFIER
 Xbias vdd vss ibias vbn vbnc vbp vbpc lepca_bias
@@ -26,6 +26,9 @@ Xhold vrefh rst vref vss sky130_fd_pr__nfet_01v8 w=39.8 l=0.15 nf=4 ad=5.771 as=
 * the bias current no longer rising with vdd, 2 pF left the readout settling at ff_cold slower
 * than before, and the 2% of loop gain won here was the cheapest way back. Drawn as four
 * units of 29.6 by 16.9 um, since a MIM side is at most 30 um.
-Xch vrefh vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=67.6
+* The plate is on agnd, the array's ground that the bitline's far plate and the pixels
+* sit on. On vss, a shift between the two grounds between the samples moved vrefh and bl
+* with it, and Cb's charge reached Cf at a gain of about Cb/Cf.
+Xch vrefh agnd sky130_fd_pr__cap_mim_m3_1 w=29.6 l=67.6
 
 .ends

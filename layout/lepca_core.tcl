@@ -81,7 +81,7 @@ array set device {
     Xcf    {cap_mim_m3_1 bl vfb}
     Xrst   {nfet_01v8 vfb rst bl vss}
     Xhold  {nfet_01v8 vrefh rst vref vss}
-    Xch    {cap_mim_m3_1 vrefh vss}
+    Xch    {cap_mim_m3_1 vrefh agnd}
 }
 
 # FLOORPLAN
@@ -100,9 +100,9 @@ set rows {
     {Xldio Xcsrc Xrbno Xcbno Xref Xrefc Xr2 Xr1 Xp3 Xtr Xch Xch}
     {Xload Xload Xload}
 }
-set ports {vdd vss bl vref vo vfb rst ibias vbp vbpc}
+set ports {vdd vss agnd bl vref vo vfb rst ibias vbp vbpc}
 # bl is drawn next to the row and vfb, rst and vo away from it, to keep Cf's strays small
-set order {bl vrefh vref vbn vbnc vbp vbpc vbpo vbno vbno2 vbx refs n1 ibias vss vdd vo rst vfb}
+set order {bl vrefh agnd vref vbn vbnc vbp vbpc vbpo vbno vbno2 vbx refs n1 ibias vss vdd vo rst vfb}
 set wide {vdd vss}
 set named {vrefh}
 set local {out1 drvd mirror nl2 foldl foldr topl topr comp tail}  ;# most sensitive first, for the lowest tracks

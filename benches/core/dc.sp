@@ -43,7 +43,7 @@ rrefr ibiasr 0 1meg
 vbl blr 0 0.55
 vvfb vfbr 0 0.551
 vrst rstr 0 {vdd}
-xcore vddr 0 blr blr vor vfbr rstr ibiasr vbpr vbpcr lepca_core
+xcore vddr 0 0 blr blr vor vfbr rstr ibiasr vbpr vbpcr lepca_core
 
 .control
 set num_threads=1

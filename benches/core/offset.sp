@@ -10,7 +10,7 @@ iref ibias 0 10u
 rref ibias 0 1meg
 
 * CORE IN UNITY-GAIN RESET
-xcore vdd 0 bl vref vo vo rst ibias vbp vbpc lepca_core
+xcore vdd 0 0 bl vref vo vo rst ibias vbp vbpc lepca_core
 vrst rst 0 {vdd}
 
 * BITLINE

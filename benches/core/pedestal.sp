@@ -10,7 +10,7 @@ iref ibias 0 10u
 rref ibias 0 1meg
 
 * CORE WITH FEEDBACK CLOSED
-xcore vdd 0 bl vref vo vo rst ibias vbp vbpc lepca_core
+xcore vdd 0 0 bl vref vo vo rst ibias vbp vbpc lepca_core
 
 * BITLINE AND PIXEL
 xcb bl 0 sky130_fd_pr__cap_mim_m3_1 w=18.15 l=18.15

@@ -10,7 +10,7 @@ iref ibias 0 10u
 rref ibias 0 1meg
 
 * CORE WITH FEEDBACK CLOSED
-xcore vdd 0 bl vref vo vo rst ibias vbp vbpc lepca_core
+xcore vdd 0 0 bl vref vo vo rst ibias vbp vbpc lepca_core
 
 * BITLINE AND PIXEL
 * acc is high until 300 ns so that the photodiode starts at vref, as after a dark row. It is then

@@ -4,6 +4,8 @@
 * because a row's reference noise is common to every column and is estimated on its own.
 * The bias current comes through 1 MOhm of output resistance, and the buffer drives 2 pF.
 vdd vdd 0 {vdd}
+* Node 0 is the array's ground: the references, the bitline's far plate and the pixels
+* sit on it, and the column's vss is joined to it here.
 vss vss 0 0
 vpwell pwell 0 -0.5
 vref_src vref_src 0 0.55

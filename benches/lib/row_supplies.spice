@@ -3,6 +3,8 @@
 * decoupling, and the bench that includes this loads them with a whole row. vdd and vss are
 * ideal. The resistors are noiseless, as in the per-column share.
 vdd vdd 0 {vdd}
+* Node 0 is the array's ground: the references, the bitline's far plate and the pixels
+* sit on it, and the column's vss is joined to it here.
 vss vss 0 0
 vpwell pwell 0 -0.5
 vref_src vref_src 0 0.55

@@ -2,9 +2,9 @@
 * The core as in the column, with the bitline, the pixel and the sample-and-hold on vo.
 * Cf's plate and the reset switch sit on vfb, a quiet source at the output level, so the
 * loop is open and Cf loads bl exactly as it does in readout.
-xpixel pd bl acc pwell vss bench_pixel
-xbitline bl vss bench_bitline
-xcore vdd vss bl vref vo vfb rst ibias vbp vbpc lepca_core
+xpixel pd bl acc pwell 0 bench_pixel
+xbitline bl 0 bench_bitline
+xcore vdd vss 0 bl vref vo vfb rst ibias vbp vbpc lepca_core
 xcds vdd vss vo vbot shr shs rd pre selr sels sfg lepca_cds
 xbuffer vdd vss sfg out vbp lepca_buffer
 vfb vfb 0 dc {vo_target} ac {fb_ac}

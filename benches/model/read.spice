@@ -15,6 +15,6 @@ vsels sels 0 0
 
 * BIAS
 * The core, in reset as during the reads, supplies vbp to the follower's source.
-xcore vdd vss blc vref voc voc rstc ibias vbp vbpc lepca_core
-xbitline blc vss bench_bitline
+xcore vdd vss 0 blc vref voc voc rstc ibias vbp vbpc lepca_core
+xbitline blc 0 bench_bitline
 vrstc rstc 0 {vdd}

@@ -5,7 +5,7 @@
 * looks for a relative include in its working folder first.
 xpixel pd bl acc pwell_array agnd bench_pixel
 xbitline bl agnd bench_bitline
-xcore vdd vss bl vref vo vo rst ibias vbp vbpc lepca_core
+xcore vdd vss agnd bl vref vo vo rst ibias vbp vbpc lepca_core
 xcds vdd vss vo vbot shr shs rd pre selr sels sfg lepca_cds
 xbuffer vdd vss sfg out vbp lepca_buffer
 
