@@ -1,6 +1,8 @@
 CONFIG := signoff/lepca.toml
 CORNER ?= tt
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 .PHONY: all rows check-rows unit signoff test readout sim noise-doubling pending clean layout layout-png crossings plots records records-plots
 
@@ -27,19 +29,21 @@ pending:
 
 test: layout check-rows unit signoff
 
-# typical readout of the whole column, with its figures
-readout:
+# typical readout of the whole column, with its figures; every bench simulates the drawn core
+readout: layout
 	signoff sim $(CONFIG) readout --corner tt
 
 # one bench at one corner: make sim BENCH=noise CORNER=ss_hot
 sim:
+	@test -n "$(BENCH)" || { echo "make sim: name a bench, as in make sim BENCH=noise CORNER=ss_hot" >&2; exit 2; }
+	$(MAKE) --no-print-directory layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf build
 
 # the noise estimate with the DC path across Cf doubled, recorded
-noise-doubling:
+noise-doubling: layout
 	rm -f doc/runs/noise_doubling.md
 	for corner in tt ss_cold ss_hot ff_cold; do \
 	    $(PYTHON) -m lepca.doubling --corner $$corner --record doc/runs/noise_doubling.md || status=1; \
@@ -57,7 +61,7 @@ layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/layout/lepca_core.gds doc/lepca_core_layout.png
 
 # every block and column bench at the crossing corners, outside CI, recorded with failures
-crossings:
+crossings: layout
 	$(PYTHON) -m lepca.crossings --record doc/runs/crossings.md
 
 # the datasheet plots in doc/plots, each from one bench at one corner run here

@@ -153,9 +153,18 @@ switch are more than 1.98 V apart even after an over-range row. The bias current
 
 ## Use
 
-The sign-off tool `signoff` must be installed (it is part of the workplace, not of this
-project), together with ngspice, Magic, Netgen, KLayout, Python 3 with the packages of
-requirements.txt and the SKY130 PDK under `$PDK_ROOT`; `.ci/run` installs what it can. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+The project needs these tools:
+
+- `signoff`, the sign-off tool (version 1.6c). It is not part of this project and is on no
+  package registry; the design and CI machines carry it under /opt/signoff, on the PATH as
+  `signoff`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+- ngspice, Magic, Netgen and KLayout, which `.ci/run` installs from Debian's packages where
+  they are missing.
+- Python 3 with the packages of requirements.txt, which `.ci/run` installs.
+- The SKY130 PDK (sky130A) under `$PDK_ROOT`, /opt/pdk by default.
+
+The commands below run in the order written on a fresh clone. Each target builds what it
+simulates, so `make readout` draws the core first.
 
 ```
 make readout     # typical readout of the whole column, printing its figures

@@ -27,7 +27,8 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
 | Pin | Direction | Level | Load or drive |
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | 1.50 mW at typical |
-| vss | supply | 0 V | |
+| vss | supply | 0 V | the column's ground, shared by the row |
+| agnd | input | 0 V | the array's ground: joined to the node that the bitline's far plate, the pixels and the references' ground sit on, through its own line; it carries only the reference hold capacitor's plate and draws no DC current |
 | bl | input | held at vref during readout | bitline of 0.67 pF with the pixels' access switches |
 | vref | input | 0.55 V | the OTA's reference, sampled onto the column's 4 pF hold capacitor while rst is high; a 640-column row is driven from one source of 2 Ohm with 10 nF |
 | vbot | input | 0.55 V | the hold capacitors' bottom plates while they track vo; its own source for the row, also 2 Ohm with 10 nF, never joined to vref inside the array |
