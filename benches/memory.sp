@@ -1,4 +1,4 @@
-LEPCA memory: dark flush, then dark rows after a dark, a full-scale and an over-range row
+LEPCA memory: dark flush, then dark rows after a dark, a full-scale and a clamped over-range row
 .include circuits/lepca_bias.spice
 .include circuits/lepca_ota.spice
 .include circuits/lepca_core.spice

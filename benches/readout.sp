@@ -17,7 +17,7 @@ xcolumn vdd vss 0 bl vref vbot ibias rst shr shs rd pre selr sels out lepca_colu
 * PHOTODIODE PRESET
 * A pixel-side reset transistor takes the photodiode to v_preset before the step row, so the
 * step's charge follows C_pd and the step at vo stays near 0.65 V at every MIM corner. Its
-* gate rests at the p-well level, like acc, because its source sits below 0 V.
+* gate rests at the low level of acc, because its source sits below 0 V.
 vpdset pdset vss {v_preset}
 xpreset pd preset pdset pwell sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -246,6 +246,54 @@ BENCHES = {"readout": readout, "dark": dark, "memory": memory, "linearity": line
            "crosstalk": crosstalk, "supply": supply}
 
 
+# BLOOMING
+# The bright photodiode must sit past the level where an off access switch at the old
+# -0.5 V gate level began to leak, and the dark one of the reference run must stay dark,
+# or a missing photocurrent would pass as no blooming.
+BRIGHT_PD_V = -0.7
+DARK_PD_V = 0.4
+# A column that a leak drives to its rail reads nearly equal samples, so the reset reads of
+# the two runs must agree as well. 10 mV there is far beyond the 0.6 mV row limit.
+RESET_SHIFT_V = 0.01
+
+
+def blooming(folder, vdd):
+    bench_rows = rows.BENCH_ROWS["blooming"]
+    if len(bench_rows) < 2 or any(row.bright() for row in bench_rows):
+        raise MeasureError("the blooming rows must be a flush and at least one judged row, all dark")
+    reads = rows.read_times(bench_rows)[1:]
+    runs = {}
+    for run in ("bright", "reference"):
+        time, wave = measure.read_wrdata(folder / f"blooming_{run}.txt", ["v(out)", "v(pd_bright)"])
+        levels = [measure.value_at(time, wave["v(pd_bright)"], instant * 1e-9)
+                  for pair in reads for instant in pair]
+        resets = [measure.value_at(time, wave["v(out)"], reset * 1e-9) for reset, _ in reads]
+        runs[run] = (_reads(time, wave["v(out)"], bench_rows)[1:], levels, resets)
+    bright, clamp, bright_resets = runs["bright"]
+    reference, parked, reference_resets = runs["reference"]
+    reset_shift = max((first - second for first, second in zip(bright_resets, reference_resets)),
+                      key=abs)
+    if abs(reset_shift) > RESET_SHIFT_V:
+        raise MeasureError(f"the reset read moves by {reset_shift * 1e3:.4g} mV with the bright pixel, "
+                           f"more than {RESET_SHIFT_V * 1e3:g} mV: the column leaves its range")
+    if max(clamp) > BRIGHT_PD_V:
+        raise MeasureError(f"the bright photodiode is at {max(clamp):.4g} V in the bright run, "
+                           f"not below {BRIGHT_PD_V:g} V")
+    if min(parked) < DARK_PD_V:
+        raise MeasureError(f"the bright photodiode falls to {min(parked):.4g} V in the reference run, "
+                           f"below {DARK_PD_V:g} V")
+    differences = [first - second for first, second in zip(bright, reference)]
+    worst = max(differences, key=abs)
+    return [("blooming_mv", worst * 1e3),
+            *[(f"blooming_row{index}_mv", value * 1e3)
+              for index, value in enumerate(differences, start=1)],
+            ("reset_shift_mv", reset_shift * 1e3),
+            ("bright_pd_v", max(clamp)),
+            ("dark_reference_mv", reference[0] * 1e3)]
+
+
+BENCHES["blooming"] = blooming
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="print the figures of one column bench")
     parser.add_argument("bench", choices=sorted(BENCHES))

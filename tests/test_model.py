@@ -367,6 +367,6 @@ def test_access_high_from_the_pixel_file(tmp_path):
 
 def test_state_needs_the_access_high_level():
     assert modelbench.state(1.8, shs=1, acc=True, acc_high=1.3)["acc_level"] == 1.3
-    assert modelbench.state(1.8, shs=1)["acc_level"] == -0.5
+    assert modelbench.state(1.8, shs=1)["acc_level"] == -1.2
     with pytest.raises(MeasureError, match="high level"):
         modelbench.state(1.8, shs=1, acc=True)

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from lepca import doubling, measure, noise
+from lepca import doubling, measure, noise, rows
 from lepca.measure import BOLTZMANN, MeasureError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -45,8 +45,8 @@ def test_read_spectrum_of_a_failed_run_fails(tmp_path):
 
 
 # PHASE DECKS
-# Each phase's bias point as static levels (1 = VDD, 0 = 0 V; acc is -0.5 V low and
-# v_acc_high high), as the decks under benches/noise must write them.
+# Each phase's bias point as static levels (1 = VDD, 0 = 0 V; acc is the rows' ACC_LOW low
+# and v_acc_high high), as the decks under benches/noise must write them.
 STATES = {
     "reset": dict(rst=1, shr=1, shs=0, rd=0, pre=1, selr=0, sels=0, acc=0),
     "reset_sample": dict(rst=0, shr=1, shs=0, rd=0, pre=1, selr=0, sels=0, acc=0),
@@ -69,14 +69,14 @@ def deck_levels(phase):
 
 @pytest.mark.parametrize("phase", list(STATES))
 def test_phase_deck_writes_each_level_once(phase):
-    levels = {"acc": ("{v_acc_high}", "-0.5")}
+    levels = {"acc": ("{v_acc_high}", f"{rows.ACC_LOW:g}")}
     expected = {name: [levels.get(name, ("{vdd}", "0"))[0 if high else 1]]
                 for name, high in STATES[phase].items()}
     assert deck_levels(phase) == expected
 
 
 def test_reset_sample_keeps_the_pixel_off():
-    assert deck_levels("reset_sample")["acc"] == ["-0.5"]
+    assert deck_levels("reset_sample")["acc"] == [f"{rows.ACC_LOW:g}"]
     assert deck_levels("transfer")["acc"] == ["{v_acc_high}"]
 
 

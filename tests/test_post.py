@@ -42,7 +42,7 @@ def test_dark_rows_are_a_flush_and_a_dark_row():
 
 def test_memory_rows_follow_a_dark_a_full_scale_and_an_overrange_row():
     charges = [row.charge_e for row in rows.BENCH_ROWS["memory"]]
-    assert charges == [0, 0, 75000, 0, 112500, 0]
+    assert charges == [0, 0, 75000, 0, 7500000, 0]
 
 
 def test_dark_offset_is_signal_minus_reset(tmp_path):
@@ -521,3 +521,88 @@ def test_supply_missing_or_without_the_supply_column_fails(tmp_path):
                {"v(out)": synthetic_out(bench_rows, [0.0] * 5, time)})
     with pytest.raises(MeasureError, match="vdd_column"):
         post.supply(tmp_path, 1.8)
+
+
+# BLOOMING
+def blooming_waves(tmp_path, bright, reference, clamp=-1.0, parked=0.55, skip=None, lift=0.0):
+    """The two runs of the blooming bench: each judged row's CDS level and the bright
+    photodiode's level, flat over the record. lift moves the whole of out in the bright run."""
+    bench_rows = rows.BENCH_ROWS["blooming"]
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 30001)
+    for run, levels, pd, shift in (("bright", bright, clamp, lift),
+                                   ("reference", reference, parked, 0.0)):
+        if run == skip:
+            continue
+        write_wave(tmp_path / f"blooming_{run}.txt", time,
+                   {"v(out)": synthetic_out(bench_rows, [0.3] + levels, time) + shift,
+                    "v(pd_bright)": np.full_like(time, pd)})
+
+
+def test_blooming_rows_are_dark():
+    assert [row.charge_e for row in rows.BENCH_ROWS["blooming"]] == [0, 0, 0]
+
+
+def test_blooming_is_the_bright_run_against_the_reference(tmp_path):
+    blooming_waves(tmp_path, [-0.0022, -0.0021], [-0.002, -0.002])
+    figures = dict(post.blooming(tmp_path, 1.8))
+    assert figures["blooming_mv"] == pytest.approx(-0.2, abs=1e-6)
+    assert figures["blooming_row1_mv"] == pytest.approx(-0.2, abs=1e-6)
+    assert figures["blooming_row2_mv"] == pytest.approx(-0.1, abs=1e-6)
+    assert figures["dark_reference_mv"] == pytest.approx(-2.0, abs=1e-6)
+    assert figures["bright_pd_v"] == pytest.approx(-1.0, abs=1e-9)
+    assert figures["reset_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("lift", [4e-3, -4e-3])
+def test_blooming_prints_the_reset_shift_with_its_sign(tmp_path, lift):
+    blooming_waves(tmp_path, [0.0, 0.0], [0.0, 0.0], lift=lift)
+    figures = dict(post.blooming(tmp_path, 1.8))
+    assert figures["reset_shift_mv"] == pytest.approx(lift * 1e3, abs=1e-6)
+    assert figures["blooming_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_blooming_of_a_column_driven_to_its_rail_fails(tmp_path):
+    # both samples at the rail read nearly equal, which alone would pass
+    blooming_waves(tmp_path, [0.0, 0.0], [0.0, 0.0], lift=1.1)
+    with pytest.raises(MeasureError, match="leaves its range"):
+        post.blooming(tmp_path, 1.8)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-3, -0.5e-3), (-0.5e-3, 0.3e-3),
+                                           (-0.3e-3, 0.5e-3), (0.5e-3, -0.3e-3)])
+def test_blooming_takes_the_worse_row_with_its_sign(tmp_path, first, second):
+    blooming_waves(tmp_path, [0.001 + first, 0.001 + second], [0.001, 0.001])
+    worst = first if abs(first) > abs(second) else second
+    assert dict(post.blooming(tmp_path, 1.8))["blooming_mv"] == pytest.approx(worst * 1e3, abs=1e-6)
+
+
+def test_blooming_without_the_bright_pixel_lit_fails(tmp_path):
+    blooming_waves(tmp_path, [0.0, 0.0], [0.0, 0.0], clamp=-0.5)
+    with pytest.raises(MeasureError, match="bright photodiode"):
+        post.blooming(tmp_path, 1.8)
+
+
+def test_blooming_with_the_bright_pixel_lit_in_the_reference_fails(tmp_path):
+    blooming_waves(tmp_path, [0.0, 0.0], [0.0, 0.0], parked=-1.0)
+    with pytest.raises(MeasureError, match="reference run"):
+        post.blooming(tmp_path, 1.8)
+
+
+@pytest.mark.parametrize("skip", ["bright", "reference"])
+def test_blooming_with_a_run_missing_fails(tmp_path, skip):
+    blooming_waves(tmp_path, [0.0, 0.0], [0.0, 0.0], skip=skip)
+    with pytest.raises(MeasureError, match=f"blooming_{skip}"):
+        post.blooming(tmp_path, 1.8)
+
+
+def test_blooming_garbled_or_cut_short_fails(tmp_path):
+    blooming_waves(tmp_path, [0.0, 0.0], [0.0, 0.0])
+    text = (tmp_path / "blooming_reference.txt").read_text().splitlines()
+    (tmp_path / "blooming_reference.txt").write_text("\n".join(text[: len(text) // 2]) + "\n")
+    with pytest.raises(MeasureError, match="outside the record"):
+        post.blooming(tmp_path, 1.8)
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "blooming_reference.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        post.blooming(tmp_path, 1.8)

@@ -38,10 +38,20 @@ def test_reset_sample_capacitor_is_on_whenever_reset_is(bench):
         assert level_at(shr, start - 5.0) == 1.8 and level_at(rst, start - 5.0) == 0.0
 
 
-def test_acc_swings_from_minus_half_volt():
-    points = rows.phase_points([Row(0)], "acc", low=str(rows.ACC_LOW))
-    assert level_at(points, 100.0) == pytest.approx(-0.5)
-    assert level_at(points, 1000.0) == 1.8
+def acc_level_at(points, t_ns, high=1.3):
+    return level_at([(t, str(high) if v == rows.ACC_HIGH else v) for t, v in points], t_ns)
+
+
+def test_acc_rests_below_the_pwell_after_the_reset_window():
+    points = rows.acc_points([Row(0), Row(0)])
+    assert acc_level_at(points, 100.0) == pytest.approx(-0.5)
+    assert acc_level_at(points, 300.0) == pytest.approx(-1.2)
+    assert acc_level_at(points, 1000.0) == pytest.approx(1.3)
+    assert acc_level_at(points, 2000.0) == pytest.approx(-1.2)
+    assert acc_level_at(points, 2990.0) == pytest.approx(-0.5)
+    assert acc_level_at(points, 3199.0) == pytest.approx(-0.5)
+    assert acc_level_at(points, 3500.0) == pytest.approx(-1.2)
+    assert acc_level_at(points, 4000.0) == pytest.approx(1.3)
 
 
 def test_samples_bracket_the_transfer():
@@ -178,3 +188,29 @@ def test_supply_rows_step_up_and_down_by_10_mv():
     steps = sorted(row.supply_step_v for row in rows.BENCH_ROWS["supply"])
     assert steps == [-0.01, 0.0, 0.0, 0.0, 0.01]
     assert all(row.charge_e == 0 for row in rows.BENCH_ROWS["supply"])
+
+
+def test_a_parked_pixel_stays_on_the_off_rail():
+    bench_rows = [Row(0), Row(75000, True)]
+    parked = rows.acc_points(bench_rows, read=False)
+    assert {value for _, value in parked} == {"-0.5", "-1.2"}
+    assert acc_level_at(parked, 1000.0) == pytest.approx(-1.2)
+    assert acc_level_at(parked, 3100.0) == pytest.approx(-0.5)
+    lines = rows.deck_sources(bench_rows, "test", parked=True).splitlines()
+    assert f"vacc_parked_src acc_parked_src 0 pwl({rows._pwl(parked)})" in lines
+    assert "racc_parked_src acc_parked_src acc_parked 1k" in lines
+    assert not [line for line in rows.deck_sources(bench_rows, "test").splitlines()
+                if "parked" in line]
+
+
+def test_acc_high_of_an_extended_row_ends_before_the_next_reset_window():
+    bench_rows = [Row(0, True), Row(0)]
+    points = rows.acc_points(bench_rows)
+    assert acc_level_at(points, 2090.0) == pytest.approx(1.3)
+    assert acc_level_at(points, 2200.0) == pytest.approx(-1.2)
+    assert acc_level_at(points, 4990.0) == pytest.approx(-0.5)
+
+
+def test_blooming_rows_are_short_and_dark():
+    bench_rows = rows.BENCH_ROWS["blooming"]
+    assert len(bench_rows) == 3 and not any(row.bright() for row in bench_rows)

@@ -16,8 +16,10 @@ xcore vdd 0 0 bl vref vo vo rst ibias vbp vbpc lepca_core
 xcb bl 0 sky130_fd_pr__cap_mim_m3_1 w=18.15 l=18.15
 xacc bl acc pd pwell sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcpd pd 0 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+* anti-blooming clamp of the testbench pixel
+xab 0 pwell pd pwell sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpwell pwell 0 -0.5
-vaccsrc accsrc 0 -0.5
+vaccsrc accsrc 0 -1.2
 raccsrc accsrc acc 1k
 
 * RESET-SAMPLE CAPACITOR BEHIND ITS TRANSMISSION GATE

@@ -7,7 +7,7 @@ vrd rd 0 {vdd}
 vpre pre 0 0
 vselr selr 0 {vdd}
 vsels sels 0 0
-vacc acc 0 -0.5
+vacc acc 0 -1.2
 
 * DC PATH
 * sfg needs a DC path: noiseless, 10 GOhm to 0.3 V

@@ -9,7 +9,7 @@ vrd rd 0 0
 vpre pre 0 {vdd}
 vselr selr 0 0
 vsels sels 0 0
-vacc acc 0 -0.5
+vacc acc 0 -1.2
 
 * DC PATHS
 * noiseless, with the servoed current into bl, which carries a unit AC current for Cf
