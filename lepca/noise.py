@@ -39,6 +39,12 @@ HOLD_SIGNAL = "xcds.top_s,xcds.bottom_s"
 # the column sees it through its share of the row's resistance and decoupling.
 ROW_SOURCES = {"vref": ("vref_src", 20e-9), "vbot": ("vbot_src", 20e-9), "vdd": ("vdd", 100e-9)}
 GROUND_SOURCE = "vgnd"           # array's ground against the column's vss, in column.spice
+GROUND_DENSITY_V = 20e-9
+# The bias pin's sink, iibias in bench_supplies.spice, in A/rtHz. The row's shared bias
+# line carries it once for every column, and each column's own pin again, so the same two
+# transfers give a row term and a read-noise term.
+BIAS_SOURCE = "iibias"
+BIAS_DENSITY_A = 1e-12
 ROW_BAND_HZ = (1e3, 1e8)
 ROW_POINTS = 10001               # linear, 10 kHz apart, 154 points per period of the CDS ripple
 SUPPLY_HZ = {"10khz": 1e4, "1mhz": 1e6}
@@ -187,14 +193,27 @@ def read_transfer(path):
     return frequency, columns["transfer_re"] + 1j * columns["transfer_im"]
 
 
-def row_control(phase, hold):
-    """AC lines for the row sources' transfers to one sample and vo's supply transfer.
+def transfer_sources(row=True):
+    """Names and sources of the .ac runs at the samples: the bias pin alone, or with the row's."""
+    sources = {}
+    if row:
+        sources = {name: source for name, (source, _) in ROW_SOURCES.items()}
+        sources["ground"] = GROUND_SOURCE
+    sources["bias"] = BIAS_SOURCE
+    return sources
 
-    The deck's probe input is turned off first, and a run with every source off must
-    give nothing at the sample, so no other AC value can reach it.
+
+def row_control(phase, hold, sources=None):
+    """AC lines for the sources' transfers to one sample, and vo's supply transfer with vdd.
+
+    The sources are those of transfer_sources() unless given. The deck's probe input is
+    turned off first, and a run with every source off must give nothing at the sample, so
+    no other AC value can reach it.
     """
     if phase not in PROBE_SOURCES:
         raise MeasureError(f"no row run for the phase {phase}")
+    if sources is None:
+        sources = transfer_sources()
     top, bottom = hold.split(",")
     sample = f"v({top}) - v({bottom})"
     lines = [f"alter {PROBE_SOURCES[phase]} ac = 0",
@@ -202,8 +221,6 @@ def row_control(phase, hold):
              f"let quiet = vecmax(mag({sample}))",
              'echo "quiet = $&quiet"',
              "destroy"]
-    sources = {name: source for name, (source, _) in ROW_SOURCES.items()}
-    sources["ground"] = GROUND_SOURCE
     for name, source in sources.items():
         lines += [f"alter {source} ac = 1",
                   f"ac lin {ROW_POINTS} {ROW_BAND_HZ[0]:g} {ROW_BAND_HZ[1]:g}",
@@ -361,11 +378,13 @@ def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE, pixel=No
     f_frozen, (s_frozen,), _ = settled_sweep("reset release", frozen_run)
 
     # TERMS
+    # The bias pin's transfers run with the row sources, or alone for a run without them.
     gain = ELECTRON / cf
+    bias_points = {"reset_sample": (vo_reset, reset_log), "signal_sample": (vo_signal, signal_log)}
     if row:
-        figures.update(row_noise(folder, phase_run, dc_resistance, gain,
-                                 {"reset_sample": (vo_reset, reset_log),
-                                  "signal_sample": (vo_signal, signal_log)}))
+        figures.update(row_noise(folder, phase_run, dc_resistance, gain, bias_points))
+    else:
+        figures.update(bias_noise(folder, phase_run, dc_resistance, gain, bias_points))
     ota = measure.electrons(measure.converged_integral(frequency, s_cds), gain)
     # The charge frozen on the photodiode when acc opens has its opposite on the bitline
     # side, which is in this row's signal sample, while the photodiode's own share is
@@ -375,7 +394,7 @@ def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE, pixel=No
                                gain * abs(chain_gain))
     frozen = measure.electrons(measure.converged_integral(f_frozen, s_frozen), gain)
     figures.update(
-        read_noise_e=measure.root_sum_square([ota, photodiode, buffer]),
+        read_noise_e=measure.root_sum_square([ota, photodiode, buffer, figures["noise_bias_e"]]),
         noise_ota_cds_e=ota,
         noise_reset_sample_e=measure.electrons(measure.converged_integral(frequency, s_reset), gain),
         noise_signal_sample_e=measure.electrons(measure.converged_integral(frequency, s_signal),
@@ -394,56 +413,80 @@ def estimate(folder, header, netlist, vdd, dc_resistance=DC_RESISTANCE, pixel=No
     return figures
 
 
-def row_noise(folder, phase_run, dc_resistance, gain, samples):
-    """Row noise at the input and the datasheet's ground and supply figures.
+def sample_transfers(folder, phase_run, dc_resistance, samples, sources, run):
+    """Transfers of each source to both samples, from .ac at the servoed bias points.
 
     samples maps each sample deck to its transient vo and the log of its noise run, whose
-    servoed current sets the same bias point here.
+    servoed current sets the same bias point here. run names the decks. With vdd among the
+    sources, vo's supply transfer comes back too, as "supply".
     """
     transfers = {}
-    figures = {}
+    names = [*sources, *(["supply"] if "vdd" in sources else [])]
     for phase, hold, tag in (("reset_sample", HOLD_RESET, "reset"),
                              ("signal_sample", HOLD_SIGNAL, "signal")):
         vo_tran, noise_log = samples[phase]
         current = read_value(noise_log, "servo_current")
-        for name in [*ROW_SOURCES, "ground", "supply"]:
+        for name in names:
             (folder / f"{phase}_{name}.txt").unlink(missing_ok=True)
-        log = phase_run(phase, f"{phase}_row", {"rdc": f"{dc_resistance:g}",
-                                                "ibl_start": f"{current:.9g}"},
-                        "op", row_control(phase, hold))
-        check_bias(f"{tag} sample, row run", read_value(log, "vo_op"), vo_tran)
+        log = phase_run(phase, f"{phase}_{run}", {"rdc": f"{dc_resistance:g}",
+                                                  "ibl_start": f"{current:.9g}"},
+                        "op", row_control(phase, hold, sources))
+        check_bias(f"{tag} sample, {run} run", read_value(log, "vo_op"), vo_tran)
         if not read_value(log, "quiet") <= QUIET_V:
-            raise MeasureError(f"{phase}: an AC input other than the row sources reaches the sample")
-        transfers[phase] = {name: read_transfer(folder / f"{phase}_{name}.txt")
-                            for name in [*ROW_SOURCES, "ground"]}
-        f_supply, supply = read_transfer(folder / f"{phase}_supply.txt")
+            raise MeasureError(f"{phase}: an AC input other than the row sources and the bias pin "
+                               "reaches the sample")
+        transfers[phase] = {name: read_transfer(folder / f"{phase}_{name}.txt") for name in names}
+    return transfers
+
+
+def cds_electrons(transfers, name, density, gain):
+    """Input-referred CDS noise of one source white at density (unit^2/Hz) over the row band."""
+    f_reset, first = transfers["reset_sample"][name]
+    f_signal, second = transfers["signal_sample"][name]
+    if not np.array_equal(f_reset, f_signal):
+        raise MeasureError(f"{name}: the two sample sweeps have different frequency points")
+    return measure.electrons(measure.shared_cds_variance(
+        f_reset, first, second, SAMPLE_DELAY, density, ROW_BAND_HZ), gain)
+
+
+def row_noise(folder, phase_run, dc_resistance, gain, samples):
+    """Row noise at the input, the datasheet's ground and supply figures, and the column's
+    own bias-pin noise from the same transfers."""
+    transfers = sample_transfers(folder, phase_run, dc_resistance, samples, transfer_sources(),
+                                 "row")
+    figures = {}
+    for tag, phase in (("reset", "reset_sample"), ("signal", "signal_sample")):
+        f_supply, supply = transfers[phase]["supply"]
         for label, at in SUPPLY_HZ.items():
             figures[f"vo_per_vdd_{tag}_{label}_db"] = measure.transfer_db(f_supply, supply, at)
 
-    def electrons(name, density):
-        f_reset, first = transfers["reset_sample"][name]
-        f_signal, second = transfers["signal_sample"][name]
-        if not np.array_equal(f_reset, f_signal):
-            raise MeasureError(f"{name}: the two row sweeps have different frequency points")
-        return measure.electrons(measure.shared_cds_variance(
-            f_reset, first, second, SAMPLE_DELAY, density, ROW_BAND_HZ), gain)
-
-    parts = {f"row_noise_{name}_e": electrons(name, volts ** 2)
-             for name, (_, volts) in ROW_SOURCES.items()}
+    densities = {name: volts ** 2 for name, (_, volts) in ROW_SOURCES.items()}
+    densities["ground"] = GROUND_DENSITY_V ** 2
+    densities["bias"] = BIAS_DENSITY_A ** 2
+    parts = {f"row_noise_{name}_e": cds_electrons(transfers, name, density, gain)
+             for name, density in densities.items()}
     figures["row_noise_e"] = measure.root_sum_square(parts.values())
     figures.update(parts)
-    figures["ground_e_per_nv"] = electrons("ground", 1e-18)
+    figures["ground_e_per_nv"] = cds_electrons(transfers, "ground", 1e-18, gain)
+    figures["noise_bias_e"] = parts["row_noise_bias_e"]
     return figures
 
 
+def bias_noise(folder, phase_run, dc_resistance, gain, samples):
+    """The column's own bias-pin noise, from the pin's transfers alone."""
+    transfers = sample_transfers(folder, phase_run, dc_resistance, samples,
+                                 transfer_sources(row=False), "bias")
+    return {"noise_bias_e": cds_electrons(transfers, "bias", BIAS_DENSITY_A ** 2, gain)}
+
+
 ORDER = ["read_noise_e", "noise_ota_cds_e", "noise_photodiode_e", "noise_buffer_e",
-         "noise_frozen_e", "noise_reset_sample_e", "noise_signal_sample_e", "cf_ff", "cpd_ff",
+         "noise_bias_e", "noise_frozen_e", "noise_reset_sample_e", "noise_signal_sample_e", "cf_ff", "cpd_ff",
          "uv_per_e", "chain_gain", "vo_op_reset_v", "vo_tran_reset_v", "vo_op_signal_v",
          "vo_tran_signal_v", "vo_op_transfer_v", "vo_tran_transfer_v", "servo_reset_pa",
          "servo_signal_pa", "servo_transfer_pa", "sweep_top_samples_hz", "sweep_top_photodiode_hz",
          "sweep_top_read_hz", "sweep_top_reset_release_hz"]
 ROW_ORDER = ["row_noise_e", "row_noise_vref_e", "row_noise_vbot_e", "row_noise_vdd_e",
-             "ground_e_per_nv", "vo_per_vdd_reset_10khz_db", "vo_per_vdd_reset_1mhz_db",
+             "row_noise_ground_e", "row_noise_bias_e", "ground_e_per_nv", "vo_per_vdd_reset_10khz_db", "vo_per_vdd_reset_1mhz_db",
              "vo_per_vdd_signal_10khz_db", "vo_per_vdd_signal_1mhz_db"]
 
 

@@ -331,7 +331,7 @@ def test_read_transfer_rejects_missing_or_garbled(tmp_path):
 def test_row_control_turns_each_source_on_and_off():
     lines = noise.row_control("signal_sample", noise.HOLD_SIGNAL).splitlines()
     assert lines[0] == "alter ibl ac = 0"
-    for source in ["vref_src", "vbot_src", "vdd", "vgnd"]:
+    for source in ["vref_src", "vbot_src", "vdd", "vgnd", "iibias"]:
         on, off = lines.index(f"alter {source} ac = 1"), lines.index(f"alter {source} ac = 0")
         assert on < off
         assert any(line.startswith("ac lin 10001 1000 1e+08") for line in lines[on:off])
@@ -354,6 +354,8 @@ rtop vdd vo 1k
 rbottom vo 0 1k
 vgnd agnd 0 0
 rgnd agnd 0 1k
+iibias ibias 0 10u
+ribias ibias 0 1k
 vbottom_r xcds.bottom_r vbot 0
 vbottom_s xcds.bottom_s vbot 0
 vtop_r xcds.top_r 0 0
@@ -364,11 +366,17 @@ ipd pd 0 dc 0 ac 1
 rpd pd 0 1k
 """
 
+# The signal sample taken from the array ground to the bias pin, flat: 1 V/V from vgnd and
+# 1 kOhm from iibias. The reset sample sees nothing.
+FLAT_STUB = (ROW_STUB.replace("vbottom_s xcds.bottom_s vbot 0", "vbottom_s xcds.bottom_s ibias 0")
+             .replace("vtop_s xcds.top_s 0 0", "vtop_s xcds.top_s agnd 0")
+             .replace("vbottom_r xcds.bottom_r vbot 0", "vbottom_r xcds.bottom_r 0 0"))
 
-def stub_phase_run(tmp_path, stray=""):
+
+def stub_phase_run(tmp_path, stray="", stub=ROW_STUB):
     (tmp_path / ".spiceinit").write_text(noise.SPICEINIT)
     (tmp_path / "header.spice").write_text("* no models\n")
-    (tmp_path / "stub.spice").write_text(ROW_STUB + stray)
+    (tmp_path / "stub.spice").write_text(stub + stray)
 
     def run(phase, name, params, head, body):
         deck = noise.write_deck(tmp_path, name, noise.wrapper(
@@ -399,6 +407,8 @@ def test_row_noise_of_a_shared_rc(tmp_path):
     assert figures["row_noise_vbot_e"] == pytest.approx(expected, rel=1e-3)
     assert figures["row_noise_vref_e"] == 0 and figures["row_noise_vdd_e"] == 0
     assert figures["ground_e_per_nv"] == 0
+    assert figures["row_noise_ground_e"] == 0 and figures["row_noise_bias_e"] == 0
+    assert figures["noise_bias_e"] == 0
     assert figures["row_noise_e"] == pytest.approx(expected, rel=1e-3)
     for name in ("reset_10khz", "reset_1mhz", "signal_10khz", "signal_1mhz"):
         assert figures[f"vo_per_vdd_{name}_db"] == pytest.approx(-6.0206, abs=1e-3)
@@ -415,3 +425,60 @@ def test_row_noise_checks_the_bias_point(tmp_path):
     samples["signal_sample"] = (0.95, samples["signal_sample"][1])
     with pytest.raises(MeasureError, match="mV apart"):
         noise.row_noise(tmp_path, stub_phase_run(tmp_path), 1e10, 10e-6, samples)
+
+
+# GROUND AND BIAS PIN
+BAND_ROOT_HZ = math.sqrt(noise.ROW_BAND_HZ[1] - noise.ROW_BAND_HZ[0])
+
+
+def test_ground_and_bias_pin_of_a_flat_transfer(tmp_path):
+    gain = 10e-6
+    run = stub_phase_run(tmp_path, stub=FLAT_STUB)
+    figures = noise.row_noise(tmp_path, run, 1e10, gain, stub_samples(tmp_path))
+
+    # 20 nV/rtHz at 1 V/V, and 1 pA/rtHz through 1 kOhm, over the band
+    ground = 20e-9 * BAND_ROOT_HZ / gain
+    bias = 1e3 * 1e-12 * BAND_ROOT_HZ / gain
+    assert figures["row_noise_ground_e"] == pytest.approx(ground, rel=1e-4)
+    assert figures["ground_e_per_nv"] == pytest.approx(ground / 20, rel=1e-4)
+    assert figures["row_noise_bias_e"] == pytest.approx(bias, rel=1e-4)
+    assert figures["noise_bias_e"] == pytest.approx(bias, rel=1e-4)
+    assert figures["row_noise_vbot_e"] == 0
+    assert figures["row_noise_e"] == pytest.approx(math.hypot(ground, bias), rel=1e-4)
+
+
+def test_bias_pin_alone_for_a_run_without_the_row(tmp_path):
+    gain = 10e-6
+    figures = noise.bias_noise(tmp_path, stub_phase_run(tmp_path, stub=FLAT_STUB), 1e10, gain,
+                               stub_samples(tmp_path))
+    assert figures == {"noise_bias_e": pytest.approx(1e-9 * BAND_ROOT_HZ / gain, rel=1e-4)}
+
+    # only the pin is turned on, so the ground's 20 nV/rtHz at 1 V/V stays out
+    control = (tmp_path / "signal_sample_bias.sp").read_text()
+    assert "alter iibias ac = 1" in control
+    assert not [source for source in ("vgnd", "vdd", "vref_src", "vbot_src")
+                if f"alter {source} ac = 1" in control]
+
+
+def test_bias_pin_without_its_source_fails(tmp_path):
+    stub = FLAT_STUB.replace("iibias ibias 0 10u\n", "")
+    with pytest.raises(MeasureError, match="iibias"):
+        noise.bias_noise(tmp_path, stub_phase_run(tmp_path, stub=stub), 1e10, 10e-6,
+                         stub_samples(tmp_path))
+
+
+def test_bias_pin_with_a_transfer_file_missing_fails(tmp_path):
+    real = stub_phase_run(tmp_path, stub=FLAT_STUB)
+
+    def run(phase, name, params, head, body):
+        log = real(phase, name, params, head, body)
+        (tmp_path / f"{phase}_bias.txt").unlink()
+        return log
+    with pytest.raises(MeasureError, match="reset_sample_bias.txt"):
+        noise.bias_noise(tmp_path, run, 1e10, 10e-6, stub_samples(tmp_path))
+
+
+def test_transfer_sources_without_the_row_are_the_bias_pin():
+    assert noise.transfer_sources(row=False) == {"bias": "iibias"}
+    assert noise.transfer_sources() == {"vref": "vref_src", "vbot": "vbot_src", "vdd": "vdd",
+                                        "ground": "vgnd", "bias": "iibias"}

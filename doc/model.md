@@ -77,6 +77,7 @@ The terms that differ by more than a few percent, and why:
 - Frozen at reset. The model gives the whole charge frozen on bl, C_in v_bl + Cf(v_bl - vo). The estimate's `noise_frozen_e` is only vo's noise in reset referred through Cf. The two are different quantities, and both cancel with CDS. The switch share is kT(C_in + Cf) scaled by how far the loop, at about 160 MHz, holds bl against the switch's corner with Cf, which lies at tens of GHz (R_rst 100 to 400 Ohm), so our amplifier is slow for the switch. The amplifier share is its own noise frozen on C_in at the unity-gain bandwidth. With the current probe on bl, the reset run also picks up the reset switch's channel noise, so the reset amplifier takes the input current measured with rst open, and the switch is counted once.
 - C_in. In the five-corner tables the servo referred bl to vref, which moved by about 1.5% of the bl swing through its 10 Ohm source and C_R, so C_in read about 1.5% low (doc/runs/model_bitline.md). The servo now refers bl to a quiet copy of the reference.
 - Settling (model 297 ns at tt against 274 ns in the readout bench at tt). The model settles a 0.6 V step from rest through the loop's two poles, while the readout bench's step follows the photodiode's charge through the access switch and is judged against a drifting final value. The difference has not been traced further. The model's figure gives the order of the settling time and gates nothing.
+- Bias pin. The estimate's read noise includes `noise_bias_e`, each column's own 1 pA/rtHz on the bias pin through its transfers to both samples, and the model leaves this term out.
 - INL (model 0.004% at tt against 0.089% in the linearity bench). The model's INL comes only from A_dc(vo). The transistor INL is set by the sampling gates' channel charge and the follower, which the model does not hold.
 
 ## The compensation fault
@@ -89,7 +90,7 @@ The planted fault cc_halved (tests/faults/cc_halved.patch) draws Cc at half its 
 
 ## Row noise
 
-The noise bench (lepca/noise.py) also estimates the row noise, the noise of the sources that every column of a row shares. It is common to the row, so it shows as a streak and is kept out of `read_noise_e`. The sources are vref and vbot at 20 nV/rtHz each and vdd at 100 nV/rtHz, white from 1 kHz to 100 MHz, each taken against vss at its whole-row source (vref_src and vbot_src behind the per-column share of 1280 Ohm and 15.6 pF). One source drives both samples, so its two transfers are combined with their phase: the CDS output density is |H_S(f) exp(j 2 pi f dt) - H_R(f)|^2 S_x(f), where H_R and H_S are the complex transfers to the voltage across C_R and C_S from `.ac` at the servoed bias points of the two sample decks, and dt is 650 ns. The sweep is linear, 10 kHz apart. The result is referred to the input with the read noise's conversion gain. Every figure here is an estimate.
+The noise bench (lepca/noise.py) also estimates the row noise, the noise of the sources that every column of a row shares. It is common to the row, so it shows as a streak and is kept out of `read_noise_e`. The sources are vref and vbot at 20 nV/rtHz each, vdd at 100 nV/rtHz, the array's ground against the column's vss at 20 nV/rtHz and the row's shared bias line at 1 pA/rtHz, white from 1 kHz to 100 MHz. The references and vdd are taken against vss at their whole-row sources (vref_src and vbot_src behind the per-column share of 1280 Ohm and 15.6 pF), the ground on vgnd and the bias noise on the bias pin's sink (iibias). The same pin transfers, with each column's own 1 pA/rtHz, give `noise_bias_e`, which is part of the read noise. One source drives both samples, so its two transfers are combined with their phase: the CDS output density is |H_S(f) exp(j 2 pi f dt) - H_R(f)|^2 S_x(f), where H_R and H_S are the complex transfers to the voltage across C_R and C_S from `.ac` at the servoed bias points of the two sample decks, and dt is 650 ns. The sweep is linear, 10 kHz apart. The result is referred to the input with the read noise's conversion gain. Every figure here is an estimate.
 
 The same runs give the sensitivity to noise between the array's ground (the bitline's far plate, the photodiode and the pixel p-well, on vgnd in benches/noise/column.spice) and the column's vss, and vo per vdd at the two samples' bias points.
 
@@ -103,7 +104,7 @@ The same runs give the sensitivity to noise between the array's ground (the bitl
 | vo per vdd at the samples, 10 kHz (dB) | -45.1 | -42.9 | -39.6 | -37.7 | -37.6 |
 | vo per vdd at the samples, 1 MHz (dB) | -13.5 | -16.2 | -12.7 | -13.5 | -13.6 |
 
-From the noise bench in the same local `signoff run` (extracted core). Notes on reading them:
+From the noise bench in the same local `signoff run` (extracted core), before the ground and bias-pin terms were part of the estimate and before the pixel's anti-blooming clamp. With both terms and the clamp, the noise bench at tt (extracted core) gives row_noise_e = 39.6 e-, of which the ground gives 23.8 e- (1.19 e- per nV/rtHz) and the bias pin 24.8 e-, so the row is missed. The same run gives read_noise_e = 138.9 e- with noise_bias_e = 24.8 e-. Notes on reading the table:
 
 - vref reaches the samples only through the off hold switch, the layout's coupling and the 10 GOhm DC path of the held input, because the held input keeps it out from reset to reset.
 - vbot sits under both hold capacitors during both samples, so it enters each sample whole, low-passed by its share. Its two transfers are equal, so the CDS difference cancels it below about 1/dt (1.5 MHz) and doubles its variance above.
