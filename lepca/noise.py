@@ -38,7 +38,7 @@ HOLD_SIGNAL = "xcds.top_s,xcds.bottom_s"
 # Each is white over the band, taken against vss and placed at its whole-row source, so
 # the column sees it through its share of the row's resistance and decoupling.
 ROW_SOURCES = {"vref": ("vref_src", 20e-9), "vbot": ("vbot_src", 20e-9), "vdd": ("vdd", 100e-9)}
-GROUND_SOURCE = "vgnd"           # array's ground against the column's vss, in column.spice
+GROUND_SOURCE = "vgnd"           # the column's vss against the array's ground, in column.spice
 GROUND_DENSITY_V = 20e-9
 # The bias pin's sink, iibias in bench_supplies.spice, in A/rtHz. The row's shared bias
 # line carries it once for every column, and each column's own pin again, so the same two
