@@ -214,36 +214,53 @@ def crosstalk(folder, vdd):
 STEP_TOLERANCE = 0.02
 
 
-def supply(folder, vdd):
-    bench_rows = rows.BENCH_ROWS["supply"]
-    time, wave = measure.read_wrdata(folder / "supply.txt", ["v(out)", "v(vdd_column)"])
+def step_rejection(folder, name, field, node, level, base):
+    """CDS change per volt of the dark rows stepped up and down on `field`, each against
+    the unstepped dark row after the same row. `node` must sit at `level` at the reset
+    sample and at `level` plus the step at both reads."""
+    bench_rows = rows.BENCH_ROWS[name]
+    column = f"v({node})"
+    time, wave = measure.read_wrdata(folder / f"{name}.txt", ["v(out)", column])
     cds = _reads(time, wave["v(out)"], bench_rows)
     starts, _ = rows.row_starts(bench_rows)
     reads = rows.read_times(bench_rows)
     reference = rows.Row(0)
     figures = {}
-    for name, sign in (("up", 1), ("down", -1)):
-        stepped = [row for row in bench_rows if row.supply_step_v * sign > 0]
+    for direction, sign in (("up", 1), ("down", -1)):
+        stepped = [row for row in bench_rows if getattr(row, field) * sign > 0]
         if len(stepped) != 1:
-            raise MeasureError(f"the supply rows need exactly one step {name}")
-        step = stepped[0].supply_step_v
+            raise MeasureError(f"the {name} rows need exactly one step {direction}")
+        step = getattr(stepped[0], field)
         i, j = matched_pair(bench_rows, stepped[0], reference)
 
         # the step absent at the reset sample and there at both reads
         checks = [(starts[i] + rows.RESET_SAMPLE_NS, 0.0)] + [(t, step) for t in reads[i]]
         for instant, expected in checks:
-            seen = measure.value_at(time, wave["v(vdd_column)"], instant * 1e-9) - vdd
+            seen = measure.value_at(time, wave[column], instant * 1e-9) - level
             if abs(seen - expected) > STEP_TOLERANCE * abs(step):
-                raise MeasureError(f"vdd_column is {seen * 1e3:.4g} mV off vdd at {instant:g} ns, "
+                raise MeasureError(f"{node} is {seen * 1e3:.4g} mV off {base} at {instant:g} ns, "
                                    f"not {expected * 1e3:g} mV")
-        figures[name] = (cds[i] - cds[j]) / step
-    return [("supply_up_v_per_v", figures["up"]),
-            ("supply_down_v_per_v", figures["down"]),
-            ("supply_rejection_v_per_v", max(abs(figures["up"]), abs(figures["down"])))]
+        figures[direction] = (cds[i] - cds[j]) / step
+    return figures["up"], figures["down"]
+
+
+def supply(folder, vdd):
+    up, down = step_rejection(folder, "supply", "supply_step_v", "vdd_column", vdd, "vdd")
+    return [("supply_up_v_per_v", up),
+            ("supply_down_v_per_v", down),
+            ("supply_rejection_v_per_v", max(abs(up), abs(down)))]
+
+
+def ground(folder, vdd):
+    up, down = step_rejection(folder, "ground", "ground_step_v", "vss_column", 0.0,
+                              "the array ground")
+    return [("ground_up_v_per_v", up),
+            ("ground_down_v_per_v", down),
+            ("ground_rejection_v_per_v", max(abs(up), abs(down)))]
 
 
 BENCHES = {"readout": readout, "dark": dark, "memory": memory, "linearity": linearity,
-           "crosstalk": crosstalk, "supply": supply}
+           "crosstalk": crosstalk, "supply": supply, "ground": ground}
 
 
 def main(argv=None):

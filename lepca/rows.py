@@ -66,6 +66,7 @@ class Row:
     preset: bool = False
     others_e: float = 0.0          # the rest of the row, in two-column benches
     supply_step_v: float = 0.0     # on the column's vdd between the samples
+    ground_step_v: float = 0.0     # on the column's vss against the array ground, between the samples
 
     def bright(self):
         return self.preset or self.charge_e != 0
@@ -170,14 +171,15 @@ def preset_points(rows, high="{vdd}", low="0"):
     return points
 
 
-def supply_points(rows):
-    """PWL of the source in series with the column's vdd: each row's step between the samples."""
+def supply_points(rows, field="supply_step_v"):
+    """PWL of the source in series with the column's vdd, or with its vss for
+    field="ground_step_v": each row's step between the samples."""
     starts, total = row_starts(rows)
     points = [(0.0, "0")]
     for start, row in zip(starts, rows):
-        if row.supply_step_v == 0:
+        if getattr(row, field) == 0:
             continue
-        step = f"{row.supply_step_v:g}"
+        step = f"{getattr(row, field):g}"
         up, back = (start + row.shift(t) for t in SUPPLY_STEP_NS)
         points += [(up, "0"), (up + SUPPLY_RAMP_NS, step),
                    (back, step), (back + SUPPLY_RAMP_NS, "0")]
@@ -201,6 +203,9 @@ def deck_sources(rows, name):
         lines.append(f"iphoto_others pd_others vss pwl({_pwl(others)})")
     if any(row.supply_step_v for row in rows):
         lines.append(f"vsupply_step vdd_column vdd pwl({_pwl(supply_points(rows))})")
+    if any(row.ground_step_v for row in rows):
+        steps = supply_points(rows, "ground_step_v")
+        lines.append(f"vground_step vss_column vss pwl({_pwl(steps)})")
     if any(row.preset for row in rows):
         lines.append(f"vpreset_src preset_src 0 pwl({_pwl(preset_points(rows, high=ACC_HIGH, low=str(ACC_LOW)))})")
         lines.append("rpreset_src preset_src preset 1k")
@@ -217,6 +222,7 @@ def deck_sources(rows, name):
 FULL = FULL_SCALE_E
 OVERRANGE_E = 1.5 * FULL_SCALE_E
 SUPPLY_STEP_V = 0.01
+GROUND_STEP_V = 0.01
 # Every level follows one far from it, so a memory of the previous row bends the
 # transfer instead of shifting it along the endpoint line.
 LINEARITY_EIGHTHS = [0, 8, 1, 7, 2, 6, 3, 5, 4]
@@ -236,6 +242,9 @@ BENCH_ROWS = {
     # dark rows: a reference, a step up and a step down, each after an unstepped dark row
     "supply": [Row(0), Row(0), Row(0, supply_step_v=SUPPLY_STEP_V), Row(0),
                Row(0, supply_step_v=-SUPPLY_STEP_V)],
+    # the same with the column's vss stepped against the array ground
+    "ground": [Row(0), Row(0), Row(0, ground_step_v=GROUND_STEP_V), Row(0),
+               Row(0, ground_step_v=-GROUND_STEP_V)],
 }
 
 

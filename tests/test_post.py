@@ -521,3 +521,87 @@ def test_supply_missing_or_without_the_supply_column_fails(tmp_path):
                {"v(out)": synthetic_out(bench_rows, [0.0] * 5, time)})
     with pytest.raises(MeasureError, match="vdd_column"):
         post.supply(tmp_path, 1.8)
+
+
+# GROUND REJECTION
+def ground_wave(tmp_path, levels, steps=None, early=False):
+    """out from each row's CDS level, and vss_column with each row's step against the
+    array ground between the samples (or before the reset sample when early)."""
+    bench_rows = rows.BENCH_ROWS["ground"]
+    starts, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 60001)
+    ground = np.zeros_like(time)
+    if steps is None:
+        steps = [row.ground_step_v for row in bench_rows]
+    for start, step in zip(starts, steps):
+        up = start + (600.0 if early else 730.0)
+        ground[(time >= up * 1e-9) & (time <= (start + 2900.0) * 1e-9)] += step
+    write_wave(tmp_path / "ground.txt", time,
+               {"v(out)": synthetic_out(bench_rows, levels, time), "v(vss_column)": ground})
+
+
+def test_ground_rows_step_each_way_after_an_unstepped_dark_row():
+    bench_rows = rows.BENCH_ROWS["ground"]
+    assert [row.ground_step_v for row in bench_rows] == [0, 0, 0.01, 0, -0.01]
+    assert not any(row.bright() or row.supply_step_v for row in bench_rows)
+
+
+def test_ground_step_source_is_on_the_column_vss():
+    text = rows.deck_sources(rows.BENCH_ROWS["ground"], "ground")
+    step = [line for line in text.splitlines() if line.startswith("vground_step")]
+    assert len(step) == 1 and step[0].split()[1:3] == ["vss_column", "vss"]
+    assert "vsupply_step" not in text
+
+
+@pytest.mark.parametrize("up, down", [(-0.34e-3, 0.12e-3), (0.09e-3, -0.41e-3)])
+def test_ground_rejection_is_the_worse_step_in_either_order(tmp_path, up, down):
+    reference = -0.002
+    ground_wave(tmp_path, [0.03, reference, reference + up, reference + 0.7e-3, reference + down])
+    figures = dict(post.ground(tmp_path, 1.8))
+    assert figures["ground_up_v_per_v"] == pytest.approx(up / 0.01, abs=1e-6)
+    assert figures["ground_down_v_per_v"] == pytest.approx(down / -0.01, abs=1e-6)
+    worse = max(abs(up), abs(down)) / 0.01
+    assert figures["ground_rejection_v_per_v"] == pytest.approx(worse, abs=1e-6)
+
+
+def test_ground_rejection_of_a_steady_column_is_zero(tmp_path):
+    ground_wave(tmp_path, [0.2, 0.004, 0.004, 0.004, 0.004])
+    figures = dict(post.ground(tmp_path, 1.62))
+    assert figures["ground_rejection_v_per_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("steps", [[0, 0, 0, 0, 0], [0, 0, 0.005, 0, -0.01], [0, 0, 0.01, 0, 0.01]])
+def test_ground_step_not_on_the_column_fails(tmp_path, steps):
+    ground_wave(tmp_path, [0.0, 0.0, 1e-3, 0.0, 1e-3], steps=steps)
+    with pytest.raises(MeasureError, match="vss_column"):
+        post.ground(tmp_path, 1.8)
+
+
+def test_ground_step_before_the_reset_sample_fails(tmp_path):
+    ground_wave(tmp_path, [0.0, 0.0, 1e-3, 0.0, 1e-3], early=True)
+    with pytest.raises(MeasureError, match="not 0 mV"):
+        post.ground(tmp_path, 1.8)
+
+
+def test_ground_missing_garbled_or_without_the_ground_column_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.ground(tmp_path, 1.8)
+    assert post.main(["ground", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
+    bench_rows = rows.BENCH_ROWS["ground"]
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 30001)
+    write_wave(tmp_path / "ground.txt", time,
+               {"v(out)": synthetic_out(bench_rows, [0.0] * 5, time)})
+    with pytest.raises(MeasureError, match="vss_column"):
+        post.ground(tmp_path, 1.8)
+    (tmp_path / "ground.txt").write_text("time v(out) v(vss_column)\n0 0.5 0\n1e-9 0.5 x\n"
+                                         "2e-9 0.5 0\n")
+    with pytest.raises(MeasureError):
+        post.ground(tmp_path, 1.8)
+
+
+def test_ground_step_on_the_supply_is_not_a_ground_step(tmp_path, monkeypatch):
+    monkeypatch.setitem(rows.BENCH_ROWS, "ground", rows.BENCH_ROWS["supply"])
+    ground_wave(tmp_path, [0.0, 0.0, 1e-3, 0.0, 1e-3], steps=[0, 0, 0.01, 0, -0.01])
+    with pytest.raises(MeasureError, match="ground rows need exactly one step up"):
+        post.ground(tmp_path, 1.8)
