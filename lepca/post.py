@@ -193,9 +193,18 @@ def difference(bench_rows, cds, first, second):
 OTHERS_LIGHT_V = 0.3
 
 
+def sample_shift(time, values, bench_rows, index):
+    """Change of a waveform from the reset sample to the signal sample of one row."""
+    start = rows.row_starts(bench_rows)[0][index]
+    reset = (start + rows.RESET_SAMPLE_NS) * 1e-9
+    signal = (start + bench_rows[index].intervals("shs")[0][1]) * 1e-9
+    return measure.value_at(time, values, signal) - measure.value_at(time, values, reset)
+
+
 def crosstalk(folder, vdd):
     bench_rows = rows.BENCH_ROWS["crosstalk"]
-    time, wave = measure.read_wrdata(folder / "crosstalk.txt", ["v(out)", "v(out_others)"])
+    time, wave = measure.read_wrdata(folder / "crosstalk.txt",
+                                     ["v(out)", "v(out_others)", "v(vdd_row)", "v(vss_row)"])
     cds = _reads(time, wave["v(out)"], bench_rows)
     others = _reads(time, wave["v(out_others)"], bench_rows)
     full = rows.FULL_SCALE_E
@@ -204,10 +213,18 @@ def crosstalk(folder, vdd):
     if others_light < OTHERS_LIGHT_V:
         raise MeasureError(f"the rest of the row reads {others_light:.4g} V at full scale, "
                            f"below {OTHERS_LIGHT_V:g} V")
+
+    # the row's supply lines between the samples of the full-scale row, against the dark row
+    lit, unlit = matched_pair(bench_rows, bright, dark)
+    lines = [(f"{line}_shift_mv",
+              (sample_shift(time, wave[f"v({line})"], bench_rows, lit)
+               - sample_shift(time, wave[f"v({line})"], bench_rows, unlit)) * 1e3)
+             for line in ("vdd_row", "vss_row")]
     return [("crosstalk_mv", difference(bench_rows, cds, bright, dark) * 1e3),
             ("crosstalk_reverse_mv",
              difference(bench_rows, cds, rows.Row(full), rows.Row(full, others_e=full)) * 1e3),
-            ("others_cds_fs_v", others_light)]
+            ("others_cds_fs_v", others_light),
+            *lines]
 
 
 # The step on the column's supply must be the one asked for, within this share.

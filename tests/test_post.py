@@ -351,13 +351,26 @@ def test_readout_power_is_the_mean_supply_current_of_the_full_scale_row(tmp_path
 
 
 # CROSSTALK
-def crosstalk_wave(tmp_path, judged, others):
+def line_wave(bench_rows, time, level, shifts):
+    """A supply line at `level` that moves by each row's shift from 20 ns after the reset
+    sample to the end of the row."""
+    starts, _ = rows.row_starts(bench_rows)
+    line = np.full_like(time, level)
+    for start, row, shift in zip(starts, bench_rows, shifts):
+        line[(time >= (start + 720) * 1e-9) & (time < start * 1e-9 + row.length_ns() * 1e-9)] += shift
+    return line
+
+
+def crosstalk_wave(tmp_path, judged, others, vdd_shifts=None, vss_shifts=None):
     bench_rows = rows.BENCH_ROWS["crosstalk"]
     _, total = rows.row_starts(bench_rows)
     time = np.linspace(0, total * 1e-9, 72001)
+    flat = [0.0] * len(bench_rows)
     write_wave(tmp_path / "crosstalk.txt", time,
                {"v(out)": synthetic_out(bench_rows, judged, time),
-                "v(out_others)": synthetic_out(bench_rows, others, time)})
+                "v(out_others)": synthetic_out(bench_rows, others, time),
+                "v(vdd_row)": line_wave(bench_rows, time, 1.8, vdd_shifts or flat),
+                "v(vss_row)": line_wave(bench_rows, time, 0.0, vss_shifts or flat)})
     return time
 
 
@@ -405,6 +418,32 @@ def test_crosstalk_without_light_on_the_rest_of_the_row_fails(tmp_path):
         post.crosstalk(tmp_path, 1.8)
 
 
+@pytest.mark.parametrize("vdd_shift, vss_shift", [(0.6e-3, -0.5e-3), (-0.2e-3, 0.9e-3)])
+def test_crosstalk_line_shifts_are_the_lit_row_against_the_dark_row(tmp_path, vdd_shift, vss_shift):
+    # both lines also move by 0.1 mV in the dark row, which the figure must take out
+    dark_rows = [0.1e-3 if row.others_e == 0 else 0.0 for row in rows.BENCH_ROWS["crosstalk"]]
+    vdd = [d + (vdd_shift if row.others_e else 0.0)
+           for d, row in zip(dark_rows, rows.BENCH_ROWS["crosstalk"])]
+    vss = [d + (vss_shift if row.others_e else 0.0)
+           for d, row in zip(dark_rows, rows.BENCH_ROWS["crosstalk"])]
+    crosstalk_wave(tmp_path, crosstalk_levels(0.0, 0.0, 0.6, 0.6), OTHERS, vdd, vss)
+    figures = dict(post.crosstalk(tmp_path, 1.8))
+    assert figures["vdd_row_shift_mv"] == pytest.approx((vdd_shift - 0.1e-3) * 1e3, abs=1e-6)
+    assert figures["vss_row_shift_mv"] == pytest.approx((vss_shift - 0.1e-3) * 1e3, abs=1e-6)
+
+
+def test_crosstalk_without_the_supply_lines_fails(tmp_path):
+    bench_rows = rows.BENCH_ROWS["crosstalk"]
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 72001)
+    write_wave(tmp_path / "crosstalk.txt", time,
+               {"v(out)": synthetic_out(bench_rows, crosstalk_levels(0, 0, 0.6, 0.6), time),
+                "v(out_others)": synthetic_out(bench_rows, OTHERS, time),
+                "v(vdd_row)": np.full_like(time, 1.8)})
+    with pytest.raises(MeasureError, match="vss_row"):
+        post.crosstalk(tmp_path, 1.8)
+
+
 def test_crosstalk_without_the_second_column_fails(tmp_path):
     bench_rows = rows.BENCH_ROWS["crosstalk"]
     _, total = rows.row_starts(bench_rows)
@@ -434,14 +473,16 @@ def test_crosstalk_cut_short_or_missing_fails(tmp_path):
     _, total = rows.row_starts(bench_rows)
     time = np.linspace(0, 0.7 * total * 1e-9, 10001)
     write_wave(tmp_path / "crosstalk.txt", time,
-               {"v(out)": np.full_like(time, 0.5), "v(out_others)": np.full_like(time, 0.5)})
+               {"v(out)": np.full_like(time, 0.5), "v(out_others)": np.full_like(time, 0.5),
+                "v(vdd_row)": np.full_like(time, 1.8), "v(vss_row)": np.zeros_like(time)})
     with pytest.raises(MeasureError):
         post.crosstalk(tmp_path, 1.8)
 
 
 def test_crosstalk_garbled_wave_fails(tmp_path):
-    (tmp_path / "crosstalk.txt").write_text("time v(out) v(out_others)\n0 0.5 0.5\n1e-9 0.5 x\n"
-                                            "2e-9 0.5 0.5\n")
+    (tmp_path / "crosstalk.txt").write_text("time v(out) v(out_others) v(vdd_row) v(vss_row)\n"
+                                            "0 0.5 0.5 1.8 0\n1e-9 0.5 x 1.8 0\n"
+                                            "2e-9 0.5 0.5 1.8 0\n")
     with pytest.raises(MeasureError):
         post.crosstalk(tmp_path, 1.8)
     assert post.main(["crosstalk", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
