@@ -742,7 +742,7 @@ def transfer_record(path, context, nominal, linearity):
         _, _, bench_deviation = measure.endpoint_deviation_pct(levels, cds)
         model_inl = measure.endpoint_inl_pct(levels, model_levels)
         text += ["", "## Transistors", "",
-                 "The linearity bench reads nine rows from 0 to full scale through CDS and the "
+                 f"The linearity bench reads {len(levels)} rows from 0 to full scale through CDS and the "
                  "follower. Its deviations are taken from the CDS outputs in linearity.txt, and "
                  f"their INL is the bench's printed inl_pct, {printed:.4f}%.", ""]
         text += table(["charge (e-)", "model deviation (%)", "bench deviation (%)"],
@@ -759,7 +759,7 @@ def transfer_record(path, context, nominal, linearity):
 
 def table_summary(model_inl, bench_inl):
     ratio = bench_inl / model_inl if model_inl > 0 else math.inf
-    text = (f"At the nine levels the model's INL is {model_inl:.4f}% and the bench's "
+    text = (f"At the bench's levels the model's INL is {model_inl:.4f}% and the bench's "
             f"{bench_inl:.4f}%")
     if 0.5 <= ratio <= 2:
         return text + ", within a factor of 2."

@@ -224,15 +224,17 @@ OVERRANGE_E = 1.5 * FULL_SCALE_E
 SUPPLY_STEP_V = 0.01
 GROUND_STEP_V = 0.01
 # Every level follows one far from it, so a memory of the previous row bends the
-# transfer instead of shifting it along the endpoint line.
-LINEARITY_EIGHTHS = [0, 8, 1, 7, 2, 6, 3, 5, 4]
+# transfer instead of shifting it along the endpoint line. Quarters are enough: the
+# deviation from the endpoint line is a smooth bow that peaks between a quarter and a half
+# of full scale.
+LINEARITY_QUARTERS = [0, 4, 1, 3, 2]
 BENCH_ROWS = {
     "readout": [Row(0), Row(FULL), Row(0), Row(0, True, True), Row(0, True)],
     # two rows: a flush and the dark row read for the offset, short for its 30 samples
     "dark": [Row(0), Row(0)],
     # a dark row after a dark, a full-scale and an over-range row
     "memory": [Row(0), Row(0), Row(FULL), Row(0), Row(OVERRANGE_E), Row(0)],
-    "linearity": [Row(0)] + [Row(FULL * k / 8) for k in LINEARITY_EIGHTHS],
+    "linearity": [Row(0)] + [Row(FULL * k / 4) for k in LINEARITY_QUARTERS],
     "noise_check": [Row(0), Row(FULL / 2)],
     # The judged column dark with the rest dark and with the rest full scale, then full scale
     # with the rest dark and with the rest full scale. Each compared pair follows two equal

@@ -168,7 +168,7 @@ def test_linearity_of_a_straight_line_is_zero_and_a_bow_is_seen(tmp_path):
 def test_linearity_order_is_mixed_and_complete():
     charges = [row.charge_e for row in rows.BENCH_ROWS["linearity"]]
     assert charges[0] == 0
-    assert sorted(charges[1:]) == [75000 * k / 8 for k in range(9)]
+    assert sorted(charges[1:]) == [75000 * k / 4 for k in range(5)]
     steps = np.diff(charges[1:])
     assert (steps > 0).any() and (steps < 0).any()
 

@@ -292,7 +292,7 @@ def test_linearity_levels_of_a_known_bow(tmp_path):
     linearity_run(tmp_path, 0.6e-3)
     (tmp_path / "post.log").write_text("inl_pct = 0.1\ncds_zero_v = 0\n")
     charges, cds, inl = records.linearity_levels(tmp_path)
-    assert list(charges) == [rows.FULL_SCALE_E * k / 8 for k in range(9)]
+    assert list(charges) == [rows.FULL_SCALE_E * k / 4 for k in range(5)]
     assert cds[-1] - cds[0] == pytest.approx(0.6, rel=1e-6)
     assert inl == 0.1
 
