@@ -193,9 +193,18 @@ def difference(bench_rows, cds, first, second):
 OTHERS_LIGHT_V = 0.3
 
 
+def sample_shift(time, values, bench_rows, index):
+    """Change of a waveform from the reset sample to the signal sample of one row."""
+    start = rows.row_starts(bench_rows)[0][index]
+    reset = (start + rows.RESET_SAMPLE_NS) * 1e-9
+    signal = (start + bench_rows[index].intervals("shs")[0][1]) * 1e-9
+    return measure.value_at(time, values, signal) - measure.value_at(time, values, reset)
+
+
 def crosstalk(folder, vdd):
     bench_rows = rows.BENCH_ROWS["crosstalk"]
-    time, wave = measure.read_wrdata(folder / "crosstalk.txt", ["v(out)", "v(out_others)"])
+    time, wave = measure.read_wrdata(folder / "crosstalk.txt",
+                                     ["v(out)", "v(out_others)", "v(vdd_row)", "v(vss_row)"])
     cds = _reads(time, wave["v(out)"], bench_rows)
     others = _reads(time, wave["v(out_others)"], bench_rows)
     full = rows.FULL_SCALE_E
@@ -204,46 +213,71 @@ def crosstalk(folder, vdd):
     if others_light < OTHERS_LIGHT_V:
         raise MeasureError(f"the rest of the row reads {others_light:.4g} V at full scale, "
                            f"below {OTHERS_LIGHT_V:g} V")
+
+    # the row's supply lines between the samples of the full-scale row, against the dark row
+    lit, unlit = matched_pair(bench_rows, bright, dark)
+    lines = [(f"{line}_shift_mv",
+              (sample_shift(time, wave[f"v({line})"], bench_rows, lit)
+               - sample_shift(time, wave[f"v({line})"], bench_rows, unlit)) * 1e3)
+             for line in ("vdd_row", "vss_row")]
     return [("crosstalk_mv", difference(bench_rows, cds, bright, dark) * 1e3),
             ("crosstalk_reverse_mv",
              difference(bench_rows, cds, rows.Row(full), rows.Row(full, others_e=full)) * 1e3),
-            ("others_cds_fs_v", others_light)]
+            ("others_cds_fs_v", others_light),
+            *lines]
 
 
 # The step on the column's supply must be the one asked for, within this share.
 STEP_TOLERANCE = 0.02
 
 
-def supply(folder, vdd):
-    bench_rows = rows.BENCH_ROWS["supply"]
-    time, wave = measure.read_wrdata(folder / "supply.txt", ["v(out)", "v(vdd_column)"])
+def step_rejection(folder, name, field, node, level, base):
+    """CDS change per volt of the dark rows stepped up and down on `field`, each against
+    the unstepped dark row after the same row. `node` must sit at `level` at the reset
+    sample and at `level` plus the step at both reads."""
+    bench_rows = rows.BENCH_ROWS[name]
+    column = f"v({node})"
+    time, wave = measure.read_wrdata(folder / f"{name}.txt", ["v(out)", column])
     cds = _reads(time, wave["v(out)"], bench_rows)
     starts, _ = rows.row_starts(bench_rows)
     reads = rows.read_times(bench_rows)
     reference = rows.Row(0)
     figures = {}
-    for name, sign in (("up", 1), ("down", -1)):
-        stepped = [row for row in bench_rows if row.supply_step_v * sign > 0]
+    for direction, sign in (("up", 1), ("down", -1)):
+        stepped = [row for row in bench_rows if getattr(row, field) * sign > 0]
         if len(stepped) != 1:
-            raise MeasureError(f"the supply rows need exactly one step {name}")
-        step = stepped[0].supply_step_v
+            raise MeasureError(f"the {name} rows need exactly one step {direction}")
+        step = getattr(stepped[0], field)
         i, j = matched_pair(bench_rows, stepped[0], reference)
 
         # the step absent at the reset sample and there at both reads
         checks = [(starts[i] + rows.RESET_SAMPLE_NS, 0.0)] + [(t, step) for t in reads[i]]
         for instant, expected in checks:
-            seen = measure.value_at(time, wave["v(vdd_column)"], instant * 1e-9) - vdd
+            seen = measure.value_at(time, wave[column], instant * 1e-9) - level
             if abs(seen - expected) > STEP_TOLERANCE * abs(step):
-                raise MeasureError(f"vdd_column is {seen * 1e3:.4g} mV off vdd at {instant:g} ns, "
+                raise MeasureError(f"{node} is {seen * 1e3:.4g} mV off {base} at {instant:g} ns, "
                                    f"not {expected * 1e3:g} mV")
-        figures[name] = (cds[i] - cds[j]) / step
-    return [("supply_up_v_per_v", figures["up"]),
-            ("supply_down_v_per_v", figures["down"]),
-            ("supply_rejection_v_per_v", max(abs(figures["up"]), abs(figures["down"])))]
+        figures[direction] = (cds[i] - cds[j]) / step
+    return figures["up"], figures["down"]
+
+
+def supply(folder, vdd):
+    up, down = step_rejection(folder, "supply", "supply_step_v", "vdd_column", vdd, "vdd")
+    return [("supply_up_v_per_v", up),
+            ("supply_down_v_per_v", down),
+            ("supply_rejection_v_per_v", max(abs(up), abs(down)))]
+
+
+def ground(folder, vdd):
+    up, down = step_rejection(folder, "ground", "ground_step_v", "vss_column", 0.0,
+                              "the array ground")
+    return [("ground_up_v_per_v", up),
+            ("ground_down_v_per_v", down),
+            ("ground_rejection_v_per_v", max(abs(up), abs(down)))]
 
 
 BENCHES = {"readout": readout, "dark": dark, "memory": memory, "linearity": linearity,
-           "crosstalk": crosstalk, "supply": supply}
+           "crosstalk": crosstalk, "supply": supply, "ground": ground}
 
 
 # BLOOMING

@@ -76,6 +76,7 @@ class Row:
     preset: bool = False
     others_e: float = 0.0          # the rest of the row, in two-column benches
     supply_step_v: float = 0.0     # on the column's vdd between the samples
+    ground_step_v: float = 0.0     # on the column's vss against the array ground, between the samples
 
     def bright(self):
         return self.preset or self.charge_e != 0
@@ -208,14 +209,15 @@ def preset_points(rows, high="{vdd}", low="0"):
     return points
 
 
-def supply_points(rows):
-    """PWL of the source in series with the column's vdd: each row's step between the samples."""
+def supply_points(rows, field="supply_step_v"):
+    """PWL of the source in series with the column's vdd, or with its vss for
+    field="ground_step_v": each row's step between the samples."""
     starts, total = row_starts(rows)
     points = [(0.0, "0")]
     for start, row in zip(starts, rows):
-        if row.supply_step_v == 0:
+        if getattr(row, field) == 0:
             continue
-        step = f"{row.supply_step_v:g}"
+        step = f"{getattr(row, field):g}"
         up, back = (start + row.shift(t) for t in SUPPLY_STEP_NS)
         points += [(up, "0"), (up + SUPPLY_RAMP_NS, step),
                    (back, step), (back + SUPPLY_RAMP_NS, "0")]
@@ -247,6 +249,9 @@ def deck_sources(rows, name, parked=False):
         lines.append(f"iphoto_others pd_others vss pwl({_pwl(others)})")
     if any(row.supply_step_v for row in rows):
         lines.append(f"vsupply_step vdd_column vdd pwl({_pwl(supply_points(rows))})")
+    if any(row.ground_step_v for row in rows):
+        steps = supply_points(rows, "ground_step_v")
+        lines.append(f"vground_step vss_column vss pwl({_pwl(steps)})")
     if any(row.preset for row in rows):
         lines.append(f"vpreset_src preset_src 0 pwl({_pwl(preset_points(rows, high=ACC_HIGH, low=str(ACC_LOW)))})")
         lines.append("rpreset_src preset_src preset 1k")
@@ -265,16 +270,19 @@ FULL = FULL_SCALE_E
 # the clamp when acc rises.
 OVERRANGE_E = 100 * FULL_SCALE_E
 SUPPLY_STEP_V = 0.01
+GROUND_STEP_V = 0.01
 # Every level follows one far from it, so a memory of the previous row bends the
-# transfer instead of shifting it along the endpoint line.
-LINEARITY_EIGHTHS = [0, 8, 1, 7, 2, 6, 3, 5, 4]
+# transfer instead of shifting it along the endpoint line. Quarters are enough: the
+# deviation from the endpoint line is a smooth bow that peaks between a quarter and a half
+# of full scale.
+LINEARITY_QUARTERS = [0, 4, 1, 3, 2]
 BENCH_ROWS = {
     "readout": [Row(0), Row(FULL), Row(0), Row(0, True, True), Row(0, True)],
     # two rows: a flush and the dark row read for the offset, short for its 30 samples
     "dark": [Row(0), Row(0)],
     # a dark row after a dark, a full-scale and an over-range row
     "memory": [Row(0), Row(0), Row(FULL), Row(0), Row(OVERRANGE_E), Row(0)],
-    "linearity": [Row(0)] + [Row(FULL * k / 8) for k in LINEARITY_EIGHTHS],
+    "linearity": [Row(0)] + [Row(FULL * k / 4) for k in LINEARITY_QUARTERS],
     "noise_check": [Row(0), Row(FULL / 2)],
     # The judged column dark with the rest dark and with the rest full scale, then full scale
     # with the rest dark and with the rest full scale. Each compared pair follows two equal
@@ -287,6 +295,9 @@ BENCH_ROWS = {
     # dark rows read while a second pixel on the bitline is held at its clamp, the flush
     # and two judged rows
     "blooming": [Row(0), Row(0), Row(0)],
+    # the same with the column's vss stepped against the array ground
+    "ground": [Row(0), Row(0), Row(0, ground_step_v=GROUND_STEP_V), Row(0),
+               Row(0, ground_step_v=-GROUND_STEP_V)],
 }
 # benches with a pixel of another row on the judged bitline
 PARKED_BENCHES = {"blooming"}

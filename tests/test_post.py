@@ -168,7 +168,7 @@ def test_linearity_of_a_straight_line_is_zero_and_a_bow_is_seen(tmp_path):
 def test_linearity_order_is_mixed_and_complete():
     charges = [row.charge_e for row in rows.BENCH_ROWS["linearity"]]
     assert charges[0] == 0
-    assert sorted(charges[1:]) == [75000 * k / 8 for k in range(9)]
+    assert sorted(charges[1:]) == [75000 * k / 4 for k in range(5)]
     steps = np.diff(charges[1:])
     assert (steps > 0).any() and (steps < 0).any()
 
@@ -351,13 +351,26 @@ def test_readout_power_is_the_mean_supply_current_of_the_full_scale_row(tmp_path
 
 
 # CROSSTALK
-def crosstalk_wave(tmp_path, judged, others):
+def line_wave(bench_rows, time, level, shifts):
+    """A supply line at `level` that moves by each row's shift from 20 ns after the reset
+    sample to the end of the row."""
+    starts, _ = rows.row_starts(bench_rows)
+    line = np.full_like(time, level)
+    for start, row, shift in zip(starts, bench_rows, shifts):
+        line[(time >= (start + 720) * 1e-9) & (time < start * 1e-9 + row.length_ns() * 1e-9)] += shift
+    return line
+
+
+def crosstalk_wave(tmp_path, judged, others, vdd_shifts=None, vss_shifts=None):
     bench_rows = rows.BENCH_ROWS["crosstalk"]
     _, total = rows.row_starts(bench_rows)
     time = np.linspace(0, total * 1e-9, 72001)
+    flat = [0.0] * len(bench_rows)
     write_wave(tmp_path / "crosstalk.txt", time,
                {"v(out)": synthetic_out(bench_rows, judged, time),
-                "v(out_others)": synthetic_out(bench_rows, others, time)})
+                "v(out_others)": synthetic_out(bench_rows, others, time),
+                "v(vdd_row)": line_wave(bench_rows, time, 1.8, vdd_shifts or flat),
+                "v(vss_row)": line_wave(bench_rows, time, 0.0, vss_shifts or flat)})
     return time
 
 
@@ -405,6 +418,32 @@ def test_crosstalk_without_light_on_the_rest_of_the_row_fails(tmp_path):
         post.crosstalk(tmp_path, 1.8)
 
 
+@pytest.mark.parametrize("vdd_shift, vss_shift", [(0.6e-3, -0.5e-3), (-0.2e-3, 0.9e-3)])
+def test_crosstalk_line_shifts_are_the_lit_row_against_the_dark_row(tmp_path, vdd_shift, vss_shift):
+    # both lines also move by 0.1 mV in the dark row, which the figure must take out
+    dark_rows = [0.1e-3 if row.others_e == 0 else 0.0 for row in rows.BENCH_ROWS["crosstalk"]]
+    vdd = [d + (vdd_shift if row.others_e else 0.0)
+           for d, row in zip(dark_rows, rows.BENCH_ROWS["crosstalk"])]
+    vss = [d + (vss_shift if row.others_e else 0.0)
+           for d, row in zip(dark_rows, rows.BENCH_ROWS["crosstalk"])]
+    crosstalk_wave(tmp_path, crosstalk_levels(0.0, 0.0, 0.6, 0.6), OTHERS, vdd, vss)
+    figures = dict(post.crosstalk(tmp_path, 1.8))
+    assert figures["vdd_row_shift_mv"] == pytest.approx((vdd_shift - 0.1e-3) * 1e3, abs=1e-6)
+    assert figures["vss_row_shift_mv"] == pytest.approx((vss_shift - 0.1e-3) * 1e3, abs=1e-6)
+
+
+def test_crosstalk_without_the_supply_lines_fails(tmp_path):
+    bench_rows = rows.BENCH_ROWS["crosstalk"]
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 72001)
+    write_wave(tmp_path / "crosstalk.txt", time,
+               {"v(out)": synthetic_out(bench_rows, crosstalk_levels(0, 0, 0.6, 0.6), time),
+                "v(out_others)": synthetic_out(bench_rows, OTHERS, time),
+                "v(vdd_row)": np.full_like(time, 1.8)})
+    with pytest.raises(MeasureError, match="vss_row"):
+        post.crosstalk(tmp_path, 1.8)
+
+
 def test_crosstalk_without_the_second_column_fails(tmp_path):
     bench_rows = rows.BENCH_ROWS["crosstalk"]
     _, total = rows.row_starts(bench_rows)
@@ -434,14 +473,16 @@ def test_crosstalk_cut_short_or_missing_fails(tmp_path):
     _, total = rows.row_starts(bench_rows)
     time = np.linspace(0, 0.7 * total * 1e-9, 10001)
     write_wave(tmp_path / "crosstalk.txt", time,
-               {"v(out)": np.full_like(time, 0.5), "v(out_others)": np.full_like(time, 0.5)})
+               {"v(out)": np.full_like(time, 0.5), "v(out_others)": np.full_like(time, 0.5),
+                "v(vdd_row)": np.full_like(time, 1.8), "v(vss_row)": np.zeros_like(time)})
     with pytest.raises(MeasureError):
         post.crosstalk(tmp_path, 1.8)
 
 
 def test_crosstalk_garbled_wave_fails(tmp_path):
-    (tmp_path / "crosstalk.txt").write_text("time v(out) v(out_others)\n0 0.5 0.5\n1e-9 0.5 x\n"
-                                            "2e-9 0.5 0.5\n")
+    (tmp_path / "crosstalk.txt").write_text("time v(out) v(out_others) v(vdd_row) v(vss_row)\n"
+                                            "0 0.5 0.5 1.8 0\n1e-9 0.5 x 1.8 0\n"
+                                            "2e-9 0.5 0.5 1.8 0\n")
     with pytest.raises(MeasureError):
         post.crosstalk(tmp_path, 1.8)
     assert post.main(["crosstalk", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
@@ -606,3 +647,86 @@ def test_blooming_garbled_or_cut_short_fails(tmp_path):
     (tmp_path / "blooming_reference.txt").write_text("\n".join(text) + "\n")
     with pytest.raises(MeasureError, match="unreadable"):
         post.blooming(tmp_path, 1.8)
+
+# GROUND REJECTION
+def ground_wave(tmp_path, levels, steps=None, early=False):
+    """out from each row's CDS level, and vss_column with each row's step against the
+    array ground between the samples (or before the reset sample when early)."""
+    bench_rows = rows.BENCH_ROWS["ground"]
+    starts, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 60001)
+    ground = np.zeros_like(time)
+    if steps is None:
+        steps = [row.ground_step_v for row in bench_rows]
+    for start, step in zip(starts, steps):
+        up = start + (600.0 if early else 730.0)
+        ground[(time >= up * 1e-9) & (time <= (start + 2900.0) * 1e-9)] += step
+    write_wave(tmp_path / "ground.txt", time,
+               {"v(out)": synthetic_out(bench_rows, levels, time), "v(vss_column)": ground})
+
+
+def test_ground_rows_step_each_way_after_an_unstepped_dark_row():
+    bench_rows = rows.BENCH_ROWS["ground"]
+    assert [row.ground_step_v for row in bench_rows] == [0, 0, 0.01, 0, -0.01]
+    assert not any(row.bright() or row.supply_step_v for row in bench_rows)
+
+
+def test_ground_step_source_is_on_the_column_vss():
+    text = rows.deck_sources(rows.BENCH_ROWS["ground"], "ground")
+    step = [line for line in text.splitlines() if line.startswith("vground_step")]
+    assert len(step) == 1 and step[0].split()[1:3] == ["vss_column", "vss"]
+    assert "vsupply_step" not in text
+
+
+@pytest.mark.parametrize("up, down", [(-0.34e-3, 0.12e-3), (0.09e-3, -0.41e-3)])
+def test_ground_rejection_is_the_worse_step_in_either_order(tmp_path, up, down):
+    reference = -0.002
+    ground_wave(tmp_path, [0.03, reference, reference + up, reference + 0.7e-3, reference + down])
+    figures = dict(post.ground(tmp_path, 1.8))
+    assert figures["ground_up_v_per_v"] == pytest.approx(up / 0.01, abs=1e-6)
+    assert figures["ground_down_v_per_v"] == pytest.approx(down / -0.01, abs=1e-6)
+    worse = max(abs(up), abs(down)) / 0.01
+    assert figures["ground_rejection_v_per_v"] == pytest.approx(worse, abs=1e-6)
+
+
+def test_ground_rejection_of_a_steady_column_is_zero(tmp_path):
+    ground_wave(tmp_path, [0.2, 0.004, 0.004, 0.004, 0.004])
+    figures = dict(post.ground(tmp_path, 1.62))
+    assert figures["ground_rejection_v_per_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("steps", [[0, 0, 0, 0, 0], [0, 0, 0.005, 0, -0.01], [0, 0, 0.01, 0, 0.01]])
+def test_ground_step_not_on_the_column_fails(tmp_path, steps):
+    ground_wave(tmp_path, [0.0, 0.0, 1e-3, 0.0, 1e-3], steps=steps)
+    with pytest.raises(MeasureError, match="vss_column"):
+        post.ground(tmp_path, 1.8)
+
+
+def test_ground_step_before_the_reset_sample_fails(tmp_path):
+    ground_wave(tmp_path, [0.0, 0.0, 1e-3, 0.0, 1e-3], early=True)
+    with pytest.raises(MeasureError, match="not 0 mV"):
+        post.ground(tmp_path, 1.8)
+
+
+def test_ground_missing_garbled_or_without_the_ground_column_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.ground(tmp_path, 1.8)
+    assert post.main(["ground", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
+    bench_rows = rows.BENCH_ROWS["ground"]
+    _, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 30001)
+    write_wave(tmp_path / "ground.txt", time,
+               {"v(out)": synthetic_out(bench_rows, [0.0] * 5, time)})
+    with pytest.raises(MeasureError, match="vss_column"):
+        post.ground(tmp_path, 1.8)
+    (tmp_path / "ground.txt").write_text("time v(out) v(vss_column)\n0 0.5 0\n1e-9 0.5 x\n"
+                                         "2e-9 0.5 0\n")
+    with pytest.raises(MeasureError):
+        post.ground(tmp_path, 1.8)
+
+
+def test_ground_step_on_the_supply_is_not_a_ground_step(tmp_path, monkeypatch):
+    monkeypatch.setitem(rows.BENCH_ROWS, "ground", rows.BENCH_ROWS["supply"])
+    ground_wave(tmp_path, [0.0, 0.0, 1e-3, 0.0, 1e-3], steps=[0, 0, 0.01, 0, -0.01])
+    with pytest.raises(MeasureError, match="ground rows need exactly one step up"):
+        post.ground(tmp_path, 1.8)
