@@ -242,8 +242,43 @@ def supply(folder, vdd):
             ("supply_rejection_v_per_v", max(abs(figures["up"]), abs(figures["down"])))]
 
 
+# BIAS PIN
+# The pin's extra current must be the step asked for, within this share.
+BIAS_STEP_TOLERANCE = 0.02
+BIAS_STEP_COLUMN = "@ibias_step[current]"
+
+
+def bias(folder, vdd):
+    bench_rows = rows.BENCH_ROWS["bias"]
+    time, wave = measure.read_wrdata(folder / "bias.txt", ["v(out)", BIAS_STEP_COLUMN])
+    cds = _reads(time, wave["v(out)"], bench_rows)
+    starts, _ = rows.row_starts(bench_rows)
+    reads = rows.read_times(bench_rows)
+    reference = rows.Row(0)
+    figures = {}
+    for name, sign in (("up", 1), ("down", -1)):
+        stepped = [row for row in bench_rows if row.bias_step_a * sign > 0]
+        if len(stepped) != 1:
+            raise MeasureError(f"the bias rows need exactly one step {name}")
+        step = stepped[0].bias_step_a
+        i, j = matched_pair(bench_rows, stepped[0], reference)
+
+        # the step absent at the reset sample and there at both reads
+        checks = [(starts[i] + rows.RESET_SAMPLE_NS, 0.0)] + [(t, step) for t in reads[i]]
+        for instant, expected in checks:
+            seen = measure.value_at(time, wave[BIAS_STEP_COLUMN], instant * 1e-9)
+            if abs(seen - expected) > BIAS_STEP_TOLERANCE * abs(step):
+                raise MeasureError(f"the pin's extra current is {seen * 1e9:.4g} nA at {instant:g} ns, "
+                                   f"not {expected * 1e9:g} nA")
+        figures[name] = (cds[i] - cds[j]) * 1e3 / (step * 1e6)
+    return [("bias_up_mv_per_ua", figures["up"]),
+            ("bias_down_mv_per_ua", figures["down"]),
+            ("bias_sensitivity_mv_per_ua", max(abs(figures["up"]), abs(figures["down"])))]
+
+
 BENCHES = {"readout": readout, "dark": dark, "memory": memory, "linearity": linearity,
-           "crosstalk": crosstalk, "supply": supply}
+           "crosstalk": crosstalk, "supply": supply,
+           "bias": bias}
 
 
 def main(argv=None):

@@ -66,6 +66,7 @@ class Row:
     preset: bool = False
     others_e: float = 0.0          # the rest of the row, in two-column benches
     supply_step_v: float = 0.0     # on the column's vdd between the samples
+    bias_step_a: float = 0.0       # on the bias pin's sink current between the samples
 
     def bright(self):
         return self.preset or self.charge_e != 0
@@ -185,6 +186,22 @@ def supply_points(rows):
     return points
 
 
+def bias_points(rows):
+    """PWL of the current sunk from the bias pin beside the bench source: each row's step
+    between the samples, in the supply step's window."""
+    starts, total = row_starts(rows)
+    points = [(0.0, "0")]
+    for start, row in zip(starts, rows):
+        if row.bias_step_a == 0:
+            continue
+        step = f"{row.bias_step_a:g}"
+        up, back = (start + row.shift(t) for t in SUPPLY_STEP_NS)
+        points += [(up, "0"), (up + SUPPLY_RAMP_NS, step),
+                   (back, step), (back + SUPPLY_RAMP_NS, "0")]
+    points.append((total, "0"))
+    return points
+
+
 def deck_sources(rows, name):
     """SPICE text: phase sources through 1 kOhm, the photocurrent sources and any supply step."""
     _, total = row_starts(rows)
@@ -201,6 +218,8 @@ def deck_sources(rows, name):
         lines.append(f"iphoto_others pd_others vss pwl({_pwl(others)})")
     if any(row.supply_step_v for row in rows):
         lines.append(f"vsupply_step vdd_column vdd pwl({_pwl(supply_points(rows))})")
+    if any(row.bias_step_a for row in rows):
+        lines.append(f"ibias_step ibias 0 pwl({_pwl(bias_points(rows))})")
     if any(row.preset for row in rows):
         lines.append(f"vpreset_src preset_src 0 pwl({_pwl(preset_points(rows, high=ACC_HIGH, low=str(ACC_LOW)))})")
         lines.append("rpreset_src preset_src preset 1k")
@@ -237,6 +256,13 @@ BENCH_ROWS = {
     "supply": [Row(0), Row(0), Row(0, supply_step_v=SUPPLY_STEP_V), Row(0),
                Row(0, supply_step_v=-SUPPLY_STEP_V)],
 }
+
+# BIAS PIN ROWS
+# 1% of the 10 uA pin current; the figure is printed per uA
+BIAS_STEP_A = 0.1e-6
+# dark rows: a reference, a step up and a step down, each after an unstepped dark row
+BENCH_ROWS["bias"] = [Row(0), Row(0), Row(0, bias_step_a=BIAS_STEP_A), Row(0),
+                      Row(0, bias_step_a=-BIAS_STEP_A)]
 
 
 def main(argv=None):

@@ -521,3 +521,81 @@ def test_supply_missing_or_without_the_supply_column_fails(tmp_path):
                {"v(out)": synthetic_out(bench_rows, [0.0] * 5, time)})
     with pytest.raises(MeasureError, match="vdd_column"):
         post.supply(tmp_path, 1.8)
+
+
+# BIAS PIN
+def bias_wave(tmp_path, levels, steps=None, early=False, column=post.BIAS_STEP_COLUMN):
+    """out from each row's CDS level, and the pin's extra current with each row's step
+    between the samples (20 ns after the reset sample, or before it when early)."""
+    bench_rows = rows.BENCH_ROWS["bias"]
+    starts, total = rows.row_starts(bench_rows)
+    time = np.linspace(0, total * 1e-9, 60001)
+    current = np.zeros_like(time)
+    if steps is None:
+        steps = [row.bias_step_a for row in bench_rows]
+    for start, step in zip(starts, steps):
+        up = start + (600.0 if early else 730.0)
+        current[(time >= up * 1e-9) & (time <= (start + 2900.0) * 1e-9)] += step
+    write_wave(tmp_path / "bias.txt", time,
+               {"v(out)": synthetic_out(bench_rows, levels, time), column: current})
+
+
+def bias_levels(reference, up, down, flush=0.03):
+    return [flush, reference, reference + up, reference + 0.7e-3, reference + down]
+
+
+def test_bias_rows_step_the_pin_by_a_hundredth_both_ways():
+    steps = [row.bias_step_a for row in rows.BENCH_ROWS["bias"]]
+    assert steps == [0, 0, pytest.approx(0.1e-6), 0, pytest.approx(-0.1e-6)]
+    assert all(row.charge_e == 0 for row in rows.BENCH_ROWS["bias"])
+
+
+@pytest.mark.parametrize("up, down", [(10.1e-3, -10.6e-3), (-3.2e-3, 1.4e-3)])
+def test_bias_sensitivity_is_the_worse_step_in_either_order(tmp_path, up, down):
+    bias_wave(tmp_path, bias_levels(-0.002, up, down))
+    figures = dict(post.bias(tmp_path, 1.8))
+    assert figures["bias_up_mv_per_ua"] == pytest.approx(up * 1e3 / 0.1, abs=1e-4)
+    assert figures["bias_down_mv_per_ua"] == pytest.approx(down * 1e3 / -0.1, abs=1e-4)
+    worse = max(abs(up), abs(down)) * 1e3 / 0.1
+    assert figures["bias_sensitivity_mv_per_ua"] == pytest.approx(worse, abs=1e-4)
+
+
+def test_bias_sensitivity_of_a_steady_column_is_zero(tmp_path):
+    bias_wave(tmp_path, bias_levels(0.004, 0.0, 0.0, flush=0.2))
+    figures = dict(post.bias(tmp_path, 1.62))
+    assert figures["bias_sensitivity_mv_per_ua"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("steps", [[0, 0, 0, 0, 0], [0, 0, 0.05e-6, 0, -0.1e-6],
+                                   [0, 0, 0.1e-6, 0, 0.1e-6], [0, 0, 1e-6, 0, -1e-6]])
+def test_bias_step_not_the_one_asked_for_fails(tmp_path, steps):
+    bias_wave(tmp_path, bias_levels(0.0, 1e-3, 1e-3), steps=steps)
+    with pytest.raises(MeasureError, match="extra current"):
+        post.bias(tmp_path, 1.8)
+
+
+def test_bias_step_before_the_reset_sample_fails(tmp_path):
+    bias_wave(tmp_path, bias_levels(0.0, 1e-3, 1e-3), early=True)
+    with pytest.raises(MeasureError, match="not 0 nA"):
+        post.bias(tmp_path, 1.8)
+
+
+def test_bias_rows_without_a_step_down_fail(tmp_path, monkeypatch):
+    bias_wave(tmp_path, bias_levels(0.0, 1e-3, 1e-3))
+    monkeypatch.setitem(rows.BENCH_ROWS, "bias",
+                        [rows.Row(0), rows.Row(0), rows.Row(0, bias_step_a=0.1e-6), rows.Row(0)])
+    with pytest.raises(MeasureError, match="step down"):
+        post.bias(tmp_path, 1.8)
+
+
+def test_bias_missing_garbled_or_without_the_step_column_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        post.bias(tmp_path, 1.8)
+    bias_wave(tmp_path, bias_levels(0.0, 1e-3, 1e-3), column="v(ibias)")
+    with pytest.raises(MeasureError, match="ibias_step"):
+        post.bias(tmp_path, 1.8)
+    (tmp_path / "bias.txt").write_text(f"time v(out) {post.BIAS_STEP_COLUMN}\n0 0.5 0\n"
+                                       "1e-9 0.5 x\n2e-9 0.5 0\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        post.bias(tmp_path, 1.8)
+    assert post.main(["bias", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
