@@ -2,7 +2,7 @@
 
 * BIAS AND AMPLIFIER
 Xbias vdd vss ibias vbn vbnc vbp vbpc lepca_bias
-Xota vdd vss vrefh bl vo vbn vbnc vbp vbpc lepca_ota
+Xota vdd vss vrefh bl vo vbn vbnc vbp vbpc rst lepca_ota
 
 * FEEDBACK CAPACITOR
 * 18 fF of MIM, bottom plate on vfb. The drawn core adds about 2.2 fF of stray between bl and
@@ -19,16 +19,16 @@ Xrst vfb rst bl vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=1
 * difference. The switch opens with the reset switch, and its channel charge on the held
 * input, times the noise gain, offsets the reset switch's charge on bl, which the dummy and its
 * vdd-driven gate used to do.
-* twice the former W=20 for the doubled capacitor, less 0.2 um, so the signal sample at 1.62 V
-* stays below its former level
-Xhold vrefh rst vref vss sky130_fd_pr__nfet_01v8 w=39.8 l=0.15 nf=4 ad=5.771 as=8.657 pd=40.96 ps=61.44
-* 4 pF, so the pair's gate capacitance couples little of the tail onto the held input. With
-* the bias current no longer rising with vdd, 2 pF left the readout settling at ff_cold slower
-* than before, and the 2% of loop gain won here was the cheapest way back. Drawn as four
-* units of 29.6 by 16.9 um, since a MIM side is at most 30 um.
-* The plate is on agnd, the array's ground that the bitline's far plate and the pixels
-* sit on. On vss, a shift between the two grounds between the samples moved vrefh and bl
-* with it, and Cb's charge reached Cf at a gain of about Cb/Cf.
-Xch vrefh agnd sky130_fd_pr__cap_mim_m3_1 w=29.6 l=67.6
+* Scaled with the capacitor from the former W=39.8 on 4 pF. With the compensation switch beside
+* it, the reset level at ss_hot is its former 0.572 V.
+Xhold vrefh rst vref vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 nf=4 ad=0.957 as=1.4355 pd=7.76 ps=11.64
+* Sized for balance: the bitline's MIM and Cf, with the strays of bl against those of vrefh.
+* A charge q put equally on both OTA inputs (the tail moving under the pair's gate capacitance,
+* or the fold nodes under its drain overlap) then leaves vo alone, since vo moves by
+* (q/Cf)*((C_bl + Cf)/C_held - 1). At 4 pF that bracket was -0.8, and a 1% step of the bias
+* pin current moved the CDS output by about 10 mV. Held on agnd, the array's ground that the
+* bitline's far plate and the pixels sit on; on vss, a shift between the two grounds between
+* the samples moved vrefh and bl with it, and Cb's charge reached Cf at a gain of about Cb/Cf.
+Xch vrefh agnd sky130_fd_pr__cap_mim_m3_1 w=29.6 l=11.1
 
 .ends

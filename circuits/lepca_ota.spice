@@ -1,4 +1,4 @@
-.subckt lepca_ota vdd vss inp inn out vbn vbnc vbp vbpc
+.subckt lepca_ota vdd vss inp inn out vbn vbnc vbp vbpc rst
 
 * TAIL
 * The gate sits on vbp directly. An RC filter here recovers over about a microsecond after each
@@ -70,8 +70,16 @@ Xdrvc out vbno drvd vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17
 Xdrv drvd out1 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * COMPENSATION
-* 1.77 pF, bottom plate on out
-Xcc comp out sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6
+* 1.49 pF in readout, bottom plate on out. The held input, sized for balance, follows the tail
+* through the pair's gate capacitance and takes about 12% of the readout loop gain, so Cc is the
+* former 1.77 pF less that share and a little more.
+Xcc comp out sky130_fd_pr__cap_mim_m3_1 w=29.6 l=25
+* Another 0.8 pF joins in reset only, so the unity-gain reset keeps its margin with the smaller
+* readout Cc. The switch is wide because its resistance adds to Rz for this part: at W=8 the
+* reset margin at ss_cold_lowcap fell by about 6 deg. Its channel charge at the fall of rst
+* moves the reset level, which Xhold's width sets back.
+Xccs ccs out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcsw ccs rst comp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * about 770 Ohm, zero placed for the reset load with C_R
 Xrz comp out1 sky130_fd_pr__res_generic_po w=1 l=16
 

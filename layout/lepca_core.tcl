@@ -20,7 +20,9 @@ set Xdrvc   {w 100 l 0.15 nf 10}
 set Xcsrc   {w 32 l 2 nf 4}
 set Xcdio   {w 2 l 4 nf 1}
 set Xdrv    {w 30 l 0.15 nf 6}
-set Xcc     {w 29.6 l 29.6}
+set Xcc     {w 29.6 l 25}
+set Xccs    {w 20 l 20}
+set Xcsw    {w 24 l 0.15 nf 2}
 set Xrz     {w 1 l 16}
 set Xref    {w 30.15 l 2 nf 4}
 set Xrefc   {w 16 l 0.35 nf 2}
@@ -36,8 +38,8 @@ set Xn1c    {w 4 l 0.5 nf 1}
 set Xn1     {w 2 l 4 nf 1}
 set Xcf     {w 2.85 l 2.85}
 set Xrst    {w 7 l 0.15 nf 1}
-set Xhold   {w 39.8 l 0.15 nf 4}
-set Xch     {w 29.6 l 67.6}
+set Xhold   {w 6.6 l 0.15 nf 4}
+set Xch     {w 29.6 l 11.1}
 set Xpd     {w 80 l 0.35 nf 8}  ;# four input-pair end dummies of two fingers
 
 # DEVICE KINDS AND NETS (drain gate source body, or top bottom)
@@ -65,6 +67,8 @@ array set device {
     Xcdio  {nfet_01v8 vbno vbno vss vss}
     Xdrv   {nfet_01v8_lvt drvd out1 vss vss}
     Xcc    {cap_mim_m3_1 comp vo}
+    Xccs   {cap_mim_m3_1 ccs vo}
+    Xcsw   {nfet_01v8 ccs rst comp vss}
     Xrz    {res_generic_po comp out1 vss}
     Xref   {pfet_01v8 refs vbp vdd vdd}
     Xrefc  {pfet_01v8_lvt vbp vbx refs vdd}
@@ -93,11 +97,11 @@ array set device {
 set rows {
     {Xsinkl Xsinkr Xn1 Xlsrc Xcdio Xn2}
     {Xsinkr Xsinkl Xn1c Xpass Xn3 Xdio}
-    {Xpd Xinn Xinp Xinp Xinn Xpd Xcf Xrst Xhold Xch Xch}
-    {Xpd Xinp Xinn Xinn Xinp Xpd Xncasl Xnc2l Xncasr Xdrvc Xdrv Xrz Xpcasr Xpcasl Xmirl Xmirr Xcc Xcc}
+    {Xpd Xinn Xinp Xinp Xinn Xpd Xcf Xrst Xhold Xch}
+    {Xpd Xinp Xinn Xinn Xinp Xpd Xncasl Xnc2l Xncasr Xdrvc Xdrv Xrz Xpcasr Xpcasl Xmirl Xmirr Xcc Xcc Xcsw Xccs}
     {Xtail Xtail Xtail Xtail}
     {Xtail Xtail Xtail Xtail}
-    {Xldio Xcsrc Xrbno Xcbno Xref Xrefc Xr2 Xr1 Xp3 Xtr Xch Xch}
+    {Xldio Xcsrc Xrbno Xcbno Xref Xrefc Xr2 Xr1 Xp3 Xtr}
     {Xload Xload Xload}
 }
 set ports {vdd vss agnd bl vref vo vfb rst ibias vbp vbpc}
@@ -105,7 +109,7 @@ set ports {vdd vss agnd bl vref vo vfb rst ibias vbp vbpc}
 set order {bl vrefh agnd vref vbn vbnc vbp vbpc vbpo vbno vbno2 vbx refs n1 ibias vss vdd vo rst vfb}
 set wide {vdd vss}
 set named {vrefh}
-set local {out1 drvd mirror nl2 foldl foldr topl topr comp tail}  ;# most sensitive first, for the lowest tracks
+set local {out1 drvd mirror nl2 foldl foldr topl topr comp ccs tail}  ;# most sensitive first, for the lowest tracks
 # Source and drain contacts cover half of each finger, for less wiring capacitance, except on the
 # pair and the driver, whose source resistance would cut their gm.
 set contacted {Xinn Xinp Xpd Xdrv}
@@ -214,7 +218,7 @@ proc generate {name kind x y params} {
 proc unit_size {inst count} {
     set size [set ::$inst]
     if {![dict exists $size nf]} {
-        dict set size l [expr {[dict get $size l] / $count}]
+        dict set size l [expr {double([dict get $size l]) / $count}]
         return $size
     }
     set w [dict get $size w]
