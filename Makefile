@@ -2,7 +2,7 @@ CONFIG := signoff/lepca.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all rows check-rows unit signoff test readout sim noise-doubling pending clean layout layout-png crossings plots records records-plots
+.PHONY: all rows check-rows unit signoff test readout sim noise-doubling pending clean layout layout-png crossings bias-tolerance plots records records-plots
 
 all: check-rows
 
@@ -59,6 +59,10 @@ layout-png: layout
 # every block and column bench at the crossing corners, outside CI, recorded with failures
 crossings:
 	$(PYTHON) -m lepca.crossings --record doc/runs/crossings.md
+
+# the column benches with 9 and 11 uA on the bias pin, outside CI, recorded with failures
+bias-tolerance: layout
+	$(PYTHON) -m lepca.tolerance --record doc/runs/bias_tolerance.md
 
 # the datasheet plots in doc/plots, each from one bench at one corner run here
 PLOT_RUNS := linearity:tt readout:tt stability:tt noise:tt noise:ss_cold noise:ss_hot noise:ff_cold noise:ss_cold_lowcap

@@ -10,7 +10,9 @@ crefsrc vref 0 15.6p
 vbotsrc vbotsrc 0 0.55
 rbotsrc vbotsrc vbot 1280
 cbotsrc vbot 0 15.6p
-iref ibias 0 10u
+* the pin current is a parameter, as in the column benches
+.param i_bias=10u
+iref ibias 0 {i_bias}
 rref ibias 0 1meg
 
 * CORE AND LOOP PROBE

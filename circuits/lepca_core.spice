@@ -19,9 +19,10 @@ Xrst vfb rst bl vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=1
 * difference. The switch opens with the reset switch, and its channel charge on the held
 * input, times the noise gain, offsets the reset switch's charge on bl, which the dummy and its
 * vdd-driven gate used to do.
-* Scaled with the capacitor from the former W=39.8 on 4 pF. With the compensation switch beside
-* it, the reset level at ss_hot is its former 0.572 V.
-Xhold vrefh rst vref vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 nf=4 ad=0.957 as=1.4355 pd=7.76 ps=11.64
+* Narrower than the former W=39.8 scaled to the smaller capacitor (W=6.6), because the reset
+* level then sat about 60 mV lower at 1.62 V. At W=4.6 it is 0.575 V at ff, 85 C and 1.62 V and
+* the signal sample 1.288 V there, as before.
+Xhold vrefh rst vref vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=4 ad=0.667 as=1.0005 pd=5.76 ps=8.64
 * Sized for balance: the bitline's MIM and Cf, with the strays of bl against those of vrefh.
 * A charge q put equally on both OTA inputs (the tail moving under the pair's gate capacitance,
 * or the fold nodes under its drain overlap) then leaves vo alone, since vo moves by

@@ -76,10 +76,15 @@ Xdrv drvd out1 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5
 Xcc comp out sky130_fd_pr__cap_mim_m3_1 w=29.6 l=25
 * Another 0.8 pF joins in reset only, so the unity-gain reset keeps its margin with the smaller
 * readout Cc. The switch is wide because its resistance adds to Rz for this part: at W=8 the
-* reset margin at ss_cold_lowcap fell by about 6 deg. Its channel charge at the fall of rst
-* moves the reset level, which Xhold's width sets back.
+* reset margin at ss_cold_lowcap fell by about 6 deg.
 Xccs ccs out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-Xcsw ccs rst comp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+Xcsw ccs rstd comp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* The switch opens about 10 ns after the reset switch. Opened on the same edge, its channel
+* charge kicked vo while the reset switch still joined bl to vo, and the reset level rose by
+* up to 0.34 V at 1.98 V. Once bl is cut off, the kick settles out and leaves no pedestal.
+* 40 kOhm and about 0.25 pF with the switch's gate
+Xrd rst rstd vss sky130_fd_pr__res_high_po_0p35 l=44
+Xcrd vss rstd vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * about 770 Ohm, zero placed for the reset load with C_R
 Xrz comp out1 sky130_fd_pr__res_generic_po w=1 l=16
 

@@ -23,6 +23,8 @@ set Xdrv    {w 30 l 0.15 nf 6}
 set Xcc     {w 29.6 l 25}
 set Xccs    {w 20 l 20}
 set Xcsw    {w 24 l 0.15 nf 2}
+set Xrd     {w 0.35 l 44}
+set Xcrd    {w 5 l 5 nf 1}
 set Xrz     {w 1 l 16}
 set Xref    {w 30.15 l 2 nf 4}
 set Xrefc   {w 16 l 0.35 nf 2}
@@ -38,7 +40,7 @@ set Xn1c    {w 4 l 0.5 nf 1}
 set Xn1     {w 2 l 4 nf 1}
 set Xcf     {w 2.85 l 2.85}
 set Xrst    {w 7 l 0.15 nf 1}
-set Xhold   {w 6.6 l 0.15 nf 4}
+set Xhold   {w 4.6 l 0.15 nf 4}
 set Xch     {w 29.6 l 11.1}
 set Xpd     {w 80 l 0.35 nf 8}  ;# four input-pair end dummies of two fingers
 
@@ -68,7 +70,9 @@ array set device {
     Xdrv   {nfet_01v8_lvt drvd out1 vss vss}
     Xcc    {cap_mim_m3_1 comp vo}
     Xccs   {cap_mim_m3_1 ccs vo}
-    Xcsw   {nfet_01v8 ccs rst comp vss}
+    Xcsw   {nfet_01v8 ccs rstd comp vss}
+    Xrd    {res_high_po_0p35 rst rstd vss}
+    Xcrd   {nfet_01v8 vss rstd vss vss}
     Xrz    {res_generic_po comp out1 vss}
     Xref   {pfet_01v8 refs vbp vdd vdd}
     Xrefc  {pfet_01v8_lvt vbp vbx refs vdd}
@@ -101,12 +105,12 @@ set rows {
     {Xpd Xinp Xinn Xinn Xinp Xpd Xncasl Xnc2l Xncasr Xdrvc Xdrv Xrz Xpcasr Xpcasl Xmirl Xmirr Xcc Xcc Xcsw Xccs}
     {Xtail Xtail Xtail Xtail}
     {Xtail Xtail Xtail Xtail}
-    {Xldio Xcsrc Xrbno Xcbno Xref Xrefc Xr2 Xr1 Xp3 Xtr}
+    {Xldio Xcsrc Xrbno Xcbno Xref Xrefc Xr2 Xr1 Xp3 Xtr Xrd Xcrd}
     {Xload Xload Xload}
 }
 set ports {vdd vss agnd bl vref vo vfb rst ibias vbp vbpc}
 # bl is drawn next to the row and vfb, rst and vo away from it, to keep Cf's strays small
-set order {bl vrefh agnd vref vbn vbnc vbp vbpc vbpo vbno vbno2 vbx refs n1 ibias vss vdd vo rst vfb}
+set order {bl vrefh agnd vref vbn vbnc vbp vbpc vbpo vbno vbno2 vbx refs n1 ibias vss vdd vo rst rstd vfb}
 set wide {vdd vss}
 set named {vrefh}
 set local {out1 drvd mirror nl2 foldl foldr topl topr comp ccs tail}  ;# most sensitive first, for the lowest tracks

@@ -30,10 +30,13 @@ CORNERS = {
 }
 
 
-def command(benches, corners, out, cores, schematic):
+def command(benches, corners, out, cores, schematic, config=CONFIG, at=()):
+    """signoff's command line; each of `at` is one "NAME=VALUE,VALUE" setting."""
     # nominal devices only: the mismatch rows keep their own corners in CI
-    line = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0",
+    line = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "--samples", "0",
             "--out", str(out), "-j", str(cores)]
+    for setting in at:
+        line += ["--at", setting]
     if schematic:
         line.append("--schematic")
     return line
@@ -42,6 +45,35 @@ def command(benches, corners, out, cores, schematic):
 def kept(output):
     """Every non-blank line of signoff's output: figures, verdicts, errors and the netlists used."""
     return [line.rstrip() for line in output.splitlines() if line.strip()]
+
+
+def run_all(lines):
+    """Runs each command line once; returns (line, exit status, kept output) for each, and
+    whether any failed. None when signoff is not installed."""
+    runs, failed = [], False
+    for line in lines:
+        try:
+            result = subprocess.run(line, capture_output=True, text=True)
+        except FileNotFoundError:
+            print("error: signoff is not installed", file=sys.stderr)
+            return None, True
+        output = kept(result.stdout + result.stderr)
+        if not output:
+            output = ["(signoff printed nothing)"]
+            failed = True
+        failed |= result.returncode != 0
+        runs.append((line, result.returncode, output))
+        print("\n".join(output))
+    return runs, failed
+
+
+def write(path, head, runs):
+    """The record: its head, then each command with its output and exit status."""
+    text = list(head)
+    for line, status, output in runs:
+        text += ["", "```", "$ " + " ".join(line), *output, f"(exit status {status})", "```"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text) + "\n")
 
 
 def record(path, runs):
@@ -59,10 +91,7 @@ def record(path, runs):
             "| Corner | Conditions |",
             "|---|---|"]
     text += [f"| {name} | {about} |" for name, about in CORNERS.items()]
-    for line, status, output in runs:
-        text += ["", "```", "$ " + " ".join(line), *output, f"(exit status {status})", "```"]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(text) + "\n")
+    write(path, text, runs)
 
 
 def main(argv=None):
@@ -81,22 +110,11 @@ def main(argv=None):
     benches = args.bench or BENCHES
     corners = args.corner or list(CORNERS)
 
-    runs, failed = [], False
-    for bench in benches:
-        line = command([bench], corners, args.out / bench, args.cores,
-                       args.schematic or bench in SCHEMATIC_ONLY)
-        try:
-            result = subprocess.run(line, capture_output=True, text=True)
-        except FileNotFoundError:
-            print("error: signoff is not installed", file=sys.stderr)
-            return 2
-        output = kept(result.stdout + result.stderr)
-        if not output:
-            output = ["(signoff printed nothing)"]
-            failed = True
-        failed |= result.returncode != 0
-        runs.append((line, result.returncode, output))
-        print("\n".join(output))
+    lines = [command([bench], corners, args.out / bench, args.cores,
+                     args.schematic or bench in SCHEMATIC_ONLY) for bench in benches]
+    runs, failed = run_all(lines)
+    if runs is None:
+        return 2
     record(args.record, runs)
     return 1 if failed else 0
 

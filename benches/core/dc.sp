@@ -19,7 +19,8 @@ xunit unitd vbp vddu vddu sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 
 * open for an AC run at 1 Hz, which then reads the DC gain at that output level.
 vinp inp 0 dc 0.55 ac 1
 vtarget vt 0 0.9
-xota vddo 0 inp inn out vbn vbnc vbp vbpc lepca_ota
+* rst low: the readout state, with the reset part of Cc switched out
+xota vddo 0 inp inn out vbn vbnc vbp vbpc 0 lepca_ota
 cl out 0 2p
 ebuf outb 0 out 0 1
 rfilt outb outf 1e9 noisy=0
@@ -33,7 +34,7 @@ vddg vddg 0 {vdd}
 vinpg inpg 0 0.55
 vinng inng 0 dc 0.55
 vhold xgm.out1 0 1
-xgm vddg 0 inpg inng outg vbn vbnc vbp vbpc lepca_ota
+xgm vddg 0 inpg inng outg vbn vbnc vbp vbpc 0 lepca_ota
 iinj 0 xgm.foldr dc 0 ac 0
 
 * RESET SWITCH
