@@ -44,13 +44,13 @@ def test_cc_copies_exactly_the_two_halves(factor):
     removed, added = changed_lines(CELLS, text)
     assert removed == []
     assert len(added) == 2 * (factor - 1)
-    assert all(line.split()[1:] == ["xota_comp", "vo", records.MIM, "l=14.8", "w=29.6"]
+    assert all(line.split()[1:] == ["xota_comp", "vo", records.MIM, "l=12.5", "w=29.6"]
                for line in added)
     names = [line.split()[0] for line in text.splitlines() if line[:1] in ("X", "x", "C")]
     assert len(set(names)) == len(names)
     assert text.count(".subckt lepca_cds") == 1 and "xcap_s vo bottom_s" in text
     cc = [mim for mim in records.mim_lines(text.splitlines(), "lepca_core") if "vo" in mim.nodes]
-    assert sum(m.w * m.l for m in cc) == pytest.approx(factor * 29.6 * 29.6)
+    assert sum(m.w * m.l for m in cc) == pytest.approx(factor * 29.6 * 25 + 20 * 20)
 
 
 def test_cc_by_one_leaves_the_netlist_alone():
@@ -70,7 +70,7 @@ def test_cc_missing_half_fails():
 
 def test_cc_of_another_size_fails():
     with pytest.raises(RecordError, match="no MIM lines of Cc"):
-        records.scale_compensation(CELLS.replace("l=14.8 w=29.6", "l=14.8 w=20"), 2)
+        records.scale_compensation(CELLS.replace("l=12.5 w=29.6", "l=12.5 w=20"), 2)
 
 
 def test_cc_only_in_the_core():
@@ -80,7 +80,7 @@ def test_cc_only_in_the_core():
 
 
 def test_schematic_sizes_are_the_drawn_ones():
-    assert records.schematic_size(ROOT / "circuits" / "lepca_ota.spice", "Xcc") == (29.6, 29.6)
+    assert records.schematic_size(ROOT / "circuits" / "lepca_ota.spice", "Xcc") == (29.6, 25.0)
     assert records.schematic_size(ROOT / "circuits" / "lepca_core.spice", "Xcf") == (2.85, 2.85)
     with pytest.raises(RecordError):
         records.schematic_size(ROOT / "circuits" / "lepca_core.spice", "Xnone")
