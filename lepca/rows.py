@@ -77,6 +77,7 @@ class Row:
     others_e: float = 0.0          # the rest of the row, in two-column benches
     supply_step_v: float = 0.0     # on the column's vdd between the samples
     ground_step_v: float = 0.0     # on the column's vss against the array ground, between the samples
+    bias_step_a: float = 0.0       # on the bias pin's sink current between the samples
 
     def bright(self):
         return self.preset or self.charge_e != 0
@@ -210,8 +211,9 @@ def preset_points(rows, high="{vdd}", low="0"):
 
 
 def supply_points(rows, field="supply_step_v"):
-    """PWL of the source in series with the column's vdd, or with its vss for
-    field="ground_step_v": each row's step between the samples."""
+    """PWL of a step source between the samples in every row that has one: in series with the
+    column's vdd, with its vss for field="ground_step_v", or beside the bias pin's sink for
+    field="bias_step_a"."""
     starts, total = row_starts(rows)
     points = [(0.0, "0")]
     for start, row in zip(starts, rows):
@@ -252,6 +254,8 @@ def deck_sources(rows, name, parked=False):
     if any(row.ground_step_v for row in rows):
         steps = supply_points(rows, "ground_step_v")
         lines.append(f"vground_step vss_column vss pwl({_pwl(steps)})")
+    if any(row.bias_step_a for row in rows):
+        lines.append(f"ibias_step ibias 0 pwl({_pwl(supply_points(rows, 'bias_step_a'))})")
     if any(row.preset for row in rows):
         lines.append(f"vpreset_src preset_src 0 pwl({_pwl(preset_points(rows, high=ACC_HIGH, low=str(ACC_LOW)))})")
         lines.append("rpreset_src preset_src preset 1k")
@@ -301,6 +305,13 @@ BENCH_ROWS = {
 }
 # benches with a pixel of another row on the judged bitline
 PARKED_BENCHES = {"blooming"}
+
+# BIAS PIN ROWS
+# 1% of the 10 uA pin current; the figure is printed per uA
+BIAS_STEP_A = 0.1e-6
+# dark rows: a reference, a step up and a step down, each after an unstepped dark row
+BENCH_ROWS["bias"] = [Row(0), Row(0), Row(0, bias_step_a=BIAS_STEP_A), Row(0),
+                      Row(0, bias_step_a=-BIAS_STEP_A)]
 
 
 def main(argv=None):
