@@ -34,7 +34,7 @@ raccsrc accsrc acc 1k
 * SAMPLE-AND-HOLD
 * The real lepca_cds loads vo, with its gates and hold capacitors. sfg is held at vss.
 .include circuits/lepca_cds.spice
-xcds vdd 0 vo vbot shr shs rd pre selr sels sfg lepca_cds
+xcds vdd 0 vo vbot rst shr shs rd pre selr sels sfg lepca_cds
 cw_vo vo 0 15f
 
 * PHASE LEVELS

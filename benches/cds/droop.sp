@@ -27,14 +27,14 @@ rsels sels_source sels 1k
 * vo 20 mV below vref, so both top plates sit near -0.02 V during rd
 vvo_dark vo_dark_source 0 0.53
 rvo_dark vo_dark_source vo_dark 1k
-xdark vdd 0 vo_dark vref shr shs rd pre selr sels sfg_dark lepca_cds
+xdark vdd 0 vo_dark vref 0 shr shs rd pre selr sels sfg_dark lepca_cds
 xdark_gate sfg_dark 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
 * FULL-SCALE ROW
 * vo steps 0.6 V after the reset sample, so C_R sits near -0.02 V beside vo at 1.13 V
 vvo_full vo_full_source 0 pwl(0 0.53 750n 0.53 800n 1.13)
 rvo_full vo_full_source vo_full 1k
-xfull vdd 0 vo_full vref shr shs rd pre selr sels sfg_full lepca_cds
+xfull vdd 0 vo_full vref 0 shr shs rd pre selr sels sfg_full lepca_cds
 xfull_gate sfg_full 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
 * Tight tolerances, because the figures are fractions of a millivolt on 1.5 pF.

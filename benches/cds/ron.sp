@@ -25,14 +25,14 @@ rsels sels_source sels 1k
 
 * DEVICE UNDER TEST
 vvo vo 0 0.8
-xdut vdd 0 vo vref shr shs rd pre selr sels sfg lepca_cds
+xdut vdd 0 vo vref 0 shr shs rd pre selr sels sfg lepca_cds
 xfollower_gate sfg 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
 * TOP-PLATE PROBES
 * Each top plate is held 1 mV above vo, so the probe current is 1 mV over R_on.
-efollow_r follow_r 0 vo 0 1
+efollow_r follow_r 0 xdut.vos 0 1
 vprobe_r follow_r xdut.top_r -1m
-efollow_s follow_s 0 vo 0 1
+efollow_s follow_s 0 xdut.vos 0 1
 vprobe_s follow_s xdut.top_s -1m
 
 .control

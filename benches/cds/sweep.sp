@@ -37,7 +37,7 @@ vvo vo_source 0 pwl(0 0.54 750n 0.54 800n 0.54 3000n 0.54
 rvo vo_source vo 1k
 
 * DEVICE UNDER TEST AND FOLLOWER GATE
-xdut vdd 0 vo vref shr shs rd pre selr sels sfg lepca_cds
+xdut vdd 0 vo vref 0 shr shs rd pre selr sels sfg lepca_cds
 xfollower_gate sfg 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 
 * Tight tolerances, because the figures are fractions of a millivolt on 1.5 pF.

@@ -1,6 +1,6 @@
 * SAMPLE-AND-HOLD WHILE TRACKING
 * vo is a source at the output level; the wrapper closes one sampling gate at a time.
-xcds vdd vss vo vbot shr shs rd pre selr sels sfg lepca_cds
+xcds vdd vss vo vbot vss shr shs rd pre selr sels sfg lepca_cds
 vvo vo 0 dc {vo_level} ac 1
 vdd vdd 0 {vdd}
 vss vss 0 0

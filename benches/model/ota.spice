@@ -5,7 +5,7 @@
 xpixel pd bl acc pwell 0 bench_pixel
 xbitline bl 0 bench_bitline
 xcore vdd vss 0 bl vref vo vfb rst ibias vbp vbpc lepca_core
-xcds vdd vss vo vbot shr shs rd pre selr sels sfg lepca_cds
+xcds vdd vss vo vbot rst shr shs rd pre selr sels sfg lepca_cds
 xbuffer vdd vss sfg out vbp lepca_buffer
 vfb vfb 0 dc {vo_target} ac {fb_ac}
 

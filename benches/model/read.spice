@@ -1,7 +1,7 @@
 * READ
 * C_R is held at its read level by a source on its top plate, so the probe current
 * into sfg sees the read switch and the follower's gate as in the reset read.
-xcds vdd vss vo vbot shr shs rd pre selr sels sfg lepca_cds
+xcds vdd vss vo vbot vss shr shs rd pre selr sels sfg lepca_cds
 xbuffer vdd vss sfg out vbp lepca_buffer
 vtop xcds.top_r 0 {held_level}
 isfg 0 sfg dc 0 ac 1

@@ -6,7 +6,7 @@
 xpixel pd bl acc pwell vss bench_pixel
 xbitline bl vss bench_bitline
 xcore vdd vss_column vss bl vref vo vo rst ibias vbp vbpc lepca_core
-xcds vdd vss_column vo vbot shr shs rd pre selr sels sfg lepca_cds
+xcds vdd vss_column vo vbot rst shr shs rd pre selr sels sfg lepca_cds
 xbuffer vdd vss_column sfg out vbp lepca_buffer
 
 * ARRAY GROUND
