@@ -98,10 +98,13 @@ array set device {
 # nodes and the tail stay within a few rows. The cascodes, mirror, driver, Rz and Cc follow the
 # pair in its upper row, which keeps out1 and the mirror node on one short line each. Cc is split
 # in two, so that it can grow past the 30 um side of one MIM.
+# The reference hold comes before Cf and the reset switch. Beside the reset switch, vfb had 0.36 fF
+# onto vrefh, which on the 0.67 pF hold moved bl by about 0.3 mV over a full-scale step, and the
+# photodiode, left at that level when acc fell, carried it into the next row.
 set rows {
     {Xsinkl Xsinkr Xn1 Xlsrc Xcdio Xn2}
     {Xsinkr Xsinkl Xn1c Xpass Xn3 Xdio}
-    {Xpd Xinn Xinp Xinp Xinn Xpd Xcf Xrst Xhold Xch}
+    {Xpd Xinn Xinp Xinp Xinn Xpd Xhold Xch Xcf Xrst}
     {Xpd Xinp Xinn Xinn Xinp Xpd Xncasl Xnc2l Xncasr Xdrvc Xdrv Xrz Xpcasr Xpcasl Xmirl Xmirr Xcc Xcc Xcsw Xccs}
     {Xtail Xtail Xtail Xtail}
     {Xtail Xtail Xtail Xtail}
