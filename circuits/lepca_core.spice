@@ -30,6 +30,10 @@ Xhold vrefh rst vref vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=4 ad=0.667 as=1
 * pin current moved the CDS output by about 10 mV. Held on agnd, the array's ground that the
 * bitline's far plate and the pixels sit on; on vss, a shift between the two grounds between
 * the samples moved vrefh and bl with it, and Cb's charge reached Cf at a gain of about Cb/Cf.
-Xch vrefh agnd sky130_fd_pr__cap_mim_m3_1 w=29.6 l=11.1
+* l 11.4 rather than the 11.1 of the bias balance alone: vrefh's drawn strays to the
+* vss-referenced lines (vss, vbnc, vbn) are about 2 fF more than bl's, and the larger capacitor
+* divides them down to match. A step of vss against agnd then moves the CDS output by 0.017
+* V/V at tt instead of 0.050, and the pin current by 3.9 mV/uA instead of 1.1.
+Xch vrefh agnd sky130_fd_pr__cap_mim_m3_1 w=29.6 l=11.4
 
 .ends

@@ -41,7 +41,7 @@ set Xn1     {w 2 l 4 nf 1}
 set Xcf     {w 2.85 l 2.85}
 set Xrst    {w 7 l 0.15 nf 1}
 set Xhold   {w 4.6 l 0.15 nf 4}
-set Xch     {w 29.6 l 11.1}
+set Xch     {w 29.6 l 11.4}
 set Xpd     {w 80 l 0.35 nf 8}  ;# four input-pair end dummies of two fingers
 
 # DEVICE KINDS AND NETS (drain gate source body, or top bottom)
