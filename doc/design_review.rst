@@ -7,7 +7,8 @@ S3) was raised later against the same plan, again by reading only. The first
 transistor cut then changed the phase table (C1), and that change was then checked on
 its own by hand calculation and schematic runs, without a mismatch run or an
 extracted OTA (C1a to C1c). The signed-off column was then reviewed in its array, one
-of 640 columns sharing the references, the supplies and the bias line (A1 to A6). The
+of 640 columns sharing the references, the supplies and the bias line (A1 to A6), and
+once more with its reference hold, on its ground, bias line and bitline (A7 to A9). The
 last column names the
 bench, test or run that covers each finding, and says plainly where that run comes
 with later work.
@@ -271,3 +272,39 @@ with later work.
      - minor
      - power_mw is vdd times the mean supply current alone.
      - tests/test_post.py (a waveform with a known supply current).
+   * - A7
+     - The reference hold capacitor had its plate on the column's vss, the bitline's far
+       plate on the array ground. A 1 mV step between the two grounds between the samples
+       moved the dark CDS output by 33.6 mV at tt, and 50 mOhm of shared column ground
+       gave crosstalk of -2.48 mV.
+     - serious
+     - A pin of its own, agnd, takes the hold capacitor's plate to the array ground. That
+       left -1.85 V/V, from charge that the pair puts on both inputs alike, which the
+       inputs' balance (A8) removes. Ground noise above the loop's crossover reached both
+       samples through the output stage, so both sampling gates see vo through about
+       5 kOhm, shorted during reset (doc/failures column-array-ground,
+       column-ground-noise).
+     - ground bench and project row ``ground`` (at most 0.05 V/V); crosstalk on the row's
+       shared vdd and vss (0.5 Ohm with 10 nF each); ``row_noise_ground_e`` in
+       ``row_noise``; planted case ``xch_on_vss``.
+   * - A8
+     - A 1% step of the bias pin's current between the samples moved the CDS output by
+       about 10 mV at tt (100 mV/uA), and no estimate counted the pin's noise. With 8 uA,
+       settling at ss_hot read 392.2 ns.
+     - serious
+     - The tail moves with the pin, and the pair's gate capacitance puts the same charge on
+       both inputs. The held input is sized for balance with the bitline and Cf, so that
+       charge leaves vo alone, and its switch is scaled with it. Cc is split, with a part
+       switched in during reset only (doc/failures core-bias-pin-charge).
+     - bias bench (``bias_sensitivity_mv_per_ua`` at every corner); ``noise_bias_e`` in
+       ``read_noise`` and ``row_noise_bias_e`` in ``row_noise`` (1 pA/rtHz each); project
+       row ``settling_bias_low`` (9 uA at ss_hot); ``make bias-tolerance``.
+   * - A9
+     - At the stated pixel levels the off access switch conducted once the photodiode fell
+       below about -0.65 V, so a bright pixel bled into every pixel read from its column.
+     - moderate
+     - An anti-blooming nfet in the testbench pixel, gate on the p-well and drain on the
+       array ground, and acc resting at -1.2 V, at -0.5 V only from 20 ns before each row
+       to 200 ns into its reset (doc/failures pixel-blooming).
+     - blooming bench and project row ``blooming`` (within 0.6 mV); memory bench
+       ``access_stress_v`` with the over-range row at 100 times full scale.

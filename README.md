@@ -40,30 +40,34 @@ low capacitance); both ended SIGNOFF PASS. signoff marks the rows "met on the
 schematic" because the sample-and-hold and the buffer have no layout. The noise
 figures are estimates from `.noise` and `.ac` at each phase's bias point.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| CDS output for 75,000 e-, typical | 0.42 to 0.78 V | 0.579 V | tt | met |
-| CDS output for 75,000 e- | 0.42 to 0.78 V | 0.496 V | ss_cold | met |
-| read noise after CDS (estimate) | at most 250 e- | 156.5 e- | ss_hot | met |
-| read noise after CDS, stretch (estimate) | at most 150 e- | 156.5 e- | ss_hot | missed at ss_hot |
-| settling of the 0.6 V step to 0.1% | at most 400 ns | 324.6 ns | ss_hot | met |
-| phase margin, readout | at least 55 deg | 88.9 deg | ff_cold | met |
-| phase margin, unity-gain reset | at least 45 deg | 46.0 deg | ss_cold_lowcap | met |
-| nonlinearity, endpoint fit | at most 0.2% | 0.089% | tt | met |
-| column offset sigma, 30 samples | at most 1 mV | 0.018 mV | tt | met |
-| power | at most 1.6 mW | 1.50 mW | tt | met |
-| model and transistor read noise agree | at most 20% | 2.4% | ss_cold | met |
-| sampling-gate on-resistance (project row) | at most 5 kOhm | 4.75 kOhm | ss_cold | met |
-| hold droop over 1.6 us (project row) | at most 0.1 mV | 0.035 mV | ff, 85 C, 1.62 V | met |
-| nonlinearity at ff and 85 C (project row) | at most 0.2% | 0.121% | ff, 85 C, 1.98 V | met |
-| settling at ff, 85 C, 1.62 V (project row) | at most 400 ns | 313.9 ns | ff, 85 C, 1.62 V | met |
-| reset phase margin at ff, 85 C, 1.62 V (project row) | at least 45 deg | 46.8 deg | ff, 85 C, 1.62 V | met |
-| dark row after a full-scale row (project row) | within 0.3 mV | -0.045 mV | ss_cold_lowcap | met |
-| row noise after CDS (project row, estimate) | at most 25 e- | 20.9 e- | ss_hot | met |
-| crosstalk, dark column in a full-scale row (project row) | within 0.6 mV | -0.041 mV | ff_cold | met |
-| supply rejection between the samples (project row) | at most 0.05 V/V | 0.019 V/V | ss_hot | met |
-| settling after acc falls (project row) | at most 250 ns | 174.9 ns | ss_hot | met |
-| access switch, largest terminal-pair voltage (project row) | at most 1.98 V | 1.80 V | every corner | met |
+The table below is from `.ci/run` on a clean clone of the commit before the last documents-only commit, which ended SIGNOFF PASS for signoff/lepca.toml and signoff/lepca_core.toml (extracted core, sample-and-hold and buffer from their schematics; noise figures are estimates). lepca_core's pair_offset read 1.87 mV against at most 2 mV (30 samples); a 300-sample run of the same bench gave 1.72 mV, so the row's margin is thin. Figures elsewhere in this README that name an older run come from the previous circuits: `make crossings`, `make records` and `make bias-tolerance` were not run on these circuits.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| CDS output for 75,000 e-, typical | 0.42 to 0.78 V | 0.589 V | tt |
+| CDS output for 75,000 e- | 0.42 to 0.78 V | 0.502 V | ss_cold |
+| read noise after CDS (estimate) | at most 250 e- | 153.3 e- | ss_hot |
+| read noise after CDS, stretch (estimate) | at most 150 e- | 153.3 e- | missed at ss_hot |
+| settling of the 0.6 V step to 0.1% | at most 400 ns | 344.2 ns | ss_hot |
+| phase margin, readout | at least 55 deg | 89.2 deg | ff_cold |
+| phase margin, unity-gain reset | at least 45 deg | 46.9 deg | ss_cold_lowcap |
+| nonlinearity, endpoint fit | at most 0.2% | 0.149% | ss_cold_lowcap |
+| power | at most 1.6 mW | 1.50 mW | tt |
+| model and transistor read noise agree | at most 20% | 6.8% | ff_cold |
+| sampling-gate on-resistance (project row) | at most 5 kOhm | 4751 Ohm | ss_cold |
+| hold droop over 1.6 us (project row) | at most 0.1 mV | 0.036 mV | ff, 85 C, 1.98 V |
+| nonlinearity at ff and 85 C (project row) | at most 0.2% | 0.090% | ff, 85 C, 1.62 V |
+| settling at ff, 85 C, 1.62 V (project row) | at most 400 ns | 358.8 ns | ff, 85 C, 1.62 V |
+| settling at ss_hot with 9 uA on the bias pin (project row) | at most 400 ns | 373.5 ns | ss_hot, 9 uA |
+| reset phase margin at ff, 85 C, 1.62 V (project row) | at least 45 deg | 58.9 deg | ff, 85 C, 1.62 V |
+| dark row after a full-scale row (project row) | within 0.3 mV | -0.190 mV | ss_cold_lowcap |
+| row noise after CDS (project row, estimate) | at most 25 e- | 17.4 e- | ss_hot |
+| crosstalk, dark column in a full-scale row (project row) | within 0.6 mV | -0.168 mV | ss_cold_lowcap |
+| supply rejection between the samples (project row) | at most 0.05 V/V | 0.030 V/V | ss_hot |
+| ground rejection between the samples (project row) | at most 0.05 V/V | 0.030 V/V | ss_cold_lowcap |
+| dark row beside a pixel at 100 times full scale (project row) | within 0.6 mV | 0.016 mV | ss_hot |
+| settling after acc falls (project row) | at most 250 ns | 185.1 ns | ss_hot |
+| access switch, largest terminal-pair voltage (project row) | at most 1.98 V | 1.80 V | ss_hot |
 
 The drawn core's own configuration, signoff/lepca_core.toml, passed DRC (the kit's
 KLayout deck and Magic's rules), LVS and extraction in the same way, with pair_offset
@@ -87,10 +91,20 @@ and at ff, 85 C, 1.62 V (46.8 deg).
 A sensor reads a row with 640 columns at once, and they share vref, vbot, vdd, vss and
 the bias line. The column is designed and judged for that:
 
-- The OTA's non-inverting input is not vref itself. It is held on a 4 pF MIM capacitor
+- The OTA's non-inverting input is not vref itself. It is held on a 0.69 pF MIM capacitor
   (vrefh) that follows vref while rst is high and holds from the fall of rst until the
   next row, so whatever the shared vref does between the two samples is the same in
   both and cancels.
+- The hold capacitor's plate has its own pin, agnd, joined to the array's ground (the
+  bitline's far plate, the pixels and the references' ground), so a shift between the
+  column's vss and the array's ground does not move the held input.
+- The held input is balanced against the bitline: its capacitance is about that of the
+  bitline and Cf together, and its switch is scaled to the reset switch. Any charge that
+  lands on both OTA inputs alike, such as the tail's movement with the bias pin's current
+  or the fold nodes' movement with vss, then leaves vo alone.
+- Both sampling gates see vo through about 5 kOhm, shorted while rst is high. Above the
+  readout loop's crossover vo follows the column's vss through the output stage, and the
+  filter keeps that band out of both samples.
 - The hold capacitors' bottom plates have their own pin, vbot, so no block loads the
   OTA's reference with the negative admittance that vo's noise gain would give it.
 - Every bench drives vref and vbot as the per-column share of one source for the row,
@@ -146,7 +160,7 @@ The row timing of the testbenches is:
 | selr | 1550 to 2100 | C_R drives sfg, read at 2090 ns |
 | sels | 2250 to 2850 | C_S drives sfg, read at 2840 ns |
 
-The pixel side of the testbench holds the access switch's p-well and the low level of
+The pixel side of the testbench (benches/lib/bench_pixel.spice, doc/datasheet.md) now rests acc at -1.2 V, at -0.5 V only around each reset, with an anti-blooming clamp in each pixel. Before, it held the access switch's p-well and the low level of
 acc at -0.5 V, and acc rises to 1.3 V, so that no two terminals of the 1.8 V access
 switch are more than 1.98 V apart even after an over-range row. The bias current is
 10 uA sunk from the ibias pin, and out drives 2 pF.

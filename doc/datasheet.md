@@ -18,8 +18,8 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
 
 | Block | Contents |
 |---|---|
-| lepca_core (drawn) | cascode bias from the ibias pin, two-stage OTA (cascoded folded first stage, Miller Cc 1.77 pF), Cf, reset switch, and the reference hold: the OTA's non-inverting input (vrefh) on a 4 pF MIM capacitor, joined to vref while rst is high |
-| lepca_cds | two transmission-gate sampling gates, C_R and C_S (1.5 pF each), bottom-plate switches to vbot and vss, read switches onto sfg, sfg discharge |
+| lepca_core (drawn) | cascode bias from the ibias pin, two-stage OTA (cascoded folded first stage, Miller Cc 1.49 pF in readout and 2.3 pF in reset), Cf, reset switch, and the reference hold: the OTA's non-inverting input (vrefh) on a 0.69 pF MIM capacitor to agnd, balanced against the bitline and Cf and joined to vref while rst is high |
+| lepca_cds | a 5 kOhm sampling filter from vo, shorted during reset, two transmission-gate sampling gates, C_R and C_S (1.5 pF each), bottom-plate switches to vbot and vss, read switches onto sfg, sfg discharge |
 | lepca_buffer | PMOS source follower in its own n-well, 15 uA from a copy of the bias |
 
 ## Pins
@@ -30,10 +30,10 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
 | vss | supply | 0 V | the column's ground, shared by the row |
 | agnd | input | 0 V | the array's ground: joined to the node that the bitline's far plate, the pixels and the references' ground sit on, through its own line; it carries only the reference hold capacitor's plate and draws no DC current |
 | bl | input | held at vref during readout | bitline of 0.67 pF with the pixels' access switches |
-| vref | input | 0.55 V | the OTA's reference, sampled onto the column's 4 pF hold capacitor while rst is high; a 640-column row is driven from one source of 2 Ohm with 10 nF |
+| vref | input | 0.55 V | the OTA's reference, sampled onto the column's 0.69 pF hold capacitor while rst is high; a 640-column row is driven from one source of 2 Ohm with 10 nF |
 | vbot | input | 0.55 V | the hold capacitors' bottom plates while they track vo; its own source for the row, also 2 Ohm with 10 nF, never joined to vref inside the array |
-| ibias | input | sinks 10 uA | current from a source of at least 1 MOhm output resistance |
-| rst | input | 0 / vdd | reset switch and reference hold switch gates |
+| ibias | input | sinks 10 uA, within 10% | current from a source of at least 1 MOhm output resistance and at most 1 pA/rtHz of noise |
+| rst | input | 0 / vdd | reset switch, reference hold switch, reset compensation switch through a 10 ns delay, and the bypass of the sampling filter |
 | shr, shs | input | 0 / vdd | one minimum inverter each, driving the sampling gates |
 | rd | input | 0 / vdd | bottom-plate switch inverters |
 | pre | input | 0 / vdd | sfg discharge gate |
@@ -47,14 +47,18 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
 | supply vdd | 1.62 to 1.98 V |
 | temperature | -20 to 85 C |
 | vref and vbot | 0.55 V, each from one source for the row, 2 Ohm with 10 nF (the testbenches use the per-column share, 1280 Ohm and 15.6 pF) |
-| ibias | 10 uA |
+| ibias | 10 uA sunk, within 10% (9 to 11 uA); noise at most 1 pA/rtHz of the column's own and 1 pA/rtHz common to the row, white from 1 kHz to 100 MHz |
+| row's vdd and vss lines | each at most 0.5 Ohm with 10 nF of decoupling for a 640-column row, as the crosstalk figure assumes |
+| agnd | joined to the array's ground, the node of the bitline's far plate, the pixels and the references' ground; noise against vss at most 20 nV/rtHz, white from 1 kHz to 100 MHz, as the row-noise figure assumes |
 | photodiode | 15 fF, behind an nfet access switch (W 1 um, L 0.15 um) |
-| acc low level and access switch p-well | -0.5 V |
+| access switch p-well | -0.5 V |
+| acc off level | -1.2 V, and -0.5 V from 20 ns before each row's reset until 200 ns into it, on every row of the array |
 | acc high level | 1.3 V at every supply |
+| anti-blooming clamp in each pixel | nfet W 2 um, L 0.15 um, gate on the p-well, drain on the array's ground |
 | bitline | 0.67 pF |
 | full signal | 75,000 e- |
 
-The access switch's p-well and the low level of acc sit at -0.5 V so that the photodiode, which falls to about vref - 0.8 V at full signal, never forward-biases its junction. acc rises to 1.3 V and not to vdd, so that no two terminals of the 1.8 V access switch are more than 1.98 V apart, even after an over-range row leaves the photodiode near -0.65 V (memory bench, access_stress_v).
+The access switch's p-well sits at -0.5 V, below the photodiode's lowest signal level (about vref - 0.8 V at full signal, -0.40 V at low MIM capacitance). Under strong light the photodiode keeps falling until the anti-blooming clamp takes the current: at 100 times the full-scale photocurrent (2 uA) it holds the photodiode near -1.0 V (-0.95 V at ff and 85 C, -1.04 V at ss and -20 C, DC sweep with the kit's models). The off access switch rests 0.2 V below that, at -1.2 V, and then passes under 0.6 pA into bl at tt, ss and ff_cold, and 9 pA at ff and 85 C. Around each reset, the off level moves up to -0.5 V, because closing the reset switch lifts bl for about 20 ns (to 1.24 V after a clamped row at ff_cold), and a gate at -1.2 V would then stand more than 1.98 V from it. The reset loop holds bl during that window and takes any current that a bright pixel passes. acc rises to 1.3 V and not to vdd, so that no two terminals of the 1.8 V access switch are more than 1.98 V apart, even when a clamped pixel's own row is read (memory bench, access_stress_v, with an over-range row at 100 times full scale). The clamp's diffusion adds about 1.8 fF to the photodiode. At the clamped level the photodiode's junctions are forward-biased by about 0.5 V against the p-well and pass about 0.25 uA of the 2 uA into it at ss and 85 C. In a photodiode array those electrons can reach neighbouring pixels, and no testbench models that path.
 
 ## Row timing
 
