@@ -298,7 +298,8 @@ with later work.
        switched in during reset only (doc/failures core-bias-pin-charge).
      - bias bench (``bias_sensitivity_mv_per_ua`` at every corner); ``noise_bias_e`` in
        ``read_noise`` and ``row_noise_bias_e`` in ``row_noise`` (1 pA/rtHz each); project
-       row ``settling_bias_low`` (9 uA at ss_hot); ``make bias-tolerance``.
+       row ``settling_bias_low`` (9 uA at ss_hot); ``make bias-tolerance`` for the other
+       rows at 9 and 11 uA, whose record has not been made yet.
    * - A9
      - At the stated pixel levels the off access switch conducted once the photodiode fell
        below about -0.65 V, so a bright pixel bled into every pixel read from its column.

@@ -33,14 +33,13 @@ lepca_core is drawn (layout/lepca_core.tcl, doc/lepca_core_layout.png), and ever
 of signoff/lepca.toml simulates its extracted netlist (capacitance only); lepca_cds and
 lepca_buffer are simulated from their schematics, with estimated wire loads on vo, sfg
 and vbp. Every bench takes vref and vbot as the per-column share of a 640-column row's
-references (see The column in its array). The figures below are from a local
-`signoff run` of both configurations on the final circuits, at the four locked corners
-and the project corner ss_cold_lowcap (slow devices, -20 C, 1.62 V, high resistance,
-low capacitance); both ended SIGNOFF PASS. signoff marks the rows "met on the
-schematic" because the sample-and-hold and the buffer have no layout. The noise
-figures are estimates from `.noise` and `.ac` at each phase's bias point.
+references (see The column in its array). The figures below come from the four locked
+corners and the project corner ss_cold_lowcap (slow devices, -20 C, 1.62 V, high
+resistance, low capacitance). signoff marks the rows "met on the schematic" because the
+sample-and-hold and the buffer have no layout. The noise figures are estimates from
+`.noise` and `.ac` at each phase's bias point.
 
-The table below is from `.ci/run` on a clean clone of the commit before the last documents-only commit, which ended SIGNOFF PASS for signoff/lepca.toml and signoff/lepca_core.toml (extracted core, sample-and-hold and buffer from their schematics; noise figures are estimates). lepca_core's pair_offset read 1.87 mV against at most 2 mV (30 samples); a 300-sample run of the same bench gave 1.72 mV, so the row's margin is thin. Figures elsewhere in this README that name an older run come from the previous circuits: `make crossings`, `make records` and `make bias-tolerance` were not run on these circuits.
+They are from `.ci/run` on a clean clone of the final circuits, in which both configurations ended SIGNOFF PASS. `make crossings`, `make records`, `make plots` and `make bias-tolerance` were not run on these circuits, so doc/runs and doc/plots still show the previous column.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -52,6 +51,7 @@ The table below is from `.ci/run` on a clean clone of the commit before the last
 | phase margin, readout | at least 55 deg | 89.2 deg | ff_cold |
 | phase margin, unity-gain reset | at least 45 deg | 46.9 deg | ss_cold_lowcap |
 | nonlinearity, endpoint fit | at most 0.2% | 0.149% | ss_cold_lowcap |
+| column offset sigma, 30 samples | at most 1 mV | 0.054 mV | tt |
 | power | at most 1.6 mW | 1.50 mW | tt |
 | model and transistor read noise agree | at most 20% | 6.8% | ff_cold |
 | sampling-gate on-resistance (project row) | at most 5 kOhm | 4751 Ohm | ss_cold |
@@ -72,19 +72,23 @@ The table below is from `.ci/run` on a clean clone of the commit before the last
 The drawn core's own configuration, signoff/lepca_core.toml, passed DRC (the kit's
 KLayout deck and Magic's rules), LVS and extraction in the same way, with pair_offset
 (input-referred offset of the extracted core in unity-gain reset, sigma of 30 samples at
-typical) at 1.56 mV against at most 2 mV; the layout is 51,210 um2. The planted faults
-were caught: cf_tenfold (Cf drawn ten times too large on each side) by function_tt,
+typical) at 1.87 mV against at most 2 mV; the layout is 65,127 um2. A 300-sample run of
+the same bench gives 1.72 mV, which the lvt input pair's mismatch sets, so the row's
+margin is thin. The planted faults were caught: cf_tenfold (Cf drawn ten times too large on each side) by function_tt,
 cc_halved (the Miller capacitor drawn at half its area, which doubles the GBW that the
-model's block runs measure) by pm_reset, and layout_sink_gate by LVS. A fourth planted
+model's block runs measure) by pm_reset, layout_sink_gate by LVS, and xch_on_vss (the reference hold capacitor's plate back on
+vss) by the ground row, at 34 V/V. A fifth planted
 case, the hold capacitors' bottom plates wired to vref (tests/faults/bottom_plates_vref.patch),
 is caught by no row and stays open in signoff/pending: with the OTA's reference input
 held between the samples, vref no longer reaches the loop.
 
-At ss_hot the noise estimate splits into the OTA and sampling gates after CDS (133.9 e-),
-the charge left on the photodiode, read twice (78.2 e-), and the follower with its read
-path (21.4 e-). Noise frozen on vo when reset opens (40.7 e-) cancels in CDS and is not
-counted. The thinnest margins are the reset phase margin at ss_cold_lowcap (46.0 deg)
-and at ff, 85 C, 1.62 V (46.8 deg).
+At ss_hot the noise estimate splits into the OTA and sampling gates after CDS (125.1 e-),
+the charge left on the photodiode, read twice (86.0 e-), the follower with its read
+path (21.1 e-) and the column's own bias-pin noise at 1 pA/rtHz (2.1 e-). Noise frozen
+on vo when reset opens (39.1 e-) cancels in CDS and is not counted. The thinnest margins
+are the reset phase margin at ss_cold_lowcap (46.9 deg), the dark row after a full-scale
+row (-0.190 mV against 0.3 mV) and vo at the signal sample at ff, 85 C, 1.62 V (1.349 V
+against the plan's 1.35 V ceiling).
 
 ## The column in its array
 
@@ -111,21 +115,28 @@ the bias line. The column is designed and judged for that:
   2 Ohm with 10 nF of decoupling, that is 1280 Ohm and 15.6 pF. The share resistors
   are noiseless in the noise decks.
 - The crosstalk bench reads a dark column while a second column, whose current at each
-  reference is drawn 639 times from whole-row sources (2 Ohm, 10 nF) by a controlled
-  source in the bench, stands for a full-scale row: -0.024 mV at tt and -0.041 mV at
-  worst (ff_cold). One full-scale column among dark ones moves by 0.011 mV at most.
-- A 10 mV step of vdd between the two samples moves the dark row's CDS output by 0.002
-  V/V at tt and 0.019 V/V at worst (ss_hot). The supply rejection of vo at the sample
-  instants is -45 dB at 10 kHz and -13 dB at 1 MHz at tt.
-- The row noise (estimate) assumes 20 nV/rtHz on each of vref and vbot and 100 nV/rtHz
-  on vdd, white from 1 kHz to 100 MHz against vss. It is 19.5 e- at tt and 20.9 e- at
-  ss_hot, mostly from vbot (11.6 e- at tt) and vdd (15.6 e-); vref adds 0.4 e-. Noise
-  between the array's ground (the bitline's far plate and the pixel's p-well) and the
-  column's vss gives about 13.4 e- of row noise per nV/rtHz.
+  reference and at the row's vdd and vss lines is drawn 639 times by controlled sources
+  in the bench, stands for a full-scale row. vref and vbot come from whole-row sources
+  (2 Ohm, 10 nF), and vdd and vss through 0.5 Ohm with 10 nF each, with a 1 mH bypass
+  that carries the row's DC. The dark column moves by -0.113 mV at tt and -0.168 mV at
+  worst (ss_cold_lowcap). One full-scale column among dark ones moves by 0.101 mV at most.
+- A 10 mV step of vdd between the two samples moves the dark row's CDS output by 0.026
+  V/V at tt and 0.030 V/V at worst (ss_hot). A 10 mV step of the column's vss against
+  the array's ground moves it by 0.017 V/V at tt and 0.030 V/V at worst.
+- A 0.1 uA step of the bias pin's current between the samples moves it by a few mV per
+  uA (bias bench, printed at every corner), against about 100 mV per uA before the
+  inputs were balanced.
+- The row noise (estimate) assumes 20 nV/rtHz on each of vref and vbot, 100 nV/rtHz on
+  vdd, 20 nV/rtHz between the column's vss and the array's ground, and 1 pA/rtHz on the
+  bias line, white from 1 kHz to 100 MHz. It is 16.8 e- at tt and 17.4 e- at worst
+  (ss_hot). At tt the ground gives 13.3 e-, vbot 9.6 e-, vdd 3.3 e-, the bias line 1.8 e-
+  and vref 0.2 e-.
 
-These figures come from the same local `signoff run` (extracted core).
+These figures come from the same `.ci/run` (extracted core).
 
-The crossing corners that the specification's ranges allow beyond these (slow devices at
+The crossing runs and the read-path levels below were recorded on the previous column
+(before the agnd pin, the balanced hold, the sampling filter and the new pixel) and were
+not rerun. The crossing corners that the specification's ranges allow beyond these (slow devices at
 -20 C and 1.98 V, fast devices at 85 C and 1.62 V, and the passives against the
 transistors) are run outside CI by `make crossings`, recorded in doc/runs/crossings.md
 (extracted core; the block bench core_dc on the schematic). There every row is met
@@ -160,9 +171,11 @@ The row timing of the testbenches is:
 | selr | 1550 to 2100 | C_R drives sfg, read at 2090 ns |
 | sels | 2250 to 2850 | C_S drives sfg, read at 2840 ns |
 
-The pixel side of the testbench (benches/lib/bench_pixel.spice, doc/datasheet.md) now rests acc at -1.2 V, at -0.5 V only around each reset, with an anti-blooming clamp in each pixel. Before, it held the access switch's p-well and the low level of
-acc at -0.5 V, and acc rises to 1.3 V, so that no two terminals of the 1.8 V access
-switch are more than 1.98 V apart even after an over-range row. The bias current is
+The pixel side of the testbench holds the access switch's p-well at -0.5 V. acc rests at
+-1.2 V, at -0.5 V from 20 ns before each row until 200 ns into its reset, and rises to
+1.3 V, so that no two terminals of the 1.8 V access switch are more than 1.98 V apart.
+Each pixel has an anti-blooming nfet, gate on the p-well and drain on the array's
+ground, that holds a bright photodiode near -1.0 V (doc/datasheet.md). The bias current is
 10 uA sunk from the ibias pin, and out drives 2 pF.
 
 ## Use

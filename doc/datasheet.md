@@ -90,6 +90,8 @@ Every edge in the testbenches rises and falls in 1 ns.
 
 ## Performance
 
+The tables of this section were recorded on the previous column, before the agnd pin, the balanced reference hold, the sampling filter and the anti-blooming pixel, and have not been redone. The README's results table gives the worst figures of the present column.
+
 Figures from a local `signoff run signoff/lepca.toml` on the final circuits, which ended SIGNOFF PASS. The core is simulated from its extracted layout (capacitance only), the sample-and-hold and the buffer from their schematics. Every bench drives vref and vbot as the per-column share of a 640-column row's references (1280 Ohm, 15.6 pF). The noise figures are estimates from `.noise` and `.ac` at each phase's bias point with the CDS correlation applied. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C), ff_cold (1.98 V, -20 C, low R and C), ss_cold_lowcap (slow devices, 1.62 V, -20 C, high R, low C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_cold_lowcap |
@@ -126,6 +128,8 @@ Rows of the project, from the same run:
 The drawn core's own configuration (signoff/lepca_core.toml) checks DRC, LVS and extraction, and the input pair's offset in unity-gain reset, 1.56 mV sigma against at most 2 mV (30 samples at typical).
 
 ## In the array
+
+The tables of this section were recorded on the previous column, before the agnd pin, the balanced reference hold, the sampling filter and the anti-blooming pixel, and have not been redone. The README's results table gives the worst figures of the present column.
 
 The column is meant for a row of 640 columns that share vref, vbot, vdd, vss and the bias line and are read at once. A fault that is the same in every column of a row is a streak, so the row's common figures are held far below the random ones.
 
