@@ -309,3 +309,9 @@ with later work.
        to 200 ns into its reset (doc/failures pixel-blooming).
      - blooming bench and project row ``blooming`` (within 0.6 mV); memory bench
        ``access_stress_v`` with the over-range row at 100 times full scale.
+   * - A10
+     - The documents overstated the access switch's stress and the reset margin over the pin's
+       range, and lacked start-up and over-range limits.
+     - minor
+     - The datasheet and README give each case with its figures.
+     - memory bench; stability at 11 uA.

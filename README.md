@@ -49,7 +49,7 @@ They are from `.ci/run` on a clean clone of the final circuits, in which both co
 | read noise after CDS, stretch (estimate) | at most 150 e- | 153.3 e- | missed at ss_hot |
 | settling of the 0.6 V step to 0.1% | at most 400 ns | 344.2 ns | ss_hot |
 | phase margin, readout | at least 55 deg | 89.2 deg | ff_cold |
-| phase margin, unity-gain reset | at least 45 deg | 46.9 deg | ss_cold_lowcap |
+| phase margin, unity-gain reset | at least 45 deg | 46.9 deg at 10 uA on the bias pin; missed with 11 uA, 40.3 deg | ss_cold_lowcap |
 | nonlinearity, endpoint fit | at most 0.2% | 0.149% | ss_cold_lowcap |
 | column offset sigma, 30 samples | at most 1 mV | 0.054 mV | tt |
 | power | at most 1.6 mW | 1.50 mW | tt |
@@ -67,7 +67,7 @@ They are from `.ci/run` on a clean clone of the final circuits, in which both co
 | ground rejection between the samples (project row) | at most 0.05 V/V | 0.030 V/V | ss_cold_lowcap |
 | dark row beside a pixel at 100 times full scale (project row) | within 0.6 mV | 0.016 mV | ss_hot |
 | settling after acc falls (project row) | at most 250 ns | 185.1 ns | ss_hot |
-| access switch, largest terminal-pair voltage (project row) | at most 1.98 V | 1.80 V | ss_hot |
+| access switch, largest terminal-pair voltage, pixel lit after its row's reset (project row) | at most 1.98 V | 1.80 V | ss_hot |
 
 The drawn core's own configuration, signoff/lepca_core.toml, passed DRC (the kit's
 KLayout deck and Magic's rules), LVS and extraction in the same way, with pair_offset
@@ -86,9 +86,24 @@ At ss_hot the noise estimate splits into the OTA and sampling gates after CDS (1
 the charge left on the photodiode, read twice (86.0 e-), the follower with its read
 path (21.1 e-) and the column's own bias-pin noise at 1 pA/rtHz (2.1 e-). Noise frozen
 on vo when reset opens (39.1 e-) cancels in CDS and is not counted. The thinnest margins
-are the reset phase margin at ss_cold_lowcap (46.9 deg), the dark row after a full-scale
-row (-0.190 mV against 0.3 mV) and vo at the signal sample at ff, 85 C, 1.62 V (1.349 V
-against the plan's 1.35 V ceiling).
+are the reset phase margin at ss_cold_lowcap (46.9 deg at 10 uA on the bias pin), the dark
+row after a full-scale row (-0.190 mV against 0.3 mV) and vo at the signal sample at ff,
+85 C, 1.62 V (1.349 V against the plan's 1.35 V ceiling).
+
+The table holds at 10 uA on the bias pin, whose range is 9 to 11 uA. At ss_cold_lowcap
+the reset margin falls below 45 deg with 11 uA on the pin: 40.3 deg at a 283 MHz
+crossover, against 53.9 deg at 9 uA, because the reset crossover rises with the pin current
+(204, 245 and 283 MHz at 9, 10 and 11 uA). The loop is still stable there, and at the four
+corners of the specification the margin is at least 49.5 deg (ss_cold) with 11 uA. These
+figures come from the stability bench run with `--at i_bias=9u,10u,11u` at ss_cold_lowcap
+and with 11 uA at the other corners (extracted core). The other benches have not been run
+at 9 or 11 uA on these circuits, apart from the settling row at 9 uA above.
+
+The access-switch row covers a pixel lit after its row's reset, as in the memory bench.
+At 1.8 V and above, more than 1.98 V stands across the access switch of a pixel held at
+its clamp when the reset lifts bl after a bright read (2.26 V at ff_cold), and across the
+sfg discharge and read switches when pre rises after a bright read (2.39 V at ff_cold).
+doc/datasheet.md gives both cases and the runs that show them.
 
 ## The column in its array
 
@@ -173,7 +188,7 @@ The row timing of the testbenches is:
 
 The pixel side of the testbench holds the access switch's p-well at -0.5 V. acc rests at
 -1.2 V, at -0.5 V from 20 ns before each row until 200 ns into its reset, and rises to
-1.3 V, so that no two terminals of the 1.8 V access switch are more than 1.98 V apart.
+1.3 V, which keeps the gate within 1.98 V of the p-well and of the photodiode.
 Each pixel has an anti-blooming nfet, gate on the p-well and drain on the array's
 ground, that holds a bright photodiode near -1.0 V (doc/datasheet.md). The bias current is
 10 uA sunk from the ibias pin, and out drives 2 pF.

@@ -47,7 +47,7 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
 | supply vdd | 1.62 to 1.98 V |
 | temperature | -20 to 85 C |
 | vref and vbot | 0.55 V, each from one source for the row, 2 Ohm with 10 nF (the testbenches use the per-column share, 1280 Ohm and 15.6 pF) |
-| ibias | 10 uA sunk, within 10% (9 to 11 uA); noise at most 1 pA/rtHz of the column's own and 1 pA/rtHz common to the row, white from 1 kHz to 100 MHz |
+| ibias | 10 uA sunk, within 10% (9 to 11 uA); noise at most 1 pA/rtHz of the column's own and 1 pA/rtHz common to the row, white from 1 kHz to 100 MHz; at ss_cold_lowcap the unity-gain reset's phase margin falls below 45 deg with 11 uA on the pin (40.3 deg, against 46.9 deg at 10 uA and 53.9 deg at 9 uA; stability bench, extracted core) |
 | row's vdd and vss lines | each at most 0.5 Ohm with 10 nF of decoupling for a 640-column row, as the crosstalk figure assumes |
 | agnd | joined to the array's ground, the node of the bitline's far plate, the pixels and the references' ground; noise against vss at most 20 nV/rtHz, white from 1 kHz to 100 MHz, as the row-noise figure assumes |
 | photodiode | 15 fF, behind an nfet access switch (W 1 um, L 0.15 um) |
@@ -58,7 +58,18 @@ The reset sample is taken after the reset switch has opened and vo has settled, 
 | bitline | 0.67 pF |
 | full signal | 75,000 e- |
 
-The access switch's p-well sits at -0.5 V, below the photodiode's lowest signal level (about vref - 0.8 V at full signal, -0.40 V at low MIM capacitance). Under strong light the photodiode keeps falling until the anti-blooming clamp takes the current: at 100 times the full-scale photocurrent (2 uA) it holds the photodiode near -1.0 V (-0.95 V at ff and 85 C, -1.04 V at ss and -20 C, DC sweep with the kit's models). The off access switch rests 0.2 V below that, at -1.2 V, and then passes under 0.6 pA into bl at tt, ss and ff_cold, and 9 pA at ff and 85 C. Around each reset, the off level moves up to -0.5 V, because closing the reset switch lifts bl for about 20 ns (to 1.24 V after a clamped row at ff_cold), and a gate at -1.2 V would then stand more than 1.98 V from it. The reset loop holds bl during that window and takes any current that a bright pixel passes. acc rises to 1.3 V and not to vdd, so that no two terminals of the 1.8 V access switch are more than 1.98 V apart, even when a clamped pixel's own row is read (memory bench, access_stress_v, with an over-range row at 100 times full scale). The clamp's diffusion adds about 1.8 fF to the photodiode. At the clamped level the photodiode's junctions are forward-biased by about 0.5 V against the p-well and pass about 0.25 uA of the 2 uA into it at ss and 85 C. In a photodiode array those electrons can reach neighbouring pixels, and no testbench models that path.
+### Pixel levels
+
+The access switch's p-well sits at -0.5 V, below the photodiode's lowest signal level (about vref - 0.8 V at full signal, -0.40 V at low MIM capacitance). Under strong light the photodiode keeps falling until the anti-blooming clamp takes the current: at 100 times the full-scale photocurrent (2 uA) it holds the photodiode near -1.0 V (-0.95 V at ff and 85 C, -1.04 V at ss and -20 C, DC sweep with the kit's models). The off access switch rests 0.2 V below that, at -1.2 V, and then passes under 0.6 pA into bl at tt, ss and ff_cold, and 9 pA at ff and 85 C. Around each reset, the off level moves up to -0.5 V, because closing the reset switch lifts bl for about 20 ns (to 1.26 V after an over-range row at ff_cold, memory bench), and a gate at -1.2 V would then stand more than 1.98 V from it. The reset loop holds bl during that window and takes any current that a bright pixel passes. acc rises to 1.3 V and not to vdd, which keeps the gate within 1.98 V of the p-well and of the photodiode. The clamp's diffusion adds about 1.8 fF to the photodiode. At the clamped level the photodiode's junctions are forward-biased by about 0.5 V against the p-well and pass about 0.25 uA of the 2 uA into it at ss and 85 C. In a photodiode array those electrons can reach neighbouring pixels, and no testbench models that path.
+
+The project row access_stress (memory bench, access_stress_v) covers a pixel lit after its row's reset, as the bench's over-range row is, and reads 1.80 V at the five corners. It does not cover a pixel that is already at the clamp when a row starts. While the reset lifts bl, such a pixel's access switch has bl's level plus about 1.0 V between drain and source, so at 1.8 V and above it can see more than 1.98 V for a few nanoseconds when the reset lifts bl after a bright read. A copy of the memory bench with a second pixel under 2 uA from the row before its own (run once at each corner, not kept as a bench) gave these largest drain-source voltages on that pixel's switch:
+
+| Row start | tt | ss_cold | ss_hot | ff_cold | ss_cold_lowcap |
+|---|---|---|---|---|---|
+| its own row, after a dark read (V) | 1.73 | 1.66 | 1.59 | 1.93 | 1.69 |
+| the next row, after its own over-range read (V) | 2.05 | 1.85 | 1.85 | 2.26 | 1.86 |
+
+At ff_cold the switch stayed above 1.98 V for about 9 ns. After a full-scale row the reset lifts bl to 1.15 V at ff_cold and 0.95 V at tt (memory bench), so a clamped pixel near -1.0 V then sees more than 1.98 V at ff_cold and about 1.93 V at tt. No row of the specification sets this voltage.
 
 ## Row timing
 
@@ -82,11 +93,29 @@ The access switch's p-well sits at -0.5 V, below the photodiode's lowest signal 
 | acc | 750 to 1100 | 350 ns, long enough to move the charge; vo is then within about a millivolt of its final value |
 | shs | 750 to 1350 | falls 250 ns after acc, so the kick of acc falling has settled before the signal sample |
 | rd | 1400 to 2950 | both bottom plates move from vbot to vss |
-| pre | 0 to 1500, 2150 to 2200 | sfg held at vss until 50 ns before each read, so no level is carried from the previous read |
+| pre | 0 to 1500, 2150 to 2200 | sfg held at vss until 50 ns before each read, so no level is carried from the previous read; when pre rises after a bright read, sfg dips below vss, and at 1.8 V and above the discharge switch then has more than 1.98 V between gate and drain |
 | selr | 1550 to 2100 | reset level read at 2090 ns |
 | sels | 2250 to 2850 | signal level read at 2840 ns |
 
 Every edge in the testbenches rises and falls in 1 ns.
+
+When pre and rst rise at the start of a row after a bright read, the follower's output (2 pF) falls, and the follower's gate capacitance pulls the floating sfg below vss before the discharge switch (xdischarge in lepca_cds) holds it. The discharge switch's gate is then at vdd and its drain below vss, and the signal read switch (xread_s) has C_S's top plate, still at the bright row's level, on one side and the dipped sfg on the other. A copy of the memory bench that saves sfg and the hold plates (run once at each corner, not kept as a bench) gave:
+
+| After | Figure | tt | ff_cold | 1.62 V corners |
+|---|---|---|---|---|
+| a full-scale row | sfg below vss (V) | 0.19 | 0.28 | 0.14 to 0.20 |
+| a full-scale row | discharge switch, gate to drain (V) | 1.99 | 2.26 | 1.76 to 1.82 |
+| an over-range row | sfg below vss (V) | 0.37 | 0.41 | 0.26 to 0.32 |
+| an over-range row | discharge switch, gate to drain (V) | 2.17 | 2.39 | 1.88 to 1.94 |
+| an over-range row | signal read switch, drain to source (V) | 2.11 | 2.33 | 1.80 to 1.90 |
+
+The 1.62 V corners are ss_cold, ss_hot and ss_cold_lowcap. At tt and ff_cold sfg is back within 10 mV of vss, and the discharge switch within 1.99 V, about 12 ns after pre rises.
+
+## Power-up and interruptions
+
+Start the rows once vdd and the bias current are steady. A row read while either is coming up or returning is not valid, and it leaves the pixels that it reads wrongly reset, so their next read is wrong too.
+
+A copy of the memory bench with six dark rows (run once, not kept as a bench) shows both. With vdd and the pin current rising from zero in 100 ns as the first row started, that row read -148 mV at tt, its photodiode was left 0.17 V above the level that a normal read leaves (0.19 V at ff_cold), and its next read was -145 mV at tt and -158 mV at ff_cold. Every row after that read within 0.04 mV of the settled dark level. With the pin current lost for 2 us over one row's reset and transfer at tt, that row read +102 mV and the next read of its pixel was 6.4 mV off. No time from power-up or from an interruption to the first valid row has been measured, so none is given.
 
 ## Performance
 
@@ -123,7 +152,6 @@ Rows of the project, from the same run:
 | crosstalk, dark column in a full-scale row | within 0.6 mV | -0.041 mV | ff_cold |
 | supply rejection between the samples | at most 0.05 V/V | 0.019 V/V | ss_hot |
 | settling after acc falls | at most 250 ns | 174.9 ns | ss_hot |
-| access switch, largest voltage between two terminals | at most 1.98 V | 1.80 V | every corner |
 
 The drawn core's own configuration (signoff/lepca_core.toml) checks DRC, LVS and extraction, and the input pair's offset in unity-gain reset, 1.56 mV sigma against at most 2 mV (30 samples at typical).
 
@@ -176,9 +204,8 @@ The corners that the specification's ranges allow beyond the five above were run
 | row noise (e-) | 22.6 | fast, 85 C, 1.98 V, high R and C |
 | supply rejection (V/V) | 0.025 | slow, 85 C, low R and C |
 | crosstalk (mV) | -0.034 | fast, -20 C, 1.98 V, high R and C |
-| access switch stress (V) | 1.80 | every crossing |
 
-Every row is met there except the stretch noise row and power, which the specification sets at typical only.
+Every row is met there except the stretch noise row and power, which the specification sets at typical only. The access-switch row is left out of this table, because it covers only a pixel lit after its row's reset (see Pixel levels above).
 
 ## Noise by phase
 
@@ -202,16 +229,18 @@ The reasons for the differences between the model and the estimate term by term 
 
 ## Memory, over-range and leakage
 
-From the `memory` bench of the same run, each figure the dark row's CDS output against the dark level, in mV at the buffer output:
+From `signoff sim signoff/lepca.toml memory` on the present column at each corner (extracted core, sample-and-hold and buffer from their schematics), each figure the dark row's CDS output against the dark level, in mV at the buffer output:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ss_cold_lowcap |
 |---|---|---|---|---|---|
-| dark level (mV) | 0.231 | 0.194 | 0.321 | 0.224 | 0.307 |
-| dark row after a full-scale row | -0.021 | 0.002 | 0.002 | -0.040 | -0.045 |
-| dark row after an over-range row | -0.027 | -0.003 | 0.010 | -0.058 | 0.090 |
-| access switch, largest terminal-pair voltage (V) | 1.80 | 1.80 | 1.80 | 1.80 | 1.80 |
+| dark level (mV) | 0.268 | 0.188 | 0.398 | 0.320 | 0.305 |
+| dark row after a full-scale row (mV) | -0.143 | -0.073 | -0.107 | -0.187 | -0.190 |
+| dark row after an over-range row (mV) | 0.477 | 3.488 | 1.927 | 0.098 | 2.932 |
+| access switch, largest terminal-pair voltage, pixel lit after its row's reset (V) | 1.80 | 1.80 | 1.80 | 1.80 | 1.80 |
 
-At 85 C about 5.6 pA of junction leakage leaves bl (the reset switch and the access switch), so vo drifts by 0.24 to 0.33 mV/us while acc is on (readout bench at ss_hot and at ff, 85 C, 1.62 V; doc/failures, hot leakage). This moves dark and signal rows alike. The hold capacitors droop by at most 0.035 mV over the 1.6 us read at 85 C, because the sampling NMOS is regular-Vt.
+The over-range row lights its pixel at 100 times the full-scale photocurrent from 100 to 700 ns into the row, so the photodiode is at the clamp when acc rises. At some corners such a pixel is not emptied by one read, and its next read carries part of the excess: 3.5 mV at ss_cold (about 520 e-), 2.9 mV at ss_cold_lowcap and 1.9 mV at ss_hot. There vo ends the transfer at vdd, and the loop leaves bl and the photodiode 4.2 mV (ss_cold) below where a normal row leaves them. No row judges the read after an over-range row. A pixel already at the clamp when its row starts is not in this table (see Pixel levels).
+
+The leakage and droop figures below were recorded on the previous column and have not been rerun. At 85 C about 5.6 pA of junction leakage leaves bl (the reset switch and the access switch), so vo drifts by 0.24 to 0.33 mV/us while acc is on (readout bench at ss_hot and at ff, 85 C, 1.62 V; doc/failures, hot leakage). This moves dark and signal rows alike. The hold capacitors droop by at most 0.035 mV over the 1.6 us read at 85 C, because the sampling NMOS is regular-Vt.
 
 ## Power and area
 
