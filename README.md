@@ -86,24 +86,21 @@ At ss_hot the noise estimate splits into the OTA and sampling gates after CDS (1
 the charge left on the photodiode, read twice (86.0 e-), the follower with its read
 path (21.1 e-) and the column's own bias-pin noise at 1 pA/rtHz (2.1 e-). Noise frozen
 on vo when reset opens (39.1 e-) cancels in CDS and is not counted. The thinnest margins
-are the reset phase margin at ss_cold_lowcap (46.9 deg at 10 uA on the bias pin), the dark
-row after a full-scale row (-0.190 mV against 0.3 mV) and vo at the signal sample at ff,
-85 C, 1.62 V (1.349 V against the plan's 1.35 V ceiling).
+are the reset phase margin at ss_cold_lowcap, the dark row after a full-scale row (-0.190
+mV against 0.3 mV) and vo at the signal sample at ff, 85 C, 1.62 V (1.349 V against the
+plan's 1.35 V ceiling).
 
-The table holds at 10 uA on the bias pin, whose range is 9 to 11 uA. At ss_cold_lowcap
-the reset margin falls below 45 deg with 11 uA on the pin: 40.3 deg at a 283 MHz
-crossover, against 53.9 deg at 9 uA, because the reset crossover rises with the pin current
-(204, 245 and 283 MHz at 9, 10 and 11 uA). The loop is still stable there, and at the four
-corners of the specification the margin is at least 49.5 deg (ss_cold) with 11 uA. These
-figures come from the stability bench run with `--at i_bias=9u,10u,11u` at ss_cold_lowcap
-and with 11 uA at the other corners (extracted core). The other benches have not been run
-at 9 or 11 uA on these circuits, apart from the settling row at 9 uA above.
+The table holds at 10 uA on the bias pin, whose range is 9 to 11 uA. The reset margin's
+11 uA figure comes from the stability bench run with `--at i_bias=9u,10u,11u` at
+ss_cold_lowcap (extracted core), where the crossover rises from 204 to 283 MHz over the
+range. The loop is still stable there, and with 11 uA the four corners of the
+specification keep at least 49.5 deg (ss_cold). The other benches have not been run at 9
+or 11 uA on these circuits, apart from the settling row at 9 uA above.
 
-The access-switch row covers a pixel lit after its row's reset, as in the memory bench.
-At 1.8 V and above, more than 1.98 V stands across the access switch of a pixel held at
-its clamp when the reset lifts bl after a bright read (2.26 V at ff_cold), and across the
-sfg discharge and read switches when pre rises after a bright read (2.39 V at ff_cold).
-doc/datasheet.md gives both cases and the runs that show them.
+The access-switch row covers a pixel lit after its row's reset, as in the memory bench. At
+1.8 V and above, a pixel held at its clamp and the sfg discharge and read switches see
+more than 1.98 V for a few nanoseconds after a bright read. doc/datasheet.md gives both
+cases, their figures and the runs that show them.
 
 ## The column in its array
 
